@@ -1,0 +1,47 @@
+# tcl/env.tcl -- where the project, the kit and the build live.
+# Sourced by every Tcl driver (tclsh, Magic, netgen, OpenROAD); the only place
+# that decides whether a kit is usable ("nokit").
+namespace eval zc {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
+    variable build [expr {[info exists ::env(ZC_BUILD)] && $::env(ZC_BUILD) ne "" ? [file normalize $::env(ZC_BUILD)] : [file join $root build]}]
+    # kits this library is drawn and characterized for
+    variable known_kits {sky130A}
+    variable cells {zocarry__mfa_even_1 zocarry__mfa_odd_1}
+    # exit codes shared by every check: 0 pass, 1 the check found a fault,
+    # 2 the tool or set-up failed, 3 no usable kit
+    variable EXIT_FAULT 2
+    variable EXIT_NOKIT 3
+}
+
+proc zc::kit_problem {} {
+    variable pdk; variable pdk_root; variable known_kits
+    if {$pdk ni $known_kits} {
+        return "kit '$pdk' is not known to zocarry (known: [join $known_kits {, }])"
+    }
+    foreach f [list libs.tech/magic/$pdk.magicrc libs.tech/netgen/${pdk}_setup.tcl \
+                   libs.tech/combined/sky130.lib.spice libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds] {
+        if {![file readable [file join $pdk_root $pdk $f]]} {
+            return "kit '$pdk' is not installed under $pdk_root (missing $f)"
+        }
+    }
+    return ""
+}
+
+# Stop with "nokit" (exit 3) unless the kit is known and installed.
+proc zc::require_kit {} {
+    set why [zc::kit_problem]
+    if {$why ne ""} {
+        puts stderr "nokit: $why"
+        exit $zc::EXIT_NOKIT
+    }
+}
+
+proc zc::kit {args} { file join $zc::pdk_root $zc::pdk {*}$args }
+proc zc::magicrc {} { zc::kit libs.tech magic $zc::pdk.magicrc }
+proc zc::hd {args} { zc::kit libs.ref sky130_fd_sc_hd {*}$args }
+proc zc::bdir {args} {
+    set d [file join $zc::build {*}$args]
+    return $d
+}

@@ -1,0 +1,89 @@
+# tests/run.tcl -- runs every check registered by tests/suites/*.tcl.
+#   tclsh tests/run.tcl ?-j WORKERS? ?PATTERN ...?
+# A check is a shell command with the exit code it must give:
+#   pass 0 (clean), fault 1 (the check caught something), nokit 3 (kit refused).
+# Each check runs in its own folder build/tests/<name> (ZC_RUN), so workers never
+# share files.  The last line is "N passed, N failed".
+source [file join [file dirname [info script]] .. tcl env.tcl]
+
+namespace eval zt {
+    variable tests {}
+    variable codes {pass 0 fault 1 nokit 3}
+}
+
+# zt::check NAME EXPECT COMMAND -- register one check (COMMAND runs in bash from the repo root)
+proc zt::check {name expect cmd} {
+    variable tests; variable codes
+    if {![dict exists $codes $expect]} { error "check $name: expect must be one of [dict keys $codes]" }
+    foreach t $tests { if {[lindex $t 0] eq $name} { error "check $name registered twice" } }
+    lappend tests [list $name $expect $cmd]
+}
+
+set workers 1
+set patterns {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {$a eq "-j"} { set workers [lindex $argv [incr i]] } else { lappend patterns $a }
+}
+
+foreach f [lsort [glob -nocomplain [file join $zc::root tests suites *.tcl]]] { source $f }
+
+set todo {}
+foreach t $zt::tests {
+    if {[llength $patterns] == 0} { lappend todo $t; continue }
+    foreach p $patterns { if {[string match $p [lindex $t 0]]} { lappend todo $t; break } }
+}
+
+set ::running 0; set ::passed 0; set ::failed 0; set ::queue $todo
+set ::total [llength $todo]
+
+proc zt::start {t} {
+    lassign $t name expect cmd
+    set run [file join $zc::build tests $name]
+    file delete -force $run
+    file mkdir $run
+    set ::env(ZC_RUN) $run
+    set fh [open [list | bash -c "cd '$zc::root' && ( $cmd ) > '$run/out.txt' 2>&1" 2>@1] r]
+    fconfigure $fh -blocking 0
+    fileevent $fh readable [list zt::done $fh $t $run]
+    incr ::running
+}
+
+proc zt::done {fh t run} {
+    if {![eof $fh]} { read $fh; return }
+    lassign $t name expect cmd
+    fconfigure $fh -blocking 1
+    set code 0
+    if {[catch {close $fh} err opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code 2 }
+    }
+    set want [dict get $zt::codes $expect]
+    if {$code == $want} {
+        incr ::passed
+        puts "PASS  $name  (expect $expect)"
+    } else {
+        incr ::failed
+        puts "FAIL  $name  (exit $code, expected $want = $expect); last lines of $run/out.txt:"
+        set f [open $run/out.txt]; set lines [split [string trimright [read $f]] \n]; close $f
+        foreach l [lrange $lines end-14 end] { puts "      | $l" }
+    }
+    flush stdout
+    incr ::running -1
+    zt::fill
+}
+
+proc zt::fill {} {
+    while {$::running < $::workers && [llength $::queue] > 0} {
+        set t [lindex $::queue 0]
+        set ::queue [lrange $::queue 1 end]
+        zt::start $t
+    }
+    if {$::running == 0 && [llength $::queue] == 0} { set ::finished 1 }
+}
+
+puts "running $::total checks with $workers worker(s)"
+if {$::total == 0} { set ::finished 1 } else { zt::fill }
+if {![info exists ::finished]} { vwait ::finished }
+puts "$::passed passed, $::failed failed"
+exit [expr {$::failed > 0 || $::total == 0 ? 1 : 0}]
