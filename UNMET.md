@@ -1,0 +1,1 @@
+# Unmet figures
