@@ -9,9 +9,9 @@
 
 # Device widths in um (L = 0.15); cells/zocarry__mfa_odd_1/schematic.spice carries the same.
 set wn_carry 0.55   ;# carry stage nFETs (MN1-MN5)
-set wp_carry 1.0    ;# carry stage pFETs (MP1-MP5)
-set wn_sum   0.55   ;# sum stage nFETs (MN6-MN12)
-set wp_sum   1.0    ;# sum stage pFETs (MP6-MP12)
+set wp_carry 0.85   ;# carry stage pFETs (MP1-MP5)
+set wn_sum   0.42   ;# sum stage nFETs (MN6-MN12)
+set wp_sum   0.73   ;# sum stage pFETs (MP6-MP12)
 set wn_inv   0.55   ;# input inverter nFETs (MN13 A, MN14 B)
 set wp_inv   1.0    ;# input inverter pFETs (MP13 A, MP14 B)
 

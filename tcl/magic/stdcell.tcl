@@ -37,6 +37,10 @@ namespace eval sc {
     variable endcap 0.13
     # end of a diffusion strip beyond the outer gate edge: 0.05 + licon 0.17 + 0.06 (licon.5c)
     variable diff_end 0.28
+    # a node between gates of different width steps down to the narrower one
+    # 0.075 before its gate (poly.4); the wider gate keeps 0.25 of full width (poly.7)
+    variable poly_diff_space 0.075
+    variable diff_ext 0.25
     # pad row
     variable pc_y {1.075 1.245}
     variable pad_y {0.995 1.325}
@@ -142,8 +146,8 @@ proc sc::wells {W} {
 
 # --- devices --------------------------------------------------------------------
 # One diffusion strip: gates is a list of {x wn wp} (gate centre, nFET and pFET width).
-# Neighbouring gates share the diffusion between them; the node between two gates
-# is as wide as the wider of the two.
+# Neighbouring gates share the diffusion between them; a node between gates of
+# different width is stepped (sc::node_diff).
 proc sc::strip {gates} {
     set hl [expr {$sc::gate_l / 2.0}]
     set nlo $sc::ndiff_lo
@@ -164,11 +168,12 @@ proc sc::strip {gates} {
             lassign [lindex $gates $i] xr wnr wpr
             set x1 [expr {$xl + $hl}]
             set x2 [expr {$xr - $hl}]
-            set wn [expr {max($wnl, $wnr)}]
-            set wp [expr {max($wpl, $wpr)}]
+            sc::node_diff n $x1 $x2 $wnl $wnr
+            sc::node_diff p $x1 $x2 $wpl $wpr
+            continue
         }
-        sc::paint ndiff $x1 $nlo $x2 [expr {$nlo + $wn}]
-        sc::paint pdiff $x1 [expr {$phi - $wp}] $x2 $phi
+        sc::diff_rect n $x1 $x2 $wn
+        sc::diff_rect p $x1 $x2 $wp
     }
     foreach g $gates {
         lassign $g x wn wp
@@ -185,6 +190,31 @@ proc sc::strip {gates} {
         sc::paint poly $x1 [expr {$nlo - $sc::endcap}] $x2 $nlo
         sc::paint poly $x1 $nhi $x2 $plo
         sc::paint poly $x1 $phi $x2 [expr {$phi + $sc::endcap}]
+    }
+}
+
+# Diffusion of width W on the n row (up from ndiff_lo) or p row (down from pdiff_hi).
+proc sc::diff_rect {row x1 x2 w} {
+    if {$row eq "n"} {
+        sc::paint ndiff $x1 $sc::ndiff_lo $x2 [expr {$sc::ndiff_lo + $w}]
+    } else {
+        sc::paint pdiff $x1 [expr {$sc::pdiff_hi - $w}] $x2 $sc::pdiff_hi
+    }
+}
+
+# Shared node between gate edges x1 and x2 whose gates are wl and wr wide: the
+# narrower width across the gap, the wider width beside the wider gate only.
+proc sc::node_diff {row x1 x2 wl wr} {
+    sc::diff_rect $row $x1 $x2 [expr {min($wl, $wr)}]
+    if {abs($wl - $wr) < 1e-6} return
+    set s $sc::poly_diff_space
+    if {$x2 - $x1 - $s < $sc::diff_ext - 1e-6} {
+        error "gap [expr {$x2 - $x1}] between gate edges too short for a width step at x $x1"
+    }
+    if {$wl > $wr} {
+        sc::diff_rect $row $x1 [expr {$x2 - $s}] $wl
+    } else {
+        sc::diff_rect $row [expr {$x1 + $s}] $x2 $wr
     }
 }
 
