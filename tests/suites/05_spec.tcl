@@ -1,0 +1,15 @@
+# 05_spec -- the block's SDC, derates, limits, corner/RC pairs and flow settings are
+# issue 2's (tests/cases/issue2_spec.tcl, typed from the issue); damaged copies must differ.
+zt::check spec.issue2 pass {tclsh tcl/block/spec_check.tcl}
+# one value changed in a copy of the SDC: period 4.0 -> 4.1
+zt::check spec.issue2_period_changed fault {
+    sed 's/-period 4\.0 /-period 4.1 /' blocks/rca4/constraint.sdc > $ZC_RUN/constraint.sdc
+    ! cmp -s blocks/rca4/constraint.sdc $ZC_RUN/constraint.sdc || exit 2
+    tclsh tcl/block/spec_check.tcl -sdc $ZC_RUN/constraint.sdc
+}
+# the RC rule files of the two corners swapped in a copy of the corner table
+zt::check spec.issue2_rc_swapped fault {
+    sed -e 's/nom\.calibre/@RC@/; s/max\.calibre/nom.calibre/; s/@RC@/max.calibre/' spec/corners.tcl > $ZC_RUN/corners.tcl
+    ! cmp -s spec/corners.tcl $ZC_RUN/corners.tcl || exit 2
+    tclsh tcl/block/spec_check.tcl -corners $ZC_RUN/corners.tcl
+}
