@@ -1,0 +1,82 @@
+# 40_views -- gate 4: the committed views (lib/) tell the truth.
+# Reads build products: build/views/ (make views), build/cells/*.gds (make cells) and the
+# independent bench results build/check/arcsim/<cell>.<corner>.tcl (make arcsim; `make
+# test` makes them first).  Damaged copies are made in $ZC_RUN from the real files.
+namespace eval zt::v {
+    variable tt tt_025C_1v80
+    variable ss ss_100C_1v60
+    variable even zocarry__mfa_even_1
+    variable odd zocarry__mfa_odd_1
+    variable gds "build/cells/zocarry__mfa_even_1.gds build/cells/zocarry__mfa_odd_1.gds"
+    # arcsim results of both cells at one corner
+    proc res {corner} { join [lmap c $zc::cells { string cat build/check/arcsim/$c.$corner.tcl }] }
+    # the bench results of one cell at one corner
+    proc one {cell corner} { string cat build/check/arcsim/$cell.$corner.tcl }
+    # damage RECIPE (tests/cases/views/RECIPE.tcl) applied to IN, into $ZC_RUN/OUT, then CHECK
+    proc dmg {recipe in out args} {
+        return "tclsh tcl/check/damage.tcl tests/cases/views/$recipe.tcl $in \$ZC_RUN/$out $args || exit 2\n"
+    }
+}
+
+# ---- 4.1 LEF: same text as regenerated; pins on the labelled GDS pin shapes
+zt::check views.lef.same pass {tclsh tcl/check/lefcompare.tcl build/views/zocarry.lef lib/zocarry.lef}
+zt::check views.lef.pins_on_shapes pass "\$PYTHON_EXE tcl/check/lefpins.py lib/zocarry.lef $zt::v::gds"
+zt::check views.lef.moved_pin.text fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $zt::v::even pin A dx 0.46 dy 0]
+    tclsh tcl/check/lefcompare.tcl build/views/zocarry.lef \$ZC_RUN/moved.lef"
+zt::check views.lef.moved_pin.shapes fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $zt::v::even pin A dx 0.46 dy 0]
+    \$PYTHON_EXE tcl/check/lefpins.py \$ZC_RUN/moved.lef $zt::v::gds"
+
+# ---- 4.2 Liberty: committed = regenerated within 1 % or 0.5 ps
+foreach corner [list $zt::v::tt $zt::v::ss] {
+    zt::check views.lib.$corner.same pass "tclsh tcl/check/libcompare.tcl build/views/zocarry__$corner.lib lib/zocarry__$corner.lib"
+}
+set ttlib lib/zocarry__$zt::v::tt.lib
+set ttref build/views/zocarry__$zt::v::tt.lib
+# boundary cases on one table entry of the real file: just outside must fail, just inside pass
+foreach {name expect kind amount} {
+    rel_x1.011 fault rel 1.011   rel_x0.989 fault rel 0.989   rel_x1.009 pass rel 1.009
+    abs_+0.6ps fault abs 0.0006  abs_-0.6ps fault abs -0.0006  abs_+0.4ps pass abs 0.0004
+} {
+    zt::check views.lib.bound.$name $expect "[zt::v::dmg lib_bump $ttlib bumped.lib kind $kind amount $amount]
+        tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/bumped.lib"
+}
+# damaged copies of the checked SUM arc (A -> SUM of the even cell)
+set arc "cell $zt::v::even pin SUM related A"
+foreach {name recipe extra} [list halved lib_halve_delay "" rise_fall_swapped lib_swap_rise_fall "" \
+                                 sense_flipped lib_flip_sense "" min_for_max arc_minmax "results [zt::v::one $zt::v::even $zt::v::tt]"] {
+    set d [zt::v::dmg $recipe $ttlib damaged.lib {*}$arc {*}$extra]
+    zt::check views.lib.$name fault "$d    tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/damaged.lib"
+    # 4.4: the independent bench catches the same damage without the regenerated file
+    zt::check views.arc.$name fault "$d    tclsh tcl/check/arccheck.tcl \$ZC_RUN/damaged.lib [zt::v::res $zt::v::tt]"
+}
+
+# ---- 4.3 specify delays = the Liberty values they claim
+zt::check views.specify pass "tclsh tcl/check/specifycheck.tcl lib/zocarry__timing.v $ttlib"
+zt::check views.specify.changed fault "[zt::v::dmg specify_change lib/zocarry__timing.v timing.v]
+    tclsh tcl/check/specifycheck.tcl \$ZC_RUN/timing.v $ttlib"
+
+# ---- 4.4, 4.5 Liberty against the independent bench (delays, transitions, energy, caps, leakage)
+foreach corner [list $zt::v::tt $zt::v::ss] {
+    zt::check views.arc.$corner pass "tclsh tcl/check/arccheck.tcl lib/zocarry__$corner.lib [zt::v::res $corner]"
+}
+# boundary cases on a copy of the Liberty value: x1.055 / x0.945 where 5 % governs (cell_rise,
+# mid-table point, both corners), +-2.2 ps where 2 ps governs (the smallest of the four
+# values at the fast small-load point, at tt; at ss none of the arc's values is under
+# 40 ps); x1.045 and +1.8 ps just inside must pass
+foreach {name expect table point need factor add corners} {
+    x1.055  fault cell_rise 0 rel 1.055 0       {tt ss}
+    x0.945  fault cell_rise 0 rel 0.945 0       {tt ss}
+    x1.045  pass  cell_rise 0 rel 1.045 0       {tt ss}
+    +2.2ps  fault auto      1 abs 1.0   0.0022  tt
+    -2.2ps  fault auto      1 abs 1.0   -0.0022 tt
+    +1.8ps  pass  auto      1 abs 1.0   0.0018  tt
+} {
+    foreach corner [lmap k $corners { set zt::v::$k }] {
+        zt::check views.arc.$corner.bound.$name $expect "[zt::v::dmg arc_bound lib/zocarry__$corner.lib bound.lib \
+            results [zt::v::one $zt::v::even $corner] table $table point $point need $need factor $factor add $add]
+            tclsh tcl/check/arccheck.tcl \$ZC_RUN/bound.lib [zt::v::res $corner]"
+    }
+}
+
+# ---- 4.6 OpenSTA reads both Liberty files and times a design with both cells
+zt::check views.sta pass "tclsh tcl/check/stacheck.tcl lib/zocarry__$zt::v::tt.lib lib/zocarry__$zt::v::ss.lib"
