@@ -4,7 +4,7 @@
 #
 # Floor plan of a cell (y in um), hd bands measured from the kit's inv_1:
 #   VGND rails      li1 -0.085..0.085, met1 -0.24..0.24
-#   n row           ndiff from 0.235 up, nFET W 0.36..0.65 (diff/tap.2; pad 0.19 away)
+#   n row           ndiff from 0.235 up, nFET W 0.42..0.65 (diff/tap.2; pad 0.19 away)
 #   Dz   (met1)     0.38..0.61  short jumpers between the two x (or z) nFET nodes
 #   D    (met1 bus) 0.795..0.935, reached from a poly pad by a li1 stub going down
 #   pad row         poly contacts 1.075..1.245 (inside the npc band 0.975..1.345)
@@ -28,6 +28,12 @@ namespace eval sc {
     variable nsdm_y {-0.19 1.015}
     variable psdm_y {1.355 2.91}
     variable hvtp_y {1.25 2.72}
+    # pFET flavour: hvt (sky130_fd_pr__pfet_01v8_hvt, as hd, with the HVTP band) or
+    # svt (sky130_fd_pr__pfet_01v8, no HVTP).  svt balances the carry better but is not
+    # clean yet: with no HVTP of its own a cell leaves the kit neighbours' bands touching
+    # corner to corner across mirrored rows (KLayout hvtp.1/hvtp.2 in the abutment array).
+    variable pfet_flavour hvt
+    variable pfet_type {svt scpfet hvt scpfethvt}
     variable npc_y {0.975 1.345}
     variable pwell_y {-0.085 1.015}
     # diffusion anchors: ndiff grows up from ndiff_lo, pdiff down from pdiff_hi
@@ -61,7 +67,7 @@ namespace eval sc {
     variable rcont_py 2.275 ;# licon bottom of a rail pFET node
     variable tcont_py 2.215 ;# licon bottom of a non-rail pFET node at the top
     # device widths the floor plan above takes (um)
-    variable wn_range {0.36 0.65}
+    variable wn_range {0.42 0.65} ;# below 0.42 nFETs extract as special_nfet_01v8
     variable wp_range {0.73 1.0}
 }
 
@@ -104,6 +110,12 @@ proc sc::track_run {x1 x2 trackname} {
     sc::m1 $x1 $plo $x2 $phi
 }
 
+# Magic device type of the chosen pFET flavour.
+proc sc::pfet_type {} {
+    if {![dict exists $sc::pfet_type $sc::pfet_flavour]} { error "unknown pFET flavour $sc::pfet_flavour" }
+    dict get $sc::pfet_type $sc::pfet_flavour
+}
+
 # --- cell frame -----------------------------------------------------------------
 # Open a new cell of width W (um, a multiple of the site), set the abutment box,
 # LEF properties and the hd implant bands as mask hints.
@@ -112,12 +124,15 @@ proc sc::begin_cell {name W} {
     if {abs($sites - round($sites)) > 1e-6} { error "width $W is not a multiple of $sc::site_w" }
     magic::load $name
     magic::tech unlock scnfet
-    magic::tech unlock scpfethvt
+    magic::tech unlock [sc::pfet_type]
     magic::property FIXED_BBOX "0um 0um [sc::um $W] [sc::um $sc::row_h]"
     magic::property LEFclass CORE
     magic::property LEFsite unithd
     magic::property LEFsymmetry "X Y"
-    foreach {hint band} [list NSDM $sc::nsdm_y PSDM $sc::psdm_y HVTP $sc::hvtp_y NPC $sc::npc_y] {
+    set hints [list NSDM $sc::nsdm_y PSDM $sc::psdm_y NPC $sc::npc_y]
+    # HVTP only over hvt devices (svt: none; see pfet_flavour above)
+    if {$sc::pfet_flavour eq "hvt"} { lappend hints HVTP $sc::hvtp_y }
+    foreach {hint band} $hints {
         lassign $band lo hi
         magic::property MASKHINTS_$hint "0um [sc::um $lo] [sc::um $W] [sc::um $hi]"
     }
@@ -186,7 +201,7 @@ proc sc::strip {gates} {
         set nhi [expr {$nlo + $wn}]
         set plo [expr {$phi - $wp}]
         sc::paint scnfet $x1 $nlo $x2 $nhi
-        sc::paint scpfethvt $x1 $plo $x2 $phi
+        sc::paint [sc::pfet_type] $x1 $plo $x2 $phi
         sc::paint poly $x1 [expr {$nlo - $sc::endcap}] $x2 $nlo
         sc::paint poly $x1 $nhi $x2 $plo
         sc::paint poly $x1 $phi $x2 [expr {$phi + $sc::endcap}]

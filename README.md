@@ -1,0 +1,78 @@
+# zocarry
+
+Fast carry cells for SkyWater SKY130, drawn for `sky130_fd_sc_hd` rows: they sit in the
+same 2.72 um rows on the `unithd` site, beside the kit's tap cells, and route with
+OpenROAD. The first pair is a mirror full adder that uses the inversion property, so a
+ripple carry passes one inverting gate per bit and no inverter:
+
+| cell | function | transistors | width |
+|---|---|---|---|
+| `zocarry__mfa_even_1` | SUM = A^B^CI, COUT_N = !MAJ(A,B,CI) | 26 | 16 sites (7.36 um) |
+| `zocarry__mfa_odd_1` | SUM = A^B^!CIN, COUT = MAJ(A,B,!CIN) (CIN is the even bit's COUT_N) | 28 | 18 sites (8.28 um) |
+
+Chain them even, odd, even, odd ... (`blocks/rca4/rca4.v` shows how). Their figures, next
+to the kit's `fa_1`, `maj3_1` and the `fahcon_1`/`fahcin_1` pair measured by the same
+bench, are in [reports/carry.md](reports/carry.md); the targets not met yet are in
+[UNMET.md](UNMET.md).
+
+## Two commands
+
+On a fresh machine of the project's `chip` kind (Magic, netgen, KLayout, ngspice,
+OpenROAD/OpenSTA, Yosys, Icarus Verilog and the sky130A kit in `/opt/pdk` come with it):
+
+```sh
+make          # draw the cells, extract, characterize, write lib/ and reports/ (kit sky130A)
+make test     # rebuild everything in build/ and run every sign-off gate; ends "N passed, N failed"
+```
+
+`make help` lists every target. `PDK=... PDK_ROOT=...` choose the kit; a kit that is not
+known or not installed stops every target with a line `nokit: ...` (exit 3 from the Tcl
+drivers). CI runs `bash .ci/run`, which installs the system packages it uses, prints
+`UNMET.md`, and runs `make test`.
+
+## What is where
+
+| folder | holds |
+|---|---|
+| `cells/<cell>/` | `layout.tcl` (Magic Tcl that paints and labels the cell from scratch), `schematic.spice` (hand schematic, the LVS reference), `model.v` (functional Verilog) |
+| `tcl/magic/stdcell.tcl` | shared layout procedures: frame, rails, hd implant bands, diffusion strips, contacts, wires, ports |
+| `tcl/signoff/` | extraction (lvs, c, rc), Magic and KLayout DRC on tap and abutment rows, netgen LVS, XOR against every kit cell |
+| `tcl/char/`, `tcl/liberty/` | characterization, Liberty/LEF/Verilog writers; a Liberty reader used by the checks |
+| `tcl/check/`, `bench/check/` | gate 3 (extracted simulation vs the Verilog model) and gate 4 (views vs regenerated views and an independent bench) |
+| `tcl/report/` | the ripple-chain bench, the carry report, `UNMET.md` and the report's cross-check |
+| `blocks/rca4/`, `tcl/block/` | the routed 4-bit block: Verilog, OpenROAD-flow-scripts config, SDC; timing at both corners, merged-GDS DRC and LVS |
+| `spec/` | corners and RC pairs, Liberty units and axes, report targets |
+| `lib/` | committed generated views: `zocarry.lef`, `zocarry__tt_025C_1v80.lib`, `zocarry__ss_100C_1v60.lib`, `zocarry.v`, `zocarry__timing.v` |
+| `tests/` | `run.tcl` (the runner), `suites/` (the checks in gate order), `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere) |
+| `mk/` | the Makefile's parts, one per stage |
+
+Nothing the build makes is committed except `lib/`, `reports/` and `UNMET.md`; GDS,
+extraction, DEF, SPEF, logs and waveforms stay in `build/`.
+
+## Sign-off gates (`make test`, in this order)
+
+1. DRC: Magic full style and the kit's KLayout deck (`sky130A_mr.drc`, feol, beol, offgrid)
+   on each cell between `sky130_fd_sc_hd__tapvpwrvgnd_1` cells and on an abutment array
+   (both cells, both orientations, flipped rows, kit cells beside them): zero errors.
+2. LVS: netgen (`sky130A_setup.tcl`) of the Magic extraction against the hand schematic:
+   unique match, no property errors.
+3. Simulation: ngspice on the R+C extraction at tt and ss, every input vector and every
+   single-input transition, against the outputs of the Verilog model run in Icarus.
+4. Views: the committed LEF equals the regenerated one; every Liberty figure within 1 %
+   or 0.5 ps of the regenerated one; the Verilog specify delays equal the Liberty values
+   they name; one arc per cell re-simulated by a separate bench within 5 % or 2 ps;
+   OpenSTA reads both Liberty files.
+5. No cell equals a kit cell (KLayout XOR of diff, poly, li1, met1 against all of hd).
+6. Block `rca4` routed by OpenROAD-flow-scripts (sky130hd, `OR_SEED` fixed): zero router
+   DRC, setup and hold met at tt (RC nom) and ss (RC max); the merged GDS is clean in
+   Magic and the KLayout deck and passes netgen LVS against the routed netlist.
+
+Every gate also runs on damaged copies that it must catch, and every tolerance gate on
+cases just past its limits; the test names say which.
+
+## Corners
+
+| corner | models | supply | temperature | RC rules |
+|---|---|---|---|---|
+| `tt_025C_1v80` | tt | 1.80 V | 25 C | `rules.openrcx.sky130A.nom.calibre` |
+| `ss_100C_1v60` | ss | 1.60 V | 100 C | `rules.openrcx.sky130A.max.calibre` |
