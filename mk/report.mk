@@ -1,0 +1,35 @@
+# mk/report.mk -- the ripple-chain bench, the carry report and UNMET.md (issue 2).
+#   make report   bench -> build/report/figures.tcl -> reports/carry.md + UNMET.md,
+#                 then every figure cross-checked (build/report/crosscheck.pass)
+#   make unmet    print UNMET.md
+# The bench and the cross-check run at most REPORT_JOBS ngspice processes at once.
+REPORT_JOBS    ?= 2
+REPORT_CORNERS := $(shell echo 'source spec/corners.tcl; puts [dict keys $$zc::corners]' | tclsh)
+REPORT_LIB     := tcl/report/lib.tcl tcl/env.tcl spec/corners.tcl spec/targets.tcl spec/liberty.tcl
+REPORT_FIG     := $(B)/report/figures.tcl
+REPORT_XC      := $(B)/report/crosscheck.pass
+REPORT_VIEWS   := $(B)/views/zocarry.lef $(foreach k,$(REPORT_CORNERS),$(B)/views/zocarry__$(k).lib)
+
+.PHONY: report report-check unmet
+
+report: reports/carry.md UNMET.md $(REPORT_XC) ## ripple-chain bench -> reports/carry.md and UNMET.md, every figure cross-checked
+report-check: $(REPORT_XC) ## cross-check reports/carry.md: single-stage benches, our Liberty, LEF, netlists
+unmet: ## print UNMET.md (the targets the carry figures miss)
+	@cat UNMET.md
+
+# extraction of the six cells (kit cells from copies of their .mag) and the chains
+$(REPORT_FIG): $(foreach c,$(CELLS),$(B)/cells/$(c).mag) tcl/report/bench.tcl $(REPORT_LIB) \
+		tcl/signoff/extract.tcl tcl/signoff/common.tcl | kitcheck
+	tclsh tcl/report/bench.tcl -j $(REPORT_JOBS) -o $@
+
+reports/carry.md UNMET.md &: $(REPORT_FIG) tcl/report/write.tcl $(REPORT_LIB)
+	tclsh tcl/report/write.tcl $< reports/carry.md UNMET.md
+
+# the pass file is written only when every figure is within tolerance
+$(REPORT_XC): reports/carry.md $(REPORT_FIG) tcl/report/crosscheck.tcl $(REPORT_LIB) $(REPORT_VIEWS) \
+		tcl/liberty/liberty.tcl $(foreach c,$(CELLS),cells/$(c)/schematic.spice)
+	@rm -f $@
+	tclsh tcl/report/crosscheck.tcl -j $(REPORT_JOBS) reports/carry.md > $(B)/report/crosscheck.log \
+		|| { grep -v '^ok' $(B)/report/crosscheck.log; exit 1; }
+	@tail -n 1 $(B)/report/crosscheck.log
+	@touch $@

@@ -1,0 +1,254 @@
+# tcl/report/bench.tcl -- the ripple-chain bench (issue 2).
+#   tclsh tcl/report/bench.tcl ?-j JOBS? ?-o FIGURES.tcl? ?-work DIR? ?-chains {..}? ?-corners {..}?
+# Extracts every chain cell (R+C, tcl/signoff/extract.tcl; kit cells from their .mag,
+# ours from build/cells), then runs one ngspice process per chain and corner:
+# 4 stages + 1 load stage, per data state A=1 B=0 and A=0 B=1 in every bit (a
+# process each), the carry input a ramp of
+# bench_slew_ns (20-80 %), 50 % delay thresholds.  Writes a Tcl dict of every
+# figure to build/report/figures.tcl (default; -work DIR moves every file).  Exit 0 done, 2 tool error, 3 nokit.
+source [file join [file dirname [info script]] lib.tcl]
+zc::require_kit
+
+set jobs 2
+set out ""
+set chains [dict keys $zr::chains]
+set corners [dict keys $zc::corners]
+foreach {k v} $argv {
+    switch -- $k {
+        -j { set jobs $v }
+        -o { set out [file normalize $v] }
+        -work { set zr::work [file normalize $v] }
+        -chains { set chains $v }
+        -corners { set corners $v }
+        default { zr::die 2 "usage: bench.tcl ?-j N? ?-o FILE? ?-work DIR? ?-chains L? ?-corners L?" }
+    }
+}
+if {$out eq ""} { set out [zr::workdir figures.tcl] }
+
+# timing of the stimulus (ns): carry rises at t_edge, falls half a period later
+namespace eval zr {
+    variable t_edge 1.0
+    variable half 6.0
+}
+
+# polarity of chain node c_J (0: true carry, 1: inverted); c_0 is the true carry
+proc zr::node_polarity {chain j} {
+    set p 0
+    for {set k 1} {$k <= $j} {incr k} {
+        set p [expr {$p ^ [dict get $zr::carry_pins [zr::stage_cell $chain $k] invert]}]
+    }
+    return $p
+}
+
+# Direction of node c_J when the true carry makes edge E (r or f).
+proc zr::node_dir {chain j e} {
+    expr {(($e eq "r") ^ [zr::node_polarity $chain $j]) ? "rise" : "fall"}
+}
+
+# Instance line of stage K: carry in c_{K-1}, carry out o_K (a 0 V sense source
+# joins o_K to c_K so that the charge into the next stage's pin is measured).
+proc zr::stage_line {chain k netlists state} {
+    set cell [zr::stage_cell $chain $k]
+    set pins [dict get $zr::carry_pins $cell]
+    set last [expr {$k > $zr::nstages}]
+    set sup [expr {$last ? "vddl" : "vdd"}]
+    set conn {}
+    foreach p [zr::subckt_ports [dict get $netlists $cell] $cell] {
+        if {$p eq [dict get $pins in]} { lappend conn c[expr {$k - 1}]
+        } elseif {$p eq [dict get $pins out]} { lappend conn [expr {$last ? "c$k" : "o$k"}]
+        } elseif {[dict exists $zr::states $state $p]} { lappend conn [expr {[dict get $zr::states $state $p] ? "hi" : "lo"}]
+        } elseif {$p in {VPWR VPB}} { lappend conn $sup
+        } elseif {$p in {VGND VNB}} { lappend conn 0
+        } elseif {$p eq "SUM"} { lappend conn sum$k
+        } else { error "$cell: unexpected port $p" }
+    }
+    set l "X$k [join $conn] $cell"
+    if {!$last} { append l "\nVs$k o$k c$k 0" }
+    return $l
+}
+
+proc zr::chain_deck {chain corner netlists state} {
+    variable t_edge; variable half; variable nstages; variable ramp_slew
+    set c [zr::corner $corner]
+    set vdd [dict get $c vdd]
+    set full [expr {$ramp_slew / 0.6}]
+    set t1 $t_edge; set t2 [expr {$t_edge + $half}]
+    set stop [expr {$t_edge + 2 * $half}]
+    set d {}
+    lappend d "* ripple chain $chain at $corner: $nstages stages + load stage, [dict get $zr::states $state] in every bit"
+    lappend d [zr::model_lines $corner]
+    set nets [lmap cell [zr::chain_cells $chain] {dict get $netlists $cell}]
+    lappend d [zr::stamp [list {*}$nets [zc::kit libs.tech combined sky130.lib.spice]]]
+    foreach n $nets { lappend d ".include \"$n\"" }
+    lappend d ".temp [dict get $c temp]"
+    lappend d "* supply of the measured stages, of the load stage, data levels"
+    lappend d "Vdd vdd 0 $vdd" "Vddl vddl 0 $vdd" "Vhi hi 0 $vdd" "Vlo lo 0 0"
+    lappend d [format "Vin c0 0 PWL(0 0 %gn 0 %gn %g %gn %g %gn 0)" \
+                   $t1 [expr {$t1 + $full}] $vdd $t2 $vdd [expr {$t2 + $full}]]
+    for {set k 1} {$k <= $nstages + 1} {incr k} { lappend d [zr::stage_line $chain $k $netlists $state] }
+    # KLU: 3x faster than the default solver on these R+C netlists; 5 ps max step
+    # keeps delays within 0.1 ps of a 2 ps step
+    lappend d ".option klu" ".control" "tran 1p ${stop}n 0 5p"
+    set names {}
+    foreach e {r f} {
+        set w0 [expr {($e eq "r" ? $t1 : $t2) - 0.2}]
+        set w1 [expr {$w0 + $half}]
+        for {set j 0} {$j <= $nstages + 1} {incr j} {
+            set dir [zr::node_dir $chain $j $e]
+            foreach {nm lvl} [list t50 0.5 t20 0.2 t80 0.8] {
+                lappend d [format "meas tran %s_%d_%s when v(c%d)=%g %s=1 td=%gn" $nm $j $e $j [expr {$lvl * $vdd}] $dir $w0]
+                lappend names ${nm}_${j}_$e
+            }
+            # settled to the far rail before the window closes
+            lappend d [format "meas tran vend_%d_%s find v(c%d) at=%gn" $j $e $j [expr {$w1 - 0.05}]]
+            lappend names vend_${j}_$e
+        }
+        for {set k 1} {$k <= $nstages} {incr k} {
+            lappend d [format "meas tran q_%d_%s integ i(vs%d) from=%gn to=%gn" $k $e $k $w0 $w1]
+            lappend names q_${k}_$e
+        }
+        lappend d [format "meas tran qdd_%s integ i(vdd) from=%gn to=%gn" $e $w0 $w1]
+        lappend d [format "meas tran idd_%s avg i(vdd) from=%gn to=%gn" $e [expr {$w1 - 1.0}] $w1]
+        lappend names qdd_$e idd_$e
+    }
+    foreach n $names { lappend d "echo \"R $n \$&$n\"" }
+    lappend d "echo DECK DONE" "quit" ".endc" ".end"
+    join $d \n
+}
+
+# Figures of one chain, corner and data state from its measurements.
+proc zr::state_figures {chain corner res} {
+    variable nstages; variable half
+    set vdd [dict get [zr::corner $corner] vdd]
+    set fig [dict create stages {}]
+    foreach e {r f} {
+        # full swing at the end of each window on every node
+        for {set j 0} {$j <= $nstages + 1} {incr j} {
+            set want [expr {[zr::node_dir $chain $j $e] eq "rise" ? $vdd : 0.0}]
+            set v [dict get $res vend_${j}_$e]
+            if {abs($v - $want) > 0.05 * $vdd} { error "$chain $corner: node c$j ends at $v V, not $want V (carry did not propagate)" }
+        }
+        for {set k 1} {$k <= $nstages} {incr k} {
+            set i [expr {$k - 1}]
+            set delay [expr {[dict get $res t50_${k}_$e] - [dict get $res t50_${i}_$e]}]
+            set sin [expr {abs([dict get $res t80_${i}_$e] - [dict get $res t20_${i}_$e])}]
+            set sout [expr {abs([dict get $res t80_${k}_$e] - [dict get $res t20_${k}_$e])}]
+            set cload [expr {abs([dict get $res q_${k}_$e]) / $vdd}]
+            dict lappend fig stages [dict create stage $k edge $e cell [zr::stage_cell $chain $k] \
+                out_edge [zr::node_dir $chain $k $e] delay $delay slew_in $sin slew_out $sout load $cload]
+        }
+        # supply energy of the 4 measured stages over the window, less the static
+        # (leakage) part, per bit
+        set q [expr {[dict get $res qdd_$e] - [dict get $res idd_$e] * $half * 1e-9}]
+        dict set fig energy_$e [expr {-$q * $vdd / $nstages}]
+        dict set fig leak_power_$e [expr {-[dict get $res idd_$e] * $vdd}]
+    }
+    return $fig
+}
+
+# Figures of one chain and corner from its data states: per stage and carry edge the
+# worse state; energies the mean over the states.
+proc zr::chain_figures {chain corner perstate} {
+    variable nstages
+    set fig [dict create states $perstate]
+    set worst {}
+    dict for {st f} $perstate {
+        foreach s [dict get $f stages] {
+            set key [list [dict get $s stage] [dict get $s edge]]
+            if {![dict exists $worst $key] || [dict get $s delay] > [dict get $worst $key delay]} {
+                dict set worst $key [dict merge $s [list state $st]]
+            }
+        }
+    }
+    dict set fig worst [dict values $worst]
+    foreach e {r f} {
+        set sum 0.0
+        for {set k 1} {$k <= $nstages} {incr k} { set sum [expr {$sum + [dict get $worst [list $k $e] delay]}] }
+        dict set fig delay_$e [expr {$sum / $nstages}]
+        set en {}
+        dict for {st f} $perstate { lappend en [dict get $f energy_$e] }
+        dict set fig energy_$e [expr {[tcl::mathop::+ {*}$en] / [llength $en]}]
+    }
+    dict set fig delay_mean [expr {([dict get $fig delay_r] + [dict get $fig delay_f]) / 2}]
+    dict set fig energy_mean [expr {([dict get $fig energy_r] + [dict get $fig energy_f]) / 2}]
+    # per cell, by the edge of its own output pin: mean over the stages it occupies
+    set percell {}
+    foreach s [dict get $fig worst] {
+        dict lappend percell [dict get $s cell] [list [dict get $s out_edge] [dict get $s delay]]
+    }
+    dict for {cell l} $percell {
+        foreach dir {rise fall} {
+            set v {}
+            foreach x $l { if {[lindex $x 0] eq $dir} { lappend v [lindex $x 1] } }
+            dict set fig cells $cell $dir [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
+        }
+        dict set fig cells $cell ratio [expr {[dict get $fig cells $cell rise] / [dict get $fig cells $cell fall]}]
+    }
+    return $fig
+}
+
+# ---- main --------------------------------------------------------------------
+set t0 [clock milliseconds]
+set cells {}
+foreach ch $chains { foreach c [zr::chain_cells $ch] { if {$c ni $cells} { lappend cells $c } } }
+set netlists {}
+set celldata {}
+if {[catch {
+    foreach cell $cells {
+        set net [zr::extract $cell [zr::workdir ext]]
+        dict set netlists $cell $net
+        lassign [zr::mag_size [zr::layout $cell]] w h how
+        dict set celldata $cell [dict create width $w height $h area [expr {$w * $h}] \
+            bbox $how fets [zr::count_fets $net $cell] netlist $net]
+        puts [format "extracted %-28s %5.2f x %4.2f um, %d transistors" $cell $w $h [dict get $celldata $cell fets]]
+    }
+} err]} { zr::die 2 "bench: $err" }
+set t_ext [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+# a chain whose deck (netlists stamped in it) is unchanged and ran is not run again
+set decks {}
+set torun {}
+foreach ch $chains {
+    foreach co $corners {
+        foreach st [dict keys $zr::states] {
+            set dir [zr::workdir chain $ch $co $st]
+            set text [zr::chain_deck $ch $co $netlists $st]
+            set deck [file join $dir chain.spice]
+            dict set decks $deck [list $ch $co $st]
+            if {[zr::deck_done $dir chain $text]} { puts "unchanged: $ch $co $st"; continue }
+            file delete -force $dir
+            zr::write_deck $dir chain $text
+            lappend torun $deck
+        }
+    }
+}
+set codes [zr::run_decks $torun $jobs]
+foreach deck [dict keys $decks] { if {$deck ni $torun} { dict set codes $deck 0 } }
+set figures [dict create]
+set perstate {}
+set bad 0
+dict for {deck what} $decks {
+    lassign $what ch co st
+    if {[dict get $codes $deck] != 0} { puts stderr "ngspice failed on $deck (see its .log)"; incr bad; continue }
+    if {[catch {dict set perstate $ch $co $st [zr::state_figures $ch $co [zr::read_results $deck]]} err]} {
+        puts stderr "bench: $err"; incr bad
+    }
+}
+if {!$bad} {
+    dict for {ch bycorner} $perstate {
+        dict for {co states} $bycorner {
+            set f [zr::chain_figures $ch $co $states]
+            dict set figures chains $ch $co $f
+            puts [format "%-14s %-13s rise %6.1f ps  fall %6.1f ps  energy %5.1f fJ/bit" $ch $co \
+                      [expr {[dict get $f delay_r] * 1e12}] [expr {[dict get $f delay_f] * 1e12}] \
+                      [expr {[dict get $f energy_mean] * 1e15}]]
+        }
+    }
+}
+if {$bad} { zr::die 2 "bench: $bad run(s) failed" }
+dict set figures cells $celldata
+dict set figures bench [dict create t_edge $zr::t_edge half $zr::half slew $zr::ramp_slew stages $zr::nstages]
+dict set figures run [dict create extract_s $t_ext total_s [expr {([clock milliseconds] - $t0) / 1000.0}] jobs $jobs]
+file mkdir [file dirname $out]
+set f [open $out w]; puts $f $figures; close $f
+puts [format "figures -> %s (%.1f s, extraction %.1f s)" $out [dict get $figures run total_s] $t_ext]

@@ -1,0 +1,468 @@
+# tcl/report/crosscheck.tcl -- checks every figure of a carry report by other means.
+#   tclsh tcl/report/crosscheck.tcl ?-j JOBS? ?-work DIR? ?-cache DIR? REPORT.md
+# - delays, output slews, loads, per-cell ratios and energies: a single-stage bench of
+#   the same extraction (build/report/ext), written and measured independently of
+#   bench.tcl (its own deck; waveforms written by ngspice and measured here, energy by
+#   trapezoidal integration of the supply current in Tcl).  Stage k of a chain becomes
+#   one DUT with its own supply, loaded by the next two cells of the chain and driven
+#   through up to two driver cells of the preceding stages from an ideal ramp of the
+#   report's input slew of the first driver's stage (deck_for).
+# - waveforms of an identical deck (same slews, same netlists stamped in it) in the
+#   -cache DIR or the work folder are read instead of simulating again (the
+#   damaged-copy tests reuse the run of make report).
+# - our cells also against our Liberty (build/views/zocarry__<corner>.lib, else lib/)
+#   at each stage's input slew and load as the report gives them.
+# - area against the LEF SIZE (kit LEF; build/views/zocarry.lef, else lib/zocarry.lef),
+#   transistor counts against the kit CDL and our hand schematics.
+# Exit 0 all within tolerance, 1 a figure is out of tolerance, 2 set-up error, 3 nokit.
+source [file join [file dirname [info script]] lib.tcl]
+zc::require_kit
+
+# Tolerances: zr::xc_tol (lib.tcl), relative or an absolute floor for small values.
+# - Single-stage benches (deck_for) reproduce each chain stage's drive and load; on
+#   the kit cells and ours they agree with the chain to 0.21 % (delays), 0.84 %
+#   (slews), 0.15 % (loads), 0.14 % (energies), 0.13 % (ratios).  The limits (2 %,
+#   3 %, 2 %, 2 %, 2 %) are 3x those or more, and far below what a damaged figure
+#   moves: a factor 2 is 50-100 %; a swapped rise/fall moves a figure by
+#   |rise - fall| / fall, 9.3 % on the closest chain here (fahcon/fahcin, tt), 17 %
+#   on ours.
+#   The same benches with a bare ideal ramp (no driver cells) were 3-12 % fast on
+#   the slow stages, and their output slews 16 %: the ramp shape, not the slew, is
+#   what a table lookup misses.
+# - Our Liberty (ideal-ramp tables, interpolated) against a stage driven by a real
+#   cell waveform: delays 15 % or 4 ps (that 12 % ramp-shape effect plus 3 % for the
+#   table interpolation), transitions 20 % or 4 ps (16 % plus 3 %, rounded up); both
+#   still well inside a factor 2.  Compared in the data state the report marks as the worse,
+#   since the Liberty holds the worst side-input state (the even cell's COUT_N fall
+#   is 17 % apart between A=1 B=0 and A=0 B=1).  Measured: -5.8 % .. +10.1 %.
+# - Area against the LEF SIZE: 0.001 um2 (the report prints 4 decimals); transistor
+#   counts exactly.
+namespace eval xc {
+    foreach {k v} $zr::xc_tol { variable tol_$k [lindex $v 0]; variable abs_$k [lindex $v 1] }
+    variable checks 0
+    variable fails 0
+    variable worst {}
+}
+
+set jobs 2
+set work ""
+set cache ""
+set report ""
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    switch -- $a {
+        -j { set jobs [lindex $argv [incr i]] }
+        -work { set work [file normalize [lindex $argv [incr i]]] }
+        -cache { set cache [file normalize [lindex $argv [incr i]]] }
+        default { set report $a }
+    }
+}
+if {$report eq "" || ![file readable $report]} { zr::die 2 "usage: crosscheck.tcl ?-j N? ?-work DIR? ?-cache DIR? REPORT.md" }
+if {$work eq ""} { set work [zr::workdir crosscheck] }
+set tables [zr::read_tables $report]
+foreach t {carry_delay cell_ratio stages cells} {
+    if {![dict exists $tables $t] || [llength [dict get $tables $t]] == 0} { zr::die 2 "report $report has no table $t" }
+}
+
+# Compare REPORTED (as printed, in UNIT) with the independent value VAL (SI).
+proc xc::cmp {what reported val unit rel {absfloor 0}} {
+    variable checks; variable fails; variable worst
+    incr checks
+    set scale [dict get {ps 1e-12 fJ 1e-15 fF 1e-15 um2 1 "" 1} $unit]
+    if {![string is double -strict $reported]} {
+        puts "FAIL $what: reported '$reported' is not a number"; incr fails; return
+    }
+    set rep [expr {$reported * $scale}]
+    set dev [expr {abs($rep - $val)}]
+    set lim [expr {max($rel * abs($val), $absfloor)}]
+    set pct [expr {$val != 0 ? 100.0 * ($rep - $val) / abs($val) : 0.0}]
+    # margin used: deviation / limit
+    set use [expr {$lim > 0 ? $dev / $lim : ($dev > 0 ? 1e9 : 0)}]
+    if {$worst eq "" || $use > [lindex $worst 0]} { set worst [list $use $what] }
+    set msg [format "%s: report %s %s, check %.4g %s (%+.2f %%, limit %.3g %s)" $what $reported $unit \
+        [expr {$val / $scale}] $unit $pct [expr {$lim / $scale}] $unit]
+    if {$dev > $lim} { puts "FAIL $msg"; incr fails } else { puts "ok   $msg" }
+}
+
+# ---- area and transistor counts ------------------------------------------------
+proc lef_sizes {lef} {
+    set f [open $lef]; set lines [split [read $f] \n]; close $f
+    set out {}; set macro ""
+    foreach l $lines {
+        if {[regexp {^\s*MACRO\s+(\S+)} $l -> macro]} continue
+        if {$macro ne "" && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $l -> w h]} {
+            dict set out $macro [list $w $h]; set macro ""
+        }
+    }
+    return $out
+}
+proc first_file {args} { foreach f $args { if {[file readable $f]} { return $f } }; return "" }
+set kitlef [zc::hd lef sky130_fd_sc_hd.lef]
+set ourlef [first_file [file join $zc::build views zocarry.lef] [file join $zc::root lib zocarry.lef]]
+set sizes [lef_sizes $kitlef]
+if {$ourlef ne ""} { set sizes [dict merge $sizes [lef_sizes $ourlef]] }
+
+proc cdl_count {file cell} {
+    set f [open $file]; set text [read $f]; close $f
+    set n 0; set in 0
+    foreach l [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $l]} { set in 1; continue }
+        if {!$in} continue
+        if {[regexp -nocase {^\.ends} $l]} { return $n }
+        # M lines (CDL) or X lines of a sky130 fet (our schematics)
+        if {[regexp -nocase {^m\S*\s} $l] || [regexp -nocase {^x\S*\s.*\ssky130_fd_pr__[np]fet} $l]} { incr n }
+    }
+    error "no subckt $cell in $file"
+}
+foreach row [dict get $tables cells] {
+    set cell [dict get $row cell]
+    if {![dict exists $sizes $cell]} { puts "FAIL area of $cell: no LEF SIZE for it (ours: make views)"; incr xc::fails; continue }
+    lassign [dict get $sizes $cell] w h
+    xc::cmp "area $cell (LEF SIZE $w x $h)" [dict get $row area_um2] [expr {$w * $h}] um2 $xc::tol_area $xc::abs_area
+    set ref [expr {[zr::is_ours $cell] ? [file join $zc::root cells $cell schematic.spice] : [zc::hd cdl sky130_fd_sc_hd.cdl]}]
+    set n [cdl_count $ref $cell]
+    incr xc::checks
+    if {[dict get $row transistors] ne $n} {
+        puts "FAIL transistors $cell: report [dict get $row transistors], [file tail $ref] $n"; incr xc::fails
+    } else { puts "ok   transistors $cell: $n ([file tail $ref])" }
+}
+
+# ---- single-stage benches ------------------------------------------------------
+# Stage rows of the report: dict chain -> corner -> state -> {k edge} -> row
+set stagerows {}
+foreach r [dict get $tables stages] {
+    set e [expr {[dict get $r carry] eq "rise" ? "r" : "f"}]
+    if {![dict exists $zr::states [dict get $r state]]} { zr::die 2 "unknown data state [dict get $r state] in the report" }
+    dict set stagerows [dict get $r chain] [dict get $r corner] [dict get $r state] [list [dict get $r stage] $e] $r
+}
+
+# Cell of stage K of CHAIN, and the polarity of the node feeding stage K.
+proc cell_at {chain k} { zr::stage_cell $chain $k }
+proc pol_into {chain k} {
+    set p 0
+    for {set i 1} {$i < $k} {incr i} { set p [expr {$p ^ [dict get $zr::carry_pins [cell_at $chain $i] invert]}] }
+    return $p
+}
+
+proc netlist_of {cell} {
+    set n [file join [zr::workdir ext] $cell $cell.rc.spice]
+    if {![file readable $n]} { zr::die 2 "no extraction $n: run the bench (make report) first" }
+    return $n
+}
+
+# Connect instance NAME of CELL: carry in IN, carry out OUT, supply SUP.
+proc inst {name cell in out sup state} {
+    set pins [dict get $zr::carry_pins $cell]
+    set conn {}
+    foreach p [zr::subckt_ports [netlist_of $cell] $cell] {
+        switch -- $p {
+            VPWR - VPB { lappend conn $sup }
+            VGND - VNB { lappend conn 0 }
+            SUM { lappend conn ${name}_sum }
+            default {
+                if {$p eq [dict get $pins in]} { lappend conn $in
+                } elseif {$p eq [dict get $pins out]} { lappend conn $out
+                } elseif {[dict exists $zr::states $state $p]} { lappend conn [expr {[dict get $zr::states $state $p] ? "vhigh" : 0}]
+                } else { error "$cell: port $p" }
+            }
+        }
+    }
+    return "X$name [join $conn] $cell"
+}
+
+# Stimulus (ns): carry rises at t_rise, falls win later; each edge measured over win,
+# long enough for the supply current's tail (at ss fa_1 draws 0.3 uA 2.5 ns after
+# its edge): 4 ns at tt, 6 ns at ss and by default.
+set windows {tt_025C_1v80 4.0 ss_100C_1v60 6.0}
+set t_rise 0.5
+proc set_window {corner} {
+    global windows t_rise t_fall t_stop win
+    set win [expr {[dict exists $windows $corner] ? [dict get $windows $corner] : 6.0}]
+    set t_fall [expr {$t_rise + $win}]
+    set t_stop [expr {$t_rise + 2 * $win}]
+}
+
+# PWL of an ideal carry ramp into stage K of CHAIN with the report's input slews of
+# that stage (rising and falling carry), in the polarity of the node feeding it.
+proc ramp {chain k rows vdd node} {
+    global t_rise t_fall
+    set sr [expr {[dict get $rows [list $k r] slew_in_ps] * 1e-3 / 0.6}]
+    set sf [expr {[dict get $rows [list $k f] slew_in_ps] * 1e-3 / 0.6}]
+    set lo 0; set hi $vdd
+    if {[pol_into $chain $k]} { set lo $vdd; set hi 0 }
+    format "Vin_%s %s 0 PWL(0 %g %gn %g %gn %g %gn %g %gn %g)" $node $node $lo \
+        $t_rise $lo [expr {$t_rise + $sr}] $hi $t_fall $hi [expr {$t_fall + $sf}] $lo
+}
+
+# One bench per stage K: the DUT (cell of stage K) with its own supply, loaded by
+# the next cell of the chain, whose output is loaded by the cell after it (as in the
+# chain; the cell after the last stage is unloaded).  The DUT's input waveform is
+# shaped as in the chain by up to two driver cells of the preceding stages' types,
+# the first of them driven by an ideal ramp of the report's input slew of its stage
+# (stage 1 itself takes the ideal ramp, as in the chain).  A single driver left the
+# slow stages of the alternating chains 3-4 % fast (ramp shape), two leave < 1 %.
+set drive_depth 2
+proc deck_for {chain corner state rows} {
+    global t_stop
+    set_window $corner
+    set c [zr::corner $corner]; set vdd [dict get $c vdd]
+    set L [list "* single-stage cross-check benches: $chain at $corner, [dict get $zr::states $state]" [zr::model_lines $corner]]
+    set cells {}
+    for {set k 1} {$k <= $zr::nstages + 1} {incr k} { lappend cells [cell_at $chain $k] }
+    foreach cell [lsort -unique $cells] {
+        set n [netlist_of $cell]
+        lappend L ".include \"$n\""
+    }
+    # a cached run is reused only for the same netlists and models
+    lappend L [zr::stamp [list {*}[lmap x [lsort -unique $cells] {netlist_of $x}] [zc::kit libs.tech combined sky130.lib.spice]]]
+    lappend L ".temp [dict get $c temp]" "Vhigh vhigh 0 $vdd"
+    set vecs {}
+    for {set k 1} {$k <= $zr::nstages} {incr k} {
+        lappend L "Vdut$k s${k}_vdd 0 $vdd" "Vaux$k s${k}_aux 0 $vdd"
+        set first [expr {max(1, $k - $::drive_depth)}]
+        lappend L [ramp $chain $first $rows $vdd s${k}_d$first]
+        for {set j $first} {$j < $k} {incr j} {
+            set to [expr {$j + 1 == $k ? "s${k}_in" : "s${k}_d[expr {$j + 1}]"}]
+            lappend L [inst s${k}_drv$j [cell_at $chain $j] s${k}_d$j $to s${k}_aux $state]
+        }
+        if {$first == $k} { lappend L "Vtie$k s${k}_d$k s${k}_in 0" }
+        lappend L [inst s${k}_dut [cell_at $chain $k] s${k}_in s${k}_o s${k}_vdd $state]
+        lappend L "Vsns$k s${k}_o s${k}_out 0"
+        set next [expr {$k + 1}]
+        set nout [expr {$next <= $zr::nstages ? "s${k}_n2" : "s${k}_nfloat"}]
+        lappend L [inst s${k}_l1 [cell_at $chain $next] s${k}_out $nout s${k}_aux $state]
+        if {$next <= $zr::nstages} { lappend L [inst s${k}_l2 [cell_at $chain [expr {$next + 1}]] s${k}_n2 s${k}_n3 s${k}_aux $state] }
+        lappend vecs v(s${k}_in) v(s${k}_out) i(vsns$k) i(vdut$k)
+    }
+    # 10 ps max step: delays within 0.3 ps of a 2 ps step, far inside the tolerances
+    lappend L ".option klu" ".control" "set wr_singlescale" "set wr_vecnames" \
+        "tran 1p ${t_stop}n 0 10p" "wrdata waves.txt [join $vecs]" "echo DECK DONE" "quit" ".endc" ".end"
+    join $L \n
+}
+
+# Waveform columns: dict name -> list
+proc read_waves {file} {
+    set f [open $file]; set lines [split [string trim [read $f]] \n]; close $f
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set cols {}
+    foreach n $names { dict set cols $n {} }
+    foreach l [lrange $lines 1 end] {
+        foreach n $names v [regexp -all -inline {\S+} $l] { dict lappend cols $n $v }
+    }
+    return $cols
+}
+proc col {w name} {
+    foreach k [dict keys $w] { if {[string equal -nocase $k $name]} { return [dict get $w $k] } }
+    error "no waveform $name (have [dict keys $w])"
+}
+# first time after T0 that Y crosses LVL in direction DIR (rise|fall), linear interpolation
+proc xing {t y lvl dir t0} {
+    set n [llength $t]
+    for {set i 1} {$i < $n} {incr i} {
+        set ta [lindex $t [expr {$i - 1}]]; set tb [lindex $t $i]
+        if {$tb < $t0} continue
+        set a [lindex $y [expr {$i - 1}]]; set b [lindex $y $i]
+        if {($dir eq "rise" && $a < $lvl && $b >= $lvl) || ($dir eq "fall" && $a > $lvl && $b <= $lvl)} {
+            return [expr {$ta + ($lvl - $a) * ($tb - $ta) / ($b - $a)}]
+        }
+    }
+    error "no $dir crossing of $lvl after $t0"
+}
+# trapezoidal integral of Y over [T0, T1] and the mean of Y over [T1-1ns, T1]
+proc integ {t y t0 t1} {
+    set s 0.0
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set ta [lindex $t [expr {$i - 1}]]; set tb [lindex $t $i]
+        if {$tb <= $t0 || $ta >= $t1} continue
+        set a [lindex $y [expr {$i - 1}]]; set b [lindex $y $i]
+        # clip the segment to the window
+        set ca [expr {max($ta, $t0)}]; set cb [expr {min($tb, $t1)}]
+        set ya [expr {$a + ($b - $a) * ($ca - $ta) / ($tb - $ta)}]
+        set yb [expr {$a + ($b - $a) * ($cb - $ta) / ($tb - $ta)}]
+        set s [expr {$s + 0.5 * ($ya + $yb) * ($cb - $ca)}]
+    }
+    return $s
+}
+
+# Independent figures of one chain and corner: dict {k e} -> {delay slew_out load energy}
+proc measure {chain corner w} {
+    global t_rise t_fall win
+    set_window $corner
+    set vdd [dict get [zr::corner $corner] vdd]
+    set t [col $w time]
+    set out {}
+    for {set k 1} {$k <= $zr::nstages} {incr k} {
+        set pin [pol_into $chain $k]
+        set pout [expr {$pin ^ [dict get $zr::carry_pins [cell_at $chain $k] invert]}]
+        set vin [col $w v(s${k}_in)]; set vout [col $w v(s${k}_out)]
+        set isns [col $w i(vsns$k)]; set idd [col $w i(vdut$k)]
+        foreach e {r f} t0 [list $t_rise $t_fall] {
+            set w0 [expr {($t0 - 0.2) * 1e-9}]; set w1 [expr {$w0 + $win * 1e-9}]
+            set din [expr {(($e eq "r") ^ $pin) ? "rise" : "fall"}]
+            set dout [expr {(($e eq "r") ^ $pout) ? "rise" : "fall"}]
+            set d [expr {[xing $t $vout [expr {0.5 * $vdd}] $dout $w0] - [xing $t $vin [expr {0.5 * $vdd}] $din $w0]}]
+            set s [expr {abs([xing $t $vout [expr {0.8 * $vdd}] $dout $w0] - [xing $t $vout [expr {0.2 * $vdd}] $dout $w0])}]
+            set sin [expr {abs([xing $t $vin [expr {0.8 * $vdd}] $din $w0] - [xing $t $vin [expr {0.2 * $vdd}] $din $w0])}]
+            set q [expr {abs([integ $t $isns $w0 $w1]) / $vdd}]
+            set static [expr {[integ $t $idd [expr {$w1 - 1e-9}] $w1] / 1e-9}]
+            set en [expr {-([integ $t $idd $w0 $w1] - $static * ($w1 - $w0)) * $vdd}]
+            dict set out [list $k $e] [dict create delay $d slew_in $sin slew_out $s load $q energy $en out_edge $dout]
+        }
+    }
+    return $out
+}
+
+# ---- run the benches -----------------------------------------------------------
+set decks {}
+set waves {}
+dict for {chain bycorner} $stagerows {
+    if {![dict exists $zr::chains $chain]} { zr::die 2 "unknown chain $chain in the report" }
+    dict for {corner bystate} $bycorner {
+      dict for {state rows} $bystate {
+        if {[catch {deck_for $chain $corner $state $rows} text]} { zr::die 2 "crosscheck: $text" }
+        # an identical deck already simulated in the cache folder (same slews, same
+        # netlists): read its waveforms instead of simulating again
+        # (the work folder itself is the cache when none is given)
+        set reused 0
+        foreach c [list $cache $work] {
+            set cdir [file join $c $chain $corner $state]
+            if {$c ne "" && [file readable $cdir/waves.txt] && [zr::deck_done $cdir single $text]} {
+                puts "reusing $cdir/waves.txt"
+                dict set waves $chain $corner $state $cdir/waves.txt
+                set reused 1
+                break
+            }
+        }
+        if {$reused} continue
+        set dir [file join $work $chain $corner $state]
+        file delete -force $dir
+        set deck [zr::write_deck $dir single $text]
+        dict set decks $deck [list $chain $corner $state]
+        dict set waves $chain $corner $state $dir/waves.txt
+      }
+    }
+}
+set codes [zr::run_decks [dict keys $decks] $jobs]
+dict for {deck what} $decks {
+    if {[dict get $codes $deck] != 0} { zr::die 2 "ngspice failed on $deck" }
+}
+set sims {}
+dict for {chain bycorner} $waves {
+    dict for {corner bystate} $bycorner {
+        dict for {state file} $bystate {
+            if {[catch {dict set sims $chain $corner $state [measure $chain $corner [read_waves $file]]} err]} {
+                zr::die 2 "crosscheck $chain $corner $state: $err"
+            }
+        }
+    }
+}
+
+# ---- compare -------------------------------------------------------------------
+proc mean {l} { expr {[tcl::mathop::+ {*}$l] / double([llength $l])} }
+dict for {chain bycorner} $stagerows {
+    dict for {corner bystate} $bycorner {
+        set tag "$chain $corner"
+        # every stage row of every data state
+        dict for {state rows} $bystate {
+            set sim [dict get $sims $chain $corner $state]
+            dict for {key row} $rows {
+                lassign $key k e
+                set s [dict get $sim $key]
+                set edge [expr {$e eq "r" ? "rise" : "fall"}]
+                set what "$tag $state stage $k carry $edge"
+                if {[lindex [dict get $row output] end] ne [dict get $s out_edge]} {
+                    puts "FAIL $what: output edge '[dict get $row output]', bench gives [dict get $s out_edge]"
+                    incr xc::fails
+                }
+                xc::cmp "$what delay" [dict get $row delay_ps] [dict get $s delay] ps $xc::tol_delay $xc::abs_delay
+                xc::cmp "$what output slew" [dict get $row slew_out_ps] [dict get $s slew_out] ps $xc::tol_slew $xc::abs_slew
+                xc::cmp "$what load" [dict get $row load_fF] [dict get $s load] fF $xc::tol_load $xc::abs_load
+            }
+        }
+        # the worse state per stage and edge, where the bench tells the states apart
+        set worst {}
+        set states [dict keys $bystate]
+        for {set k 1} {$k <= $zr::nstages} {incr k} {
+            foreach e {r f} {
+                set ds [lmap st $states {dict get $sims $chain $corner $st [list $k $e] delay}]
+                set dmax [tcl::mathfunc::max {*}$ds]
+                set wst [lindex $states [lsearch -exact $ds $dmax]]
+                dict set worst [list $k $e] [list $dmax $wst [dict get $sims $chain $corner $wst [list $k $e] out_edge]]
+                if {$dmax - [tcl::mathfunc::min {*}$ds] > $xc::tol_delay * $dmax} {
+                    incr xc::checks
+                    set flag [dict get $bystate $wst [list $k $e] worst]
+                    if {$flag ne "yes"} { puts "FAIL $tag stage $k carry $e: the report does not mark $wst as the worse state"; incr xc::fails }
+                }
+            }
+        }
+        # chain means and energies
+        foreach r [dict get $tables carry_delay] {
+            if {[dict get $r chain] ne $chain || [dict get $r corner] ne $corner} continue
+            set dr [mean [lmap k {1 2 3 4} {lindex [dict get $worst [list $k r]] 0}]]
+            set df [mean [lmap k {1 2 3 4} {lindex [dict get $worst [list $k f]] 0}]]
+            set er [mean [lmap st $states {mean [lmap k {1 2 3 4} {dict get $sims $chain $corner $st [list $k r] energy}]}]]
+            set ef [mean [lmap st $states {mean [lmap k {1 2 3 4} {dict get $sims $chain $corner $st [list $k f] energy}]}]]
+            xc::cmp "$tag mean rising-carry delay" [dict get $r rise_ps] $dr ps $xc::tol_delay $xc::abs_delay
+            xc::cmp "$tag mean falling-carry delay" [dict get $r fall_ps] $df ps $xc::tol_delay $xc::abs_delay
+            xc::cmp "$tag mean per-bit delay" [dict get $r mean_ps] [expr {($dr + $df) / 2}] ps $xc::tol_delay $xc::abs_delay
+            xc::cmp "$tag energy per rising carry" [dict get $r energy_rise_fJ] $er fJ $xc::tol_energy $xc::abs_energy
+            xc::cmp "$tag energy per falling carry" [dict get $r energy_fall_fJ] $ef fJ $xc::tol_energy $xc::abs_energy
+            xc::cmp "$tag energy per carry edge" [dict get $r energy_mean_fJ] [expr {($er + $ef) / 2}] fJ $xc::tol_energy $xc::abs_energy
+        }
+        # per cell, by its output pin's edge
+        foreach r [dict get $tables cell_ratio] {
+            if {[dict get $r corner] ne $corner} continue
+            set cell [dict get $r cell]
+            set ks {}
+            for {set k 1} {$k <= $zr::nstages} {incr k} { if {[cell_at $chain $k] eq $cell} { lappend ks $k } }
+            if {![llength $ks]} continue
+            set rise {}; set fall {}
+            foreach k $ks { foreach e {r f} { lassign [dict get $worst [list $k $e]] d - dir; lappend $dir $d } }
+            set mr [mean $rise]; set mf [mean $fall]
+            xc::cmp "$cell $corner output rise" [dict get $r out_rise_ps] $mr ps $xc::tol_delay $xc::abs_delay
+            xc::cmp "$cell $corner output fall" [dict get $r out_fall_ps] $mf ps $xc::tol_delay $xc::abs_delay
+            xc::cmp "$cell $corner rise/fall ratio" [dict get $r ratio] [expr {$mr / $mf}] "" $xc::tol_ratio $xc::abs_ratio
+        }
+    }
+}
+
+# ---- our cells against our Liberty ----------------------------------------------
+set libsrc [file join $zc::root tcl liberty liberty.tcl]
+foreach corner [dict keys $zc::corners] {
+    if {![dict exists $stagerows zocarry $corner]} continue
+    set lib [first_file [file join $zc::build views zocarry__$corner.lib] [file join $zc::root lib zocarry__$corner.lib]]
+    if {$lib eq ""} { puts "FAIL no Liberty zocarry__$corner.lib for our cells (make views)"; incr xc::fails; continue }
+    if {![llength [info commands liberty::read]]} { source $libsrc }
+    set L [liberty::read $lib]
+    # the lookups below are in ns and pF
+    lassign [liberty::complex $L capacitive_load_unit] cnum cunit
+    if {[liberty::attr $L time_unit] ne "1ns" || $cnum != 1 || [string tolower $cunit] ne "pf"} {
+        zr::die 2 "$lib: units [liberty::attr $L time_unit] / [liberty::complex $L capacitive_load_unit], expected 1ns / 1pf"
+    }
+    # each stage and edge in the state the report marks as the worse (the Liberty
+    # holds the worst side-input state)
+    set rowsw {}
+    dict for {state rows} [dict get $stagerows zocarry $corner] {
+        dict for {key row} $rows { if {[dict get $row worst] eq "yes"} { dict set rowsw $key [dict merge $row [list state $state]] } }
+    }
+    dict for {key row} $rowsw {
+        lassign $key k e
+        set cell [cell_at zocarry $k]
+        set pins [dict get $zr::carry_pins $cell]
+        set edge [lindex [dict get $row output] end]
+        set arcs [liberty::timings [liberty::pin [liberty::cell $L $cell] [dict get $pins out]] [dict get $pins in]]
+        if {[llength $arcs] != 1} { puts "FAIL $cell: [llength $arcs] timing arcs [dict get $pins in]->[dict get $pins out] in $lib"; incr xc::fails; continue }
+        set arc [lindex $arcs 0]
+        set slew [expr {[dict get $row slew_in_ps] * 1e-3}]
+        set load [expr {[dict get $row load_fF] * 1e-3}]
+        set d [liberty::lookup_at [liberty::table [liberty::group $arc cell_$edge]] $slew $load]
+        set tr [liberty::lookup_at [liberty::table [liberty::group $arc ${edge}_transition]] $slew $load]
+        set what "zocarry $corner [dict get $row state] stage $k ($cell [dict get $pins out] $edge, slew [dict get $row slew_in_ps] ps, load [dict get $row load_fF] fF) vs Liberty"
+        xc::cmp "$what delay" [dict get $row delay_ps] [expr {$d * 1e-9}] ps $xc::tol_liberty $xc::abs_liberty
+        xc::cmp "$what transition" [dict get $row slew_out_ps] [expr {$tr * 1e-9}] ps $xc::tol_liberty_slew $xc::abs_liberty_slew
+    }
+}
+
+puts [format "crosscheck: %d figures checked, %d out of tolerance; closest to its limit: %s (%.0f %% of the limit)" \
+    $xc::checks $xc::fails [lindex $xc::worst 1] [expr {100 * [lindex $xc::worst 0]}]]
+exit [expr {$xc::fails ? 1 : 0}]

@@ -1,0 +1,219 @@
+# tcl/report/write.tcl -- the carry report and UNMET.md from the bench's figures.
+#   tclsh tcl/report/write.tcl ?FIGURES.tcl? ?REPORT.md? ?UNMET.md?
+# Defaults: build/report/figures.tcl -> reports/carry.md and UNMET.md (repo root).
+# Deterministic: fixed formats, no dates, no paths.  Exit 0 written, 2 set-up error.
+source [file join [file dirname [info script]] lib.tcl]
+
+lassign $argv figfile repfile unmetfile
+if {$figfile eq ""} { set figfile [zr::workdir figures.tcl] }
+if {$repfile eq ""} { set repfile [file join $zc::root reports carry.md] }
+if {$unmetfile eq ""} { set unmetfile [file join $zc::root UNMET.md] }
+if {![file readable $figfile]} { zr::die 2 "no figures $figfile: run tcl/report/bench.tcl" }
+set f [open $figfile]; set fig [read $f]; close $f
+
+set ps {x {zr::fmt [expr {$x * 1e12}] 1}}
+set fj {x {zr::fmt [expr {$x * 1e15}] 2}}
+set ff {x {zr::fmt [expr {$x * 1e15}] 2}}
+set corners [dict keys $zc::corners]
+set tt [lindex $corners 0]
+set chains [dict keys [dict get $fig chains]]
+
+# the carry pin whose edge a stage row names
+proc out_pin {cell} { dict get $zr::carry_pins $cell out }
+proc in_pin {cell} { dict get $zr::carry_pins $cell in }
+
+# ---- tables --------------------------------------------------------------
+set rows {}
+foreach ch $chains {
+    foreach co $corners {
+        if {![dict exists $fig chains $ch $co]} continue
+        set x [dict get $fig chains $ch $co]
+        lappend rows [list $ch $co [apply $ps [dict get $x delay_r]] [apply $ps [dict get $x delay_f]] \
+            [apply $ps [dict get $x delay_mean]] [apply $fj [dict get $x energy_r]] \
+            [apply $fj [dict get $x energy_f]] [apply $fj [dict get $x energy_mean]]]
+    }
+}
+set t_delay [zr::table_lines {chain corner rise_ps fall_ps mean_ps energy_rise_fJ energy_fall_fJ energy_mean_fJ} $rows]
+
+set rows {}
+foreach ch $chains {
+    foreach co $corners {
+        if {![dict exists $fig chains $ch $co]} continue
+        dict for {cell r} [dict get $fig chains $ch $co cells] {
+            lappend rows [list $cell $co [out_pin $cell] [apply $ps [dict get $r rise]] \
+                [apply $ps [dict get $r fall]] [zr::fmt [dict get $r ratio] 3]]
+        }
+    }
+}
+set t_ratio [zr::table_lines {cell corner output out_rise_ps out_fall_ps ratio} $rows]
+
+set rows {}
+foreach ch $chains {
+    foreach co $corners {
+        if {![dict exists $fig chains $ch $co]} continue
+        set worst {}
+        foreach w [dict get $fig chains $ch $co worst] {
+            dict set worst [list [dict get $w stage] [dict get $w edge]] [dict get $w state]
+        }
+        dict for {st f} [dict get $fig chains $ch $co states] {
+          foreach s [dict get $f stages] {
+            set cell [dict get $s cell]
+            set isworst [expr {[dict get $worst [list [dict get $s stage] [dict get $s edge]]] eq $st ? "yes" : "no"}]
+            lappend rows [list $ch $co $st [dict get $s stage] [zr::short $cell] \
+                [expr {[dict get $s edge] eq "r" ? "rise" : "fall"}] \
+                "[out_pin $cell] [dict get $s out_edge]" \
+                [apply $ps [dict get $s delay]] [apply $ps [dict get $s slew_in]] \
+                [apply $ps [dict get $s slew_out]] [apply $ff [dict get $s load]] $isworst]
+          }
+        }
+    }
+}
+set t_stages [zr::table_lines {chain corner state stage cell carry output delay_ps slew_in_ps slew_out_ps load_fF worst} $rows]
+
+set rows {}
+dict for {cell c} [dict get $fig cells] {
+    lappend rows [list $cell [zr::fmt [dict get $c width] 2] [zr::fmt [dict get $c height] 2] \
+        [zr::fmt [dict get $c area] 4] [dict get $c fets]]
+}
+set t_cells [zr::table_lines {cell width_um height_um area_um2 transistors} $rows]
+
+# ---- targets (spec/targets.tcl) ---------------------------------------------
+set tg $zc::targets
+set targets {}
+proc chain_val {ch co key} {
+    global fig
+    if {![dict exists $fig chains $ch $co]} { return "" }
+    dict get $fig chains $ch $co $key
+}
+foreach cell $zc::cells {
+    foreach co $corners {
+        set r ""
+        if {[dict exists $fig chains zocarry $co cells $cell]} { set r [dict get $fig chains zocarry $co cells $cell ratio] }
+        set lim "[dict get $tg ratio_min] .. [dict get $tg ratio_max]"
+        if {$r eq ""} { lappend targets [list "carry rise/fall ratio" $lim "not measured" $co $cell 0]; continue }
+        set ok [expr {$r >= [dict get $tg ratio_min] && $r <= [dict get $tg ratio_max]}]
+        lappend targets [list "carry rise/fall ratio" $lim [zr::fmt $r 3] $co $cell $ok]
+    }
+}
+set ours [chain_val zocarry $tt delay_mean]
+foreach {ref key label} {fa_1 delay_vs_fa1 "fa_1" fahcon_fahcin delay_vs_fahc_pair "fahcon_1/fahcin_1 pair"} {
+    set refv [chain_val $ref $tt delay_mean]
+    if {$refv eq ""} { zr::die 2 "write: reference chain $ref at $tt is missing from $figfile" }
+    set lim [expr {[dict get $tg $key] * $refv}]
+    set limtxt "< [zr::fmt [expr {$lim * 1e12}] 1] ps ([dict get $tg $key] x $label [zr::fmt [expr {$refv * 1e12}] 1] ps)"
+    if {$ours eq ""} { lappend targets [list "mean per-bit carry delay" $limtxt "not measured" $tt "zocarry pair" 0]; continue }
+    lappend targets [list "mean per-bit carry delay" $limtxt "[zr::fmt [expr {$ours * 1e12}] 1] ps" $tt "zocarry pair" [expr {$ours < $lim}]]
+}
+set fa_area [dict get $fig cells sky130_fd_sc_hd__fa_1 area]
+foreach cell $zc::cells {
+    set lim "<= [zr::fmt [expr {[dict get $tg area_vs_fa1] * $fa_area}] 4] um2 ([dict get $tg area_vs_fa1] x fa_1)"
+    if {![dict exists $fig cells $cell]} { lappend targets [list "cell area" $lim "not measured" all $cell 0]; continue }
+    set a [dict get $fig cells $cell area]
+    lappend targets [list "cell area" $lim "[zr::fmt $a 4] um2" all $cell [expr {$a <= [dict get $tg area_vs_fa1] * $fa_area + 1e-9}]]
+}
+set rows {}
+set unmet {}
+foreach t $targets {
+    lassign $t what lim val co cell ok
+    lappend rows [list $what $cell $co $val $lim [expr {$ok ? "met" : "NOT MET"}]]
+    if {!$ok} { lappend unmet [list $what $lim $val $co $cell] }
+}
+set t_targets [zr::table_lines {figure cell corner measured target result} $rows]
+
+# ---- the report --------------------------------------------------------------
+set slew_ps [zr::fmt [expr {$zr::ramp_slew * 1000}] 0]
+set cornertxt {}
+foreach co $corners {
+    set c [dict get $zc::corners $co]
+    lappend cornertxt "$co ([dict get $c models] models, [dict get $c vdd] V, [dict get $c temp] C)"
+}
+proc tol_text {key unit scale} {
+    lassign [dict get $zr::xc_tol $key] rel abs
+    set t {}
+    if {$rel > 0} { lappend t "[zr::fmt [expr {$rel * 100}] 0] %" }
+    if {$abs > 0} { lappend t "[expr {$abs / $scale}] $unit" }
+    join $t " or "
+}
+set xctol "delays [tol_text delay ps 1e-12], slews [tol_text slew ps 1e-12], loads [tol_text load fF 1e-15],\n  energies [tol_text energy fJ 1e-15], ratios [tol_text ratio {} 1]"
+set libtol "delays [tol_text liberty ps 1e-12], transitions [tol_text liberty_slew ps 1e-12]"
+set text [string map [list @XCTOL@ $xctol @LIBTOL@ $libtol @AREATOL@ "[tol_text area um2 1]" @SLEW@ $slew_ps @CORNERS@ [join $cornertxt {; }] @N@ $zr::nstages \
+    @DELAY@ $t_delay @RATIO@ $t_ratio @STAGES@ $t_stages @CELLS@ $t_cells @TARGETS@ $t_targets \
+    @NUNMET@ [llength $unmet] @HALF@ [zr::fmt [dict get $fig bench half] 0] @EDGE@ [zr::fmt [dict get $fig bench t_edge] 0]] {# Carry report: ripple-chain bench
+
+Generated by `make report` (tcl/report/bench.tcl, tcl/report/write.tcl); checked by
+`tclsh tcl/report/crosscheck.tcl`. Do not edit: regenerate.
+
+## Bench
+- Every cell is Magic-extracted with R and C (tcl/signoff/extract.tcl `rc`) from its layout:
+  ours from build/cells, the kit's from copies of its .mag files. The same extraction
+  (nominal parasitics) is simulated at both corners: @CORNERS@.
+  spec/corners.tcl pairs ss with RC max; Magic extracts one parasitic set, so the ss
+  figures carry nominal wire R and C (optimistic in wiring, the same for every cell).
+- One chain per row: @N@ measured stages and one load stage of the next cell, abutted pin to
+  pin (no wire). Each chain runs in both data states that propagate the carry (A xor B = 1):
+  AB10 (A = 1, B = 0 in every bit) and AB01 (A = 0, B = 1), one ngspice process per chain,
+  corner and state, one thread. The carry input is an ideal ramp of @SLEW@ ps (20-80 %), rising
+  at @EDGE@ ns and falling @HALF@ ns later. SUM outputs are unloaded.
+- Delays at 50 % of the supply, slews 20-80 %.
+
+## Definitions
+- Carry c(k) is the carry out of bit k in true polarity (c(0) is the chain input).
+  A *rising carry* is c rising, a *falling carry* c falling, whatever the pin's polarity.
+- Per-bit delay of stage k: t50(output pin of stage k) - t50(carry pin into stage k), for the
+  rising and for the falling carry, in the worse of the two data states (`worst` in the stage
+  table: the cells are not symmetric in A and B, and the Liberty and an STA take the worse);
+  `rise_ps` / `fall_ps` are the means over the @N@ stages, `mean_ps` = (rise + fall) / 2, the
+  *mean per-bit carry delay*.
+- Alternating chains (zocarry, fahcon/fahcin): the even cell and fahcon_1 take the true carry
+  (CI) and give it inverted (COUT_N): a rising carry is a *falling* COUT_N there. The odd cell
+  and fahcin_1 take the inverted carry (CIN) and give it true (COUT): a rising carry is a
+  rising COUT with a falling CIN.
+- Ratio per cell (target): rise / fall delay of the cell's own output pin (COUT_N of the even
+  cell, COUT of the odd cell; COUT, X, COUT_N, COUT of the kit cells), means over the stages
+  the cell holds in its chain (even cell: stages 1 and 3; odd cell: stages 2 and 4), each
+  stage in its worse data state.
+- Energy per carry transition: supply energy (VPWR + VPB) of the @N@ measured stages over the
+  @HALF@ ns window from 0.2 ns before a carry edge, less their static power over the same time,
+  divided by @N@; the mean over the two data states.
+- load_fF: charge drawn by the next stage's carry pin during the edge, divided by the supply.
+- Area: the layout's abutment box (FIXED_BBOX of the .mag); transistors: devices in the
+  extracted netlist.
+
+## Cross-check (tcl/report/crosscheck.tcl; exit 1 if any figure is out of tolerance)
+- Every stage row (delay, output slew, load), every chain mean and energy, and every per-cell
+  rise/fall: a single-stage bench of the same extraction, with its own deck and its own
+  measurement (waveforms integrated in Tcl): the stage is driven through up to two driver cells
+  of the preceding stages from an ideal ramp of the report's input slew, and loaded by the next
+  two cells, as in the chain. Tolerances: @XCTOL@.
+- Our cells' stage delays and output slews: our Liberty (build/views, else lib/) looked up at
+  the stage's input slew and load as given here: @LIBTOL@ (an ideal-ramp table against a
+  real waveform).
+- Areas: the LEF SIZE (kit LEF, our zocarry.lef), @AREATOL@; transistor counts: the kit CDL
+  and our hand schematics, exactly.
+
+### carry_delay
+@DELAY@
+
+### cell_ratio
+@RATIO@
+
+### stages
+@STAGES@
+
+### cells
+@CELLS@
+
+### targets
+@TARGETS@
+
+@NUNMET@ target(s) not met: see UNMET.md.
+}]
+file mkdir [file dirname $repfile]
+set f [open $repfile w]; puts -nonewline $f $text; close $f
+
+set rows {}
+foreach u $unmet { lappend rows $u }
+set utext "# UNMET\n\nTargets of spec/targets.tcl that the ripple-chain figures (reports/carry.md) miss.\nGenerated by `make report`; one row per target not met.\n\n"
+append utext [zr::table_lines {figure target measured corner cell} $rows] \n
+set f [open $unmetfile w]; puts -nonewline $f $utext; close $f
+puts "report -> $repfile; [llength $unmet] unmet -> $unmetfile"
