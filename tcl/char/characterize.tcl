@@ -1,0 +1,596 @@
+# tcl/char/characterize.tcl -- NLDM characterization of one zocarry cell at one corner.
+#   tclsh tcl/char/characterize.tcl -maxcap CELL NETLIST MAXCAP
+#   tclsh tcl/char/characterize.tcl CELL CORNER NETLIST ?RESULTS? ?MAXCAP?
+# NETLIST holds .subckt CELL (pins: inputs, VGND VNB VPB VPWR, outputs).  -maxcap
+# searches each output's max_capacitance at the slow corner (a Tcl dict shared by the
+# corners); the second form simulates every arc at every table point, the pin
+# capacitances and the leakage per state (searching max_capacitance itself without
+# MAXCAP).  RESULTS (default build/char/CORNER/CELL.tcl) is a Tcl dict read by liberty.tcl.
+# ngspice runs in a CELL.run/ folder beside the output, one process at a time, one thread.
+# Exit: 0 done, 1 a result is out of bounds (max transition at the slow corner, outputs
+# against the functions), 2 set-up or tool error (also: an output that never settles), 3 nokit.
+source [file join [file dirname [file normalize [info script]]] charlib.tcl]
+
+namespace eval zc::char {}
+
+# The deck around a control BODY: models, netlist, supplies, input sources, loads.
+proc zc::char::deck {cell corner netlist body} {
+    set c [corner $corner]
+    set lines [list "* zocarry characterization: $cell at $corner (generated)"]
+    lappend lines {*}[model_lines [dict get $c models]]
+    lappend lines ".include \"[file normalize $netlist]\"" ".temp [dict get $c temp]"
+    set nodes {}
+    foreach p [subckt_ports $netlist $cell] {
+        switch -- $p {
+            VPWR - VPB { lappend nodes n_vpwr }
+            VGND - VNB { lappend nodes 0 }
+            default    { lappend nodes n_[string tolower $p] }
+        }
+    }
+    lappend lines "xdut $nodes $cell" "v_pwr n_vpwr 0 [dict get $c vdd]"
+    foreach p [inputs $cell] {
+        set n [string tolower $p]
+        lappend lines "v_$n n_$n 0 pwl(0 0 1 0)"
+    }
+    foreach p [outputs $cell] {
+        set n [string tolower $p]
+        lappend lines "c_$n n_$n 0 1f"
+    }
+    lappend lines ".options [setting solver]"
+    lappend lines .control "set noaskquit" {*}$body .endc .end
+    return "[join $lines \n]\n"
+}
+
+# The netlist as simulated: a copy of NETLIST in DIR in which every coupling capacitor
+# below the setting coupling_floor_fF (between two nets that are not supply ports) is
+# replaced by capacitors of the same value from each of its nodes to VGND: the total
+# capacitance of every node is kept, the solver's matrix gets much sparser.  Returns
+# {path count total_fF}.  A floor of 0 simulates NETLIST as it is.
+proc zc::char::prepare_netlist {netlist dir} {
+    variable power_pins
+    set floor [setting coupling_floor_fF]
+    if {$floor <= 0} { return [list [file normalize $netlist] 0 0.0] }
+    set f [open $netlist]; set lines [split [read $f] \n]; close $f
+    set out {}; set grounded {}; set n 0; set total 0.0
+    foreach line $lines {
+        if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f\s*$} $line -> name a b v]
+            && $a ni $power_pins && $b ni $power_pins && $v < $floor} {
+            incr n
+            set total [expr {$total + $v}]
+            foreach node [list $a $b] { dict set grounded $node [expr {[dict exists $grounded $node] ? [dict get $grounded $node] + $v : $v}] }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set k 0
+            dict for {node v} $grounded { lappend out [format "Cfloor%d %s VGND %.6gf" [incr k] $node $v] }
+            set grounded {}
+        }
+        lappend out $line
+    }
+    file mkdir $dir
+    set path [file join [file normalize $dir] [file tail $netlist]]
+    set f [open $path w]; puts $f [join $out \n]; close $f
+    return [list $path $n [format %.4f $total]]
+}
+
+# Check that the netlist's subckt has exactly the cell's pins.
+proc zc::char::check_ports {cell netlist} {
+    variable power_pins
+    set want [lsort [concat [inputs $cell] [outputs $cell] $power_pins]]
+    set have [lsort [subckt_ports $netlist $cell]]
+    if {$want ne $have} { error "$netlist: subckt $cell has pins {$have}, expected {$want}" }
+}
+
+# Every measurement case of a cell: input, side state, output, sense.
+proc zc::char::cases {cell} {
+    set result {}
+    foreach in [inputs $cell] {
+        foreach out [outputs $cell] {
+            foreach sc [sensitising $cell $in $out] {
+                lassign $sc state sense
+                # does the other output switch too (for the energy split)?
+                set others {}
+                foreach o [outputs $cell] {
+                    if {$o eq $out} continue
+                    set fn [function $cell $o]
+                    if {[eval_function $fn [dict merge $state [list $in 0]]] != [eval_function $fn [dict merge $state [list $in 1]]]} {
+                        lappend others $o
+                    }
+                }
+                lappend result [dict create in $in out $out state $state sense $sense others $others]
+            }
+        }
+    }
+    return $result
+}
+
+# Time step (ns, also the largest step) and the length of each edge's window (ns).
+# TM may hold slope (ns/pF: the output's transition per load at this corner), settle
+# (ns: the output's own delay allowance) and wscale (window multiplier, retries).
+# Without a slope (the max_capacitance probes) the step follows the input ramp and the
+# window allows settle_ns_per_pf per load.  The window must let the output settle
+# (checked on every run); the step must resolve the fastest output edge that load
+# allows (a lower bound: fast_fixed + slope/fast_divisor * LOAD).
+proc zc::char::step_and_window {full load tm} {
+    set side [setting side_load]
+    set settle [expr {[dict exists $tm settle] ? [dict get $tm settle] : [setting settle_fixed_ns]}]
+    set wscale [expr {[dict exists $tm wscale] ? [dict get $tm wscale] : 1}]
+    if {![dict exists $tm slope]} {
+        set step [expr {max(0.001, min(0.01, $full / 20.0))}]
+        set w [expr {$full + $wscale * ($settle + [setting settle_ns_per_pf] * ($load + $side))}]
+    } else {
+        set slope [dict get $tm slope]
+        set fastest [expr {[setting fast_fixed_ns] + $slope / [setting fast_divisor] * $load}]
+        set step [expr {max(0.0005, min(0.05, $fastest / [setting steps_per_edge]))}]
+        set w [expr {$full + $wscale * ($settle + [setting settle_factor] * $slope * ($load + $side))}]
+    }
+    return [list [format %.4g $step] [format %.6g $w]]
+}
+
+# Control lines of one transient: the input of case CS ramps up then down with the
+# 20-80 % time SLEW (ns); the measured output carries LOAD (pF), the other output
+# the side load.  Measurement names start with TAG.  Returns {lines windows}.
+proc zc::char::tran_lines {cell cs slew load vdd tag what {tm {}}} {
+    set side [setting side_load]
+    set full [expr {$slew / 0.6}]
+    lassign [step_and_window $full $load $tm] tstep w
+    set t0 0.1
+    set t1 [expr {$t0 + $w}]
+    set t2 [expr {$t1 + $w}]
+    set in [string tolower [dict get $cs in]]
+    set out [string tolower [dict get $cs out]]
+    set L {}
+    lappend L [format "alter @v_%s\[pwl\] = \[ 0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0 \]" \
+                   $in $t0 [expr {$t0 + $full}] $vdd $t1 $vdd [expr {$t1 + $full}]]
+    dict for {p v} [dict get $cs state] {
+        set lv [expr {$v ? $vdd : 0}]
+        lappend L [format "alter @v_%s\[pwl\] = \[ 0 %g 1 %g \]" [string tolower $p] $lv $lv]
+    }
+    foreach o [outputs $cell] {
+        set c [expr {[string tolower $o] eq $out ? $load : $side}]
+        lappend L [format "alter @c_%s\[capacitance\] = %.7gp" [string tolower $o] $c]
+    }
+    lappend L [format "tran %.4gn %.6gn 0 %.4gn" $tstep [expr {$t2 + 0.001}] $tstep]
+    set vh [expr {$vdd * [zc::char::lib delay_threshold] / 100.0}]
+    set vlo [expr {$vdd * [zc::char::lib slew_lower] / 100.0}]
+    set vhi [expr {$vdd * [zc::char::lib slew_upper] / 100.0}]
+    # input edge that makes the output rise / fall
+    if {[dict get $cs sense] eq "pos"} { set ein_r rise; set ein_f fall; set wr 1; set wf 2 } \
+    else { set ein_r fall; set ein_f rise; set wr 2; set wf 1 }
+    set win [list 1 [list $t0 $t1] 2 [list $t1 $t2]]
+    if {"delay" in $what} {
+        lappend L [format "meas tran %s_dr trig v(n_%s) val=%g %s=1 targ v(n_%s) val=%g rise=1" $tag $in $vh $ein_r $out $vh]
+        lappend L [format "meas tran %s_df trig v(n_%s) val=%g %s=1 targ v(n_%s) val=%g fall=1" $tag $in $vh $ein_f $out $vh]
+    }
+    lappend L [format "meas tran %s_tr trig v(n_%s) val=%g rise=1 targ v(n_%s) val=%g rise=1" $tag $out $vlo $out $vhi]
+    lappend L [format "meas tran %s_tf trig v(n_%s) val=%g fall=1 targ v(n_%s) val=%g fall=1" $tag $out $vhi $out $vlo]
+    foreach {k edge} [list $wr r $wf f] {
+        lassign [dict get $win $k] a b
+        lappend L [format "meas tran %s_y%s find v(n_%s) at=%.6gn" $tag $edge $out $b]
+        if {"energy" in $what} {
+            lappend L [format "meas tran %s_e%s integ i(v_pwr) from=%.6gn to=%.6gn" $tag $edge $a $b]
+        }
+    }
+    if {"charge" in $what} {
+        foreach {k edge} {1 r 2 f} {
+            lassign [dict get $win $k] a b
+            lappend L [format "meas tran %s_q%s integ i(v_%s) from=%.6gn to=%.6gn" $tag $edge $in $a $b]
+        }
+    }
+    lappend L "destroy all"
+    return $L
+}
+
+# Value of measurement KEY, or an error naming the case.
+proc zc::char::value {vals key what} {
+    if {![dict exists $vals $key]} { error "measurement $key missing ($what)" }
+    dict get $vals $key
+}
+
+proc zc::char::check_settled {vals tag cs vdd what} {
+    set tol [expr {[setting settle_tolerance] * $vdd}]
+    set yr [value $vals ${tag}_yr $what]
+    set yf [value $vals ${tag}_yf $what]
+    if {abs($yr - $vdd) > $tol || abs($yf) > $tol} {
+        error "output not settled ($what): [dict get $cs out] ends at $yr V after rising, $yf V after falling"
+    }
+}
+
+proc zc::char::case_name {cs} {
+    return "[dict get $cs in]->[dict get $cs out] [when [dict get $cs state]]"
+}
+
+# Worst output transition (ns) per case at the largest input slew and LOAD, at CORNER:
+# {tag -> transition}; CASES a list of case dicts, all measured in one ngspice run.
+proc zc::char::probe_transitions {cell netlist corner cases loads rundir} {
+    set vdd [dict get [corner $corner] vdd]
+    set slew [lindex [lib slew_index] end]
+    set points {}; set tags {}; set k 0
+    foreach cs $cases load $loads {
+        set tag m[incr k]
+        lappend points [list $tag $cs $slew $load {}]
+        lappend tags $tag $cs $load
+    }
+    set tms [dict map {o f} [dict get [cell_info $cell] outputs] {list}]
+    set vals [lindex [run_points $cell $corner $netlist $points $tms $vdd $rundir {}] 0]
+    set result {}
+    foreach {tag cs load} $tags {
+        set what "transition probe [case_name $cs] at $load pF, $corner"
+        check_settled $vals $tag $cs $vdd $what
+        lappend result [expr {max([value $vals ${tag}_tr $what], [value $vals ${tag}_tf $what]) * 1e9}]
+    }
+    return $result
+}
+
+# max_capacitance of every output: the load at which the worst output transition at
+# the largest input slew reaches default_max_transition at the slow corner.  Every
+# case at the two probe loads, then secant steps (a fixed number) on the worst case
+# of each output; the result is rounded down to three significant digits.
+# Returns a dict: max_capacitance, slew_per_load (ns/pF, slow corner), worst_case, probes.
+proc zc::char::max_capacitance {cell netlist dir} {
+    set corner [setting maxcap_corner]
+    set limit [lib default_max_transition]
+    lassign [setting maxcap_probe] l1 l2
+    set cs_list {}; set ld_list {}
+    foreach cs [cases $cell] {
+        foreach l [list $l1 $l2] { lappend cs_list $cs; lappend ld_list $l }
+    }
+    set tr [probe_transitions $cell $netlist $corner $cs_list $ld_list [file join $dir maxcap0]]
+    # worst case per output at the larger probe; worst transition per output and load
+    set worst {}; set pts {}
+    foreach cs $cs_list l $ld_list t $tr {
+        set o [dict get $cs out]
+        if {![dict exists $pts $o $l] || $t > [dict get $pts $o $l]} { dict set pts $o $l $t }
+        if {$l == $l2 && (![dict exists $worst $o] || $t > [lindex [dict get $worst $o] 1])} {
+            dict set worst $o [list $cs $t]
+        }
+    }
+    for {set round 1} {$round <= [setting maxcap_rounds]} {incr round} {
+        set cs_list {}; set ld_list {}
+        dict for {o p} $pts {
+            # secant through the two probes nearest the limit
+            set near [lsort -real -index 1 [lmap l [dict keys $p] {list $l [expr {abs([dict get $p $l] - $limit)}]}]]
+            lassign [lindex $near 0] la; lassign [lindex $near 1] lb
+            set ta [dict get $p $la]; set tb [dict get $p $lb]
+            set est [format %.6g [expr {$la + ($limit - $ta) * ($lb - $la) / ($tb - $ta)}]]
+            dict set slope $o [expr {($tb - $ta) / ($lb - $la)}]
+            dict set estimate $o $est
+            lappend cs_list [lindex [dict get $worst $o] 0]; lappend ld_list $est
+        }
+        if {$round == [setting maxcap_rounds]} break
+        set tr [probe_transitions $cell $netlist $corner $cs_list $ld_list [file join $dir maxcap$round]]
+        foreach cs $cs_list l $ld_list t $tr { dict set pts [dict get $cs out] $l $t }
+    }
+    set result [dict create]
+    dict for {o est} $estimate {
+        set est [expr {$est * [setting maxcap_margin]}]
+        set digits [expr {2 - int(floor(log10($est)))}]
+        set scale [expr {pow(10, $digits)}]
+        dict set result max_capacitance $o [format %.${digits}f [expr {floor($est * $scale) / $scale}]]
+        dict set result slew_per_load $o [format %.4g [dict get $slope $o]]
+        dict set result worst_case $o [lindex [dict get $worst $o] 0]
+        dict set result probes $o [dict map {l t} [dict get $pts $o] {num $t}]
+    }
+    return $result
+}
+
+# Output transition per load (ns/pF) at CORNER, from the worst case of each output at
+# two loads (the slow corner's figures are used as they are).
+proc zc::char::corner_slopes {cell netlist corner mc dir} {
+    if {$corner eq [setting maxcap_corner]} { return [dict get $mc slew_per_load] }
+    set cs_list {}; set ld_list {}
+    dict for {o cs} [dict get $mc worst_case] {
+        set m [dict get $mc max_capacitance $o]
+        foreach l [list [expr {$m / 4.0}] $m] { lappend cs_list $cs; lappend ld_list $l }
+    }
+    set tr [probe_transitions $cell $netlist $corner $cs_list $ld_list [file join $dir slope]]
+    set slopes {}
+    foreach {cs -} $cs_list {l1 l2} $ld_list {t1 t2} $tr {
+        dict set slopes [dict get $cs out] [format %.4g [expr {($t2 - $t1) / ($l2 - $l1)}]]
+    }
+    return $slopes
+}
+
+# Settle allowance (ns) of every output at CORNER: all cases at the smallest slew and
+# load with long windows (probe_settle_ns); the allowance is settle_delay_factor x the
+# worst delay + settle_fixed_ns.  SLOPES: output -> transition per load (ns/pF).
+proc zc::char::settle_times {cell netlist corner slopes dir} {
+    set vdd [dict get [corner $corner] vdd]
+    set slew [lindex [lib slew_index] 0]
+    set load [lindex [setting load_fixed] 0]
+    set points {}; set k 0; set tags {}
+    foreach cs [cases $cell] {
+        set tag m[incr k]
+        lappend points [list $tag $cs $slew $load {delay}]
+        lappend tags $tag $cs
+    }
+    set tms [dict map {o b} $slopes {dict create slope $b settle [setting probe_settle_ns]}]
+    set vals [lindex [run_points $cell $corner $netlist $points $tms $vdd [file join $dir settle] {}] 0]
+    set worst {}
+    foreach {tag cs} $tags {
+        set what "settle probe [case_name $cs], $corner"
+        check_settled $vals $tag $cs $vdd $what
+        set d [expr {max([value $vals ${tag}_dr $what], [value $vals ${tag}_df $what]) * 1e9}]
+        set o [dict get $cs out]
+        if {![dict exists $worst $o] || $d > [dict get $worst $o]} { dict set worst $o $d }
+    }
+    return [dict map {o d} $worst {format %.4g [expr {[setting settle_delay_factor] * $d + [setting settle_fixed_ns]}]}]
+}
+
+# Run the transients of POINTS (list of {tag case slew load what}) in one ngspice
+# process, then those whose output had not settled again with windows twice as long,
+# a fixed number of times (settle_retries); EXTRA control lines go into the first run.
+# Returns {values retried}: every measurement by name, and how many points were rerun.
+proc zc::char::run_points {cell corner netlist points tms vdd dir extra} {
+    set pending $points
+    set vals {}; set retried 0
+    for {set attempt 0} {$attempt <= [setting settle_retries]} {incr attempt} {
+        set body {}
+        foreach p $pending {
+            lassign $p tag cs slew load what
+            set tm [dict get $tms [dict get $cs out]]
+            dict set tm wscale [expr {2 ** $attempt}]
+            lappend body {*}[tran_lines $cell $cs $slew $load $vdd $tag $what $tm]
+        }
+        if {$attempt == 0} { lappend body {*}$extra }
+        set v [parse_values [run_ngspice [file join $dir run$attempt] [deck $cell $corner $netlist $body]]]
+        if {$attempt == 0} { set vals $v }
+        set next {}
+        foreach p $pending {
+            lassign $p tag cs
+            if {$attempt < [setting settle_retries] && [catch {check_settled $v $tag $cs $vdd ""}]} {
+                lappend next $p
+                continue
+            }
+            dict for {key value} $v { if {[string match ${tag}_* $key]} { dict set vals $key $value } }
+        }
+        set pending $next
+        incr retried [llength $next]
+        if {![llength $pending]} break
+    }
+    return [list $vals $retried]
+}
+
+proc zc::char::write_dict {file header d} {
+    file mkdir [file dirname $file]
+    set f [open $file.tmp w]
+    puts $f "# $header"
+    dict for {k v} $d { puts $f [list $k $v] }
+    close $f
+    return $file.tmp
+}
+
+# characterize.tcl -maxcap CELL NETLIST OUT: the max_capacitance search alone, so
+# that every corner's run of a cell can share it.
+proc zc::char::maxcap_main {argv} {
+    lassign $argv cell netlist out
+    zc::require_kit
+    check_ports $cell $netlist
+    set start [clock milliseconds]
+    set dir [file join [file dirname $out] $cell.run]
+    file delete -force $dir
+    lassign [prepare_netlist $netlist $dir] simnet nfloor cfloor
+    set mc [max_capacitance $cell $simnet $dir]
+    dict set mc coupling_floor [list count $nfloor total_fF $cfloor]
+    dict set mc cell $cell
+    dict set mc netlist [file tail $netlist]
+    file rename -force [write_dict $out "zocarry max_capacitance search: $cell (generated by tcl/char/characterize.tcl)" $mc] $out
+    puts "$cell: max_capacitance [dict get $mc max_capacitance] pF at [setting maxcap_corner],\
+          [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s -> $out"
+}
+
+proc zc::char::main {argv} {
+    if {[lindex $argv 0] eq "-maxcap" && [llength $argv] == 4} {
+        maxcap_main [lrange $argv 1 end]
+        return
+    }
+    if {[llength $argv] < 3 || [llength $argv] > 5} {
+        puts stderr "usage: tclsh characterize.tcl CELL CORNER NETLIST ?RESULTS? ?MAXCAP?\n       tclsh characterize.tcl -maxcap CELL NETLIST OUT"
+        exit 2
+    }
+    lassign $argv cell corner netlist resfile mcfile
+    zc::require_kit
+    if {$resfile eq ""} { set resfile [results_file $corner $cell] }
+    set start [clock milliseconds]
+    set c [corner $corner]
+    set vdd [dict get $c vdd]
+    check_ports $cell $netlist
+    set dir [file join [file dirname $resfile] $cell.run]
+    file delete -force $dir
+    file mkdir $dir
+    lassign [prepare_netlist $netlist $dir] simnet nfloor cfloor
+
+    if {$mcfile ne ""} {
+        set mc [read_results $mcfile]
+        if {[dict get $mc cell] ne $cell} { error "$mcfile is the search of [dict get $mc cell], not $cell" }
+    } else {
+        set mc [max_capacitance $cell $simnet $dir]
+    }
+    set maxcap [dict get $mc max_capacitance]
+    puts "$cell: max_capacitance $maxcap pF (worst transition at slew [lindex [lib slew_index] end] ns, [setting maxcap_corner])"
+    set slope [corner_slopes $cell $simnet $corner $mc $dir]
+
+    set slews [lib slew_index]
+    set loads {}
+    dict for {o m} $maxcap { dict set loads $o [load_index $m] }
+    set cases [cases $cell]
+    set ci [setting cap_slew_index]; set cj [setting cap_load_index]
+
+    # every case at every table point, and the leakage operating points (first run only)
+    set points {}; set k 0; set tags {}
+    foreach cs $cases {
+        set o [dict get $cs out]
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            for {set j 0} {$j < [llength [dict get $loads $o]]} {incr j} {
+                set what {delay energy}
+                if {$i == $ci && $j == $cj} { lappend what charge }
+                set tag m[incr k]
+                lappend points [list $tag $cs [lindex $slews $i] [lindex [dict get $loads $o] $j] $what]
+                lappend tags [list $tag $cs $i $j]
+            }
+        }
+    }
+    set states [all_states [inputs $cell]]
+    set body {}
+    set s 0
+    foreach st $states {
+        dict for {p v} $st {
+            set lv [expr {$v ? $vdd : 0}]
+            lappend body [format "alter @v_%s\[pwl\] = \[ 0 %g 1 %g \]" [string tolower $p] $lv $lv]
+        }
+        lappend body op "let mlk${s} = -v_pwr#branch * $vdd" "print mlk${s}"
+        foreach o [outputs $cell] {
+            set on [string tolower $o]
+            lappend body "let mlo${s}_$on = v(n_$on)" "print mlo${s}_$on"
+        }
+        lappend body "destroy all"
+        incr s
+    }
+    set settle [settle_times $cell $simnet $corner $slope $dir]
+    set tms [dict map {o b} $slope {dict create slope $b settle [dict get $settle $o]}]
+    lassign [run_points $cell $corner $simnet $points $tms $vdd [file join $dir table] $body] vals retried
+
+    # per case and point: delays, transitions (ns), internal energy (pJ), input charge
+    set arcs {}; set caps {}; set faults {}
+    foreach t $tags {
+        lassign $t tag cs i j
+        set in [dict get $cs in]; set o [dict get $cs out]
+        set load [lindex [dict get $loads $o] $j]
+        set what "[case_name $cs] at slew [lindex $slews $i] ns, load $load pF"
+        check_settled $vals $tag $cs $vdd $what
+        set ns [expr {1e9}]
+        set rec [dict create \
+            cell_rise [expr {[value $vals ${tag}_dr $what] * $ns}] \
+            cell_fall [expr {[value $vals ${tag}_df $what] * $ns}] \
+            rise_transition [expr {[value $vals ${tag}_tr $what] * $ns}] \
+            fall_transition [expr {[value $vals ${tag}_tf $what] * $ns}]]
+        # internal energy: supply energy of the edge minus 1/2 C V^2 of every load that
+        # switched (hd's split: the tool adds 1/2 C V^2 per output transition)
+        set eload [expr {0.5 * $load * $vdd * $vdd}]
+        foreach oo [dict get $cs others] { set eload [expr {$eload + 0.5 * [setting side_load] * $vdd * $vdd}] }
+        foreach edge {r f} name {rise_power fall_power} {
+            # charge from v_pwr is negative when the supply delivers it; pC * V = pJ
+            set e [expr {-[value $vals ${tag}_e$edge $what] * 1e12 * $vdd - $eload}]
+            dict set rec $name $e
+        }
+        foreach {key val} $rec {
+            set better [expr {[string match *power $key] ? "power" : "delay"}]
+            set cur [expr {[dict exists $arcs "$in $o" $key $i $j] ? [dict get $arcs "$in $o" $key $i $j] : ""}]
+            # delays: worst over states; the transition of the same state follows below
+            # power: SUM energies from states where the carry does not switch, if any
+            if {$key in {rise_transition fall_transition}} continue
+            set pref [expr {$better eq "power" && [llength [dict get $cs others]] == 0 ? 1 : 0}]
+            set replace 0
+            if {$cur eq ""} { set replace 1 } \
+            elseif {$better eq "delay"} { set replace [expr {$val > [lindex $cur 0]}] } \
+            else {
+                set curpref [lindex $cur 2]
+                if {$pref > $curpref} { set replace 1 } \
+                elseif {$pref == $curpref && $val > [lindex $cur 0]} { set replace 1 }
+            }
+            if {$replace} {
+                dict set arcs "$in $o" $key $i $j [list $val [when [dict get $cs state]] $pref]
+                if {$key eq "cell_rise"} { dict set arcs "$in $o" rise_transition $i $j [list [dict get $rec rise_transition] [when [dict get $cs state]] 0] }
+                if {$key eq "cell_fall"} { dict set arcs "$in $o" fall_transition $i $j [list [dict get $rec fall_transition] [when [dict get $cs state]] 0] }
+            }
+        }
+        if {$i == $ci && $j == $cj} {
+            foreach edge {r f} name {rise_capacitance fall_capacitance} {
+                # charge the input source delivered on its own edge / swing: pF
+                set q [expr {abs([value $vals ${tag}_q$edge $what]) * 1e12 / $vdd}]
+                if {![dict exists $caps $in $name] || $q > [lindex [dict get $caps $in $name] 0]} {
+                    dict set caps $in $name [list $q [when [dict get $cs state]]]
+                }
+            }
+        }
+    }
+
+    # leakage per input state (nW); the simulated outputs must match the functions
+    set leakage {}
+    set s 0
+    foreach st $states {
+        set p [expr {[value $vals mlk$s "leakage [when $st]"] * 1e9}]
+        dict set leakage [when $st] [expr {$p}]
+        foreach o [outputs $cell] {
+            set v [value $vals mlo${s}_[string tolower $o] "output [when $st]"]
+            set want [eval_function [function $cell $o] $st]
+            if {abs($v - ($want ? $vdd : 0)) > 0.05 * $vdd} {
+                lappend faults "$o is $v V at [when $st], function says $want"
+            }
+        }
+        incr s
+    }
+
+    # slow-corner limit: the transition at the largest slew and max_capacitance
+    if {$corner eq [setting maxcap_corner]} {
+        dict for {key a} $arcs {
+            foreach tr {rise_transition fall_transition} {
+                set v [lindex [dict get $a $tr [expr {[llength $slews] - 1}] [expr {[setting load_points] - 1}]] 0]
+                if {$v > [lib default_max_transition]} {
+                    lappend faults "$key $tr [format %.4f $v] ns at max_capacitance exceeds [lib default_max_transition] ns"
+                }
+            }
+        }
+    }
+
+    # results: numbers as fixed strings, tables as rows over index_1 (slew)
+    set res [dict create cell $cell corner $corner vdd $vdd temp [dict get $c temp] \
+        models [dict get $c models] netlist [file tail $netlist] settings [list {*}$zc::char::settings] \
+        slew_index $slews max_capacitance $maxcap load_index $loads]
+    dict set res maxcap_probes [dict get $mc probes]
+    dict set res coupling_floor [list count $nfloor total_fF $cfloor]
+    dict set res slew_per_load $slope
+    dict set res settle_ns $settle
+    dict for {key a} $arcs {
+        lassign $key in o
+        set arc [dict create related_pin $in pin $o timing_sense [timing_sense $cell $in $o]]
+        foreach tab {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set rows {}; set srows {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set row {}; set srow {}
+                for {set j 0} {$j < [setting load_points]} {incr j} {
+                    lassign [dict get $a $tab $i $j] v st
+                    lappend row [num $v]; lappend srow $st
+                }
+                lappend rows $row; lappend srows $srow
+            }
+            dict set arc $tab $rows
+            dict set arc ${tab}_state $srows
+        }
+        dict set res arcs $key $arc
+    }
+    dict for {in cd} $caps {
+        set r [lindex [dict get $cd rise_capacitance] 0]; set f [lindex [dict get $cd fall_capacitance] 0]
+        dict set res pins $in [dict create capacitance [num [expr {($r + $f) / 2.0}]] \
+            rise_capacitance [num $r] fall_capacitance [num $f] \
+            rise_state [lindex [dict get $cd rise_capacitance] 1] fall_state [lindex [dict get $cd fall_capacitance] 1]]
+    }
+    set lsum 0.0
+    dict for {st p} $leakage { dict set leakage $st [num $p]; set lsum [expr {$lsum + $p}] }
+    dict set res leakage $leakage
+    dict set res cell_leakage_power [num [expr {$lsum / [llength $states]}]]
+    dict set res faults $faults
+    dict set res transients [llength $tags]
+    dict set res retried $retried
+
+    write_dict $resfile "zocarry characterization results: $cell at $corner (generated by tcl/char/characterize.tcl)" $res
+    # a faulty result is kept for inspection under another name, so make does not take it
+    set final [expr {[llength $faults] ? "$resfile.failed" : $resfile}]
+    file delete -force $resfile
+    file rename -force $resfile.tmp $final
+    set secs [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts "$cell $corner: [llength $tags] transients, [format %.1f $secs] s -> $final"
+    if {[llength $faults]} {
+        foreach f $faults { puts "FAULT: $f" }
+        exit 1
+    }
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {zc::char::main $argv} err]} {
+        puts stderr "characterize: $err"
+        if {[info exists ::env(ZC_DEBUG)]} { puts stderr $::errorInfo }
+        exit 2
+    }
+    exit 0
+}

@@ -1,0 +1,251 @@
+# tcl/char/charlib.tcl -- shared procedures of zocarry's characterization and views.
+# Sourced by characterize.tcl, liberty.tcl, verilog.tcl and lef.tcl.
+source [file join [file dirname [file normalize [info script]]] .. env.tcl]
+source [file join $zc::root spec corners.tcl]
+source [file join $zc::root spec liberty.tcl]
+
+namespace eval zc::char {
+    # Liberty functions of the outputs (hd's sum-of-products form), per cell.
+    # Inputs in pin order; the functions are also evaluated here to find the
+    # sensitising states and the unateness of every arc.
+    variable cells {
+        zocarry__mfa_even_1 {
+            inputs {A B CI}
+            outputs {
+                COUT_N {!((A&B) | (A&CI) | (B&CI))}
+                SUM    {(A&!B&!CI) | (!A&B&!CI) | (!A&!B&CI) | (A&B&CI)}
+            }
+            footprint zocarry__mfa_even
+        }
+        zocarry__mfa_odd_1 {
+            inputs {A B CIN}
+            outputs {
+                COUT {(A&B) | (A&!CIN) | (B&!CIN)}
+                SUM  {(!A&!B&!CIN) | (A&B&!CIN) | (A&!B&CIN) | (!A&B&CIN)}
+            }
+            footprint zocarry__mfa_odd
+        }
+    }
+    variable power_pins {VGND VNB VPB VPWR}
+
+    # Characterization settings (recorded in every results file and in the Liberty header).
+    variable settings {
+        cap_slew_index 2
+        cap_load_index 2
+        load_fixed {0.0005 0.0013 0.0034}
+        load_points 7
+        maxcap_corner ss_100C_1v60
+        maxcap_probe {0.01 0.05}
+        side_load 0.0034
+        settle_fixed_ns 0.1
+        settle_delay_factor 1.3
+        probe_settle_ns 2.0
+        settle_ns_per_pf 100.0
+        settle_tolerance 0.02
+        settle_factor 2.5
+        fast_fixed_ns 0.015
+        fast_divisor 3.0
+        steps_per_edge 7
+        maxcap_rounds 3
+        maxcap_margin 0.99
+        settle_retries 2
+        solver klu
+        coupling_floor_fF 0.001
+    }
+    # side_load: the output that is not being measured carries this load (pF); the
+    #   sum stage hangs on the carry node, so the SUM delays depend on it.  3.4 fF is
+    #   hd's third load index; a chained carry input (CI, CIN) is about 6.5 fF after
+    #   layout, so in a ripple the SUM of a cell whose carry drives the next cell is
+    #   somewhat slower than its table says.
+    # load_fixed: the first load indices (hd's), so that 3.4 fF is an exact table point;
+    #   the rest rise geometrically from there to the pin's max_capacitance.
+    # solver: KLU, about 1.6 times as fast as ngspice's default on the extracted R+C
+    #   networks (the same results to the printed digits).
+    # coupling_floor_fF: coupling capacitors below this (fF) are simulated as the same
+    #   capacitance to ground at both ends (characterize.tcl prepare_netlist): on the R+C
+    #   netlist of the even cell that moves about 1150 of 1900 couplings, 0.35 fF in all,
+    #   changes delays and transitions by 0.1 % or less and saves a third of the run time;
+    #   0 simulates the netlist as extracted.
+    # maxcap_probe: two loads (pF) at which the slow corner's output transition is
+    #   simulated at the largest input slew; max_capacitance is the load where the
+    #   worst transition reaches default_max_transition (secant steps).
+    # settle_*: each edge's window is the input ramp + settle + settle_factor x (output
+    #   transition per load) x (load + side load), settle = settle_delay_factor x the
+    #   output's worst delay at the smallest slew and load (a probe with probe_settle_ns
+    #   windows) + settle_fixed;
+    #   settle_ns_per_pf replaces the last term in the max_capacitance probes;
+    #   settle_retries: points whose output has not settled within settle_tolerance are
+    #   rerun with windows twice as long, at most this many times (then the run fails).
+    # maxcap_margin: max_capacitance is that load times this, rounded down to three
+    #   digits, so that the table's own run at the slow corner stays within the limit.
+    # fast_*, steps_per_edge: the time step (also the largest step) is 1/steps_per_edge of a
+    #   lower bound of the output edge at that load, fast_fixed + (transition per load) /
+    #   fast_divisor x load; 7 steps keep delays within 0.3 % and transitions within 1 % of
+    #   a run with four times as many (measured on the even cell's R+C netlist).
+    # cap_*: the input capacitances are measured at this slew and load index.
+}
+
+proc zc::char::setting {name} { variable settings; dict get $settings $name }
+proc zc::char::cell_info {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} { error "unknown cell '$cell' (known: [dict keys $cells])" }
+    dict get $cells $cell
+}
+proc zc::char::inputs {cell} { dict get [cell_info $cell] inputs }
+proc zc::char::outputs {cell} { dict keys [dict get [cell_info $cell] outputs] }
+proc zc::char::function {cell out} { dict get [cell_info $cell] outputs $out }
+proc zc::char::corner {name} {
+    if {![dict exists $zc::corners $name]} { error "unknown corner '$name' (known: [dict keys $zc::corners])" }
+    dict get $zc::corners $name
+}
+proc zc::char::lib {key} { dict get $zc::liberty $key }
+
+# Evaluate a Liberty function string for STATE (dict pin -> 0/1).
+proc zc::char::eval_function {fn state} {
+    set e [string map {& " && " | " || "} $fn]
+    set e [regsub -all {\m([A-Za-z_][A-Za-z0-9_]*)\M} $e {$s(\1)}]
+    array set s $state
+    expr $e
+}
+
+# Every input state as a dict, in binary order of the pin list (first pin most significant).
+proc zc::char::all_states {pins} {
+    set n [llength $pins]
+    set states {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set st {}
+        for {set b 0} {$b < $n} {incr b} {
+            dict set st [lindex $pins $b] [expr {($k >> ($n - 1 - $b)) & 1}]
+        }
+        lappend states $st
+    }
+    return $states
+}
+
+# Liberty "when" string of a state: !A&B&CI
+proc zc::char::when {state} {
+    set terms {}
+    dict for {p v} $state { lappend terms [expr {$v ? $p : "!$p"}] }
+    join $terms &
+}
+
+# Side states of arc IN -> OUT that make OUT follow IN: list of {state sense}
+# with sense pos (OUT rises when IN rises) or neg.
+proc zc::char::sensitising {cell in out} {
+    set side [lsearch -all -inline -not -exact [inputs $cell] $in]
+    set fn [function $cell $out]
+    set result {}
+    foreach st [all_states $side] {
+        set y0 [eval_function $fn [dict merge $st [list $in 0]]]
+        set y1 [eval_function $fn [dict merge $st [list $in 1]]]
+        if {$y0 != $y1} { lappend result [list $st [expr {$y1 ? "pos" : "neg"}]] }
+    }
+    return $result
+}
+
+proc zc::char::timing_sense {cell in out} {
+    set senses [lsort -unique [lmap c [sensitising $cell $in $out] {lindex $c 1}]]
+    switch -- $senses {
+        pos { return positive_unate }
+        neg { return negative_unate }
+        default { return non_unate }
+    }
+}
+
+# Load axis (pF) of an output whose max_capacitance is MAXCAP.
+proc zc::char::load_index {maxcap} {
+    set fixed [setting load_fixed]
+    set n [setting load_points]
+    set last [lindex $fixed end]
+    set steps [expr {$n - [llength $fixed]}]
+    if {$maxcap <= $last * 1.5} { error "max_capacitance $maxcap pF is too small for the load axis" }
+    set ratio [expr {pow($maxcap / $last, 1.0 / $steps)}]
+    set axis $fixed
+    for {set k 1} {$k < $steps} {incr k} {
+        lappend axis [format %.7f [expr {$last * pow($ratio, $k)}]]
+    }
+    lappend axis $maxcap
+    return $axis
+}
+
+# The model section of the combined library as absolute .include lines (tool-facts:
+# much faster than .lib), with the section's .param lines.
+proc zc::char::model_lines {section} {
+    set libfile [zc::kit libs.tech combined sky130.lib.spice]
+    set dir [file dirname $libfile]
+    set f [open $libfile]; set text [read $f]; close $f
+    set inside 0; set lines {}
+    foreach line [split $text \n] {
+        set t [string trim $line]
+        if {[regexp -nocase "^\\.lib\\s+$section\$" $t]} { set inside 1; continue }
+        if {!$inside} continue
+        if {[regexp -nocase "^\\.endl" $t]} { return $lines }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $t -> inc]} {
+            lappend lines ".include \"[file join $dir $inc]\""
+        } elseif {[regexp -nocase {^\.param\s} $t]} {
+            lappend lines $t
+        }
+    }
+    error "model section '$section' not found in $libfile"
+}
+
+# Port list of subckt CELL in a SPICE netlist (continuation lines joined).
+proc zc::char::subckt_ports {netlist cell} {
+    set f [open $netlist]; set text [read $f]; close $f
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {
+            return [lmap w $rest {if {[string match *=* $w]} continue; set w}]
+        }
+    }
+    error "no .subckt $cell in $netlist"
+}
+
+# Write DECK into DIR beside a one-thread .spiceinit, run ngspice in batch mode,
+# return its standard output.
+proc zc::char::run_ngspice {dir deck} {
+    file mkdir $dir
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $f
+    set f [open [file join $dir deck.sp] w]; puts -nonewline $f $deck; close $f
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b deck.sp > ngspice.out 2> ngspice.err} msg]
+    cd $here
+    set f [open [file join $dir ngspice.out]]; set out [read $f]; close $f
+    if {$rc} {
+        set f [open [file join $dir ngspice.err]]; set err [read $f]; close $f
+        error "ngspice failed in $dir: $msg\n[string range $err 0 2000]"
+    }
+    return $out
+}
+
+# "name = value" lines printed by meas / print, as a dict.
+proc zc::char::parse_values {out} {
+    set d {}
+    foreach line [split $out \n] {
+        if {[regexp {^\s*(m[0-9a-z_]+)\s+=\s+([-+0-9.eE]+)} $line -> k v]} { dict set d $k $v }
+    }
+    return $d
+}
+
+# Fixed number formats: results keep 7 significant digits (what ngspice's meas prints).
+proc zc::char::num {x} { format %.6e $x }
+
+# Results of one cell at one corner.
+proc zc::char::results_file {corner cell} { file join $zc::build char $corner $cell.tcl }
+proc zc::char::read_results {file} {
+    set f [open $file]; set text [read $f]; close $f
+    set d {}
+    set entry ""
+    foreach line [split $text \n] {
+        if {$entry eq "" && ([string match "#*" $line] || [string trim $line] eq "")} continue
+        append entry $line \n
+        if {![info complete $entry]} continue
+        dict set d {*}$entry
+        set entry ""
+    }
+    return $d
+}
