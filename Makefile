@@ -14,7 +14,7 @@ CELLS := zocarry__mfa_even_1 zocarry__mfa_odd_1
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all help kitcheck test clean
-all: kitcheck
+all: kitcheck cells views lib report ## (default) cells, views into lib/, reports/carry.md and UNMET.md
 
 help:
 	@echo "zocarry targets (PDK=$(PDK), PDK_ROOT=$(PDK_ROOT), build in $(B)):"
@@ -25,7 +25,9 @@ kitcheck: ## stop with "nokit" unless PDK is a known, installed kit
 
 include $(sort $(wildcard mk/*.mk))
 
-test: ## build everything, then run every gate and damaged copy
+# `make test` rebuilds into build/ only: the committed lib/, reports/ and UNMET.md are
+# what the checks compare against, so it never writes them.
+test: kitcheck cells extract views $(REPORT_FIG) block ## rebuild everything in build/, then run every gate and damaged copy
 	tclsh tests/run.tcl -j $(JOBS)
 
 clean: ## remove the build folder
