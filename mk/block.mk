@@ -1,22 +1,20 @@
 # mk/block.mk -- the routed block rca4 (issue 2) and the products its sign-off reads (gate 6).
 #   make block       flow (OpenROAD-flow-scripts, sky130hd) + per-corner SPEF + powered netlist
 #   make blockcheck  the block's gates and damaged copies (tests block.* and spec.*)
-# RCA4_STANDIN=1 routes the kit-fa_1 stand-in in $(B)/blocks/rca4_standin (flow debugging).
 FLOW_HOME ?= /opt/orfs/flow
 export NUM_CORES ?= 2
-export RCA4_STANDIN ?= 0
 RCA4_DIR   := blocks/rca4
-RCA4_FLOW  := $(B)/blocks/$(if $(filter 1,$(RCA4_STANDIN)),rca4_standin,rca4)
+RCA4_FLOW  := $(B)/blocks/rca4
 RCA4_RES   := $(RCA4_FLOW)/results/sky130hd/rca4/base
 RCA4_SO    := $(RCA4_FLOW)/signoff
 RCA4_CORNERS := tt_025C_1v80 ss_100C_1v60
 RCA4_SRC   := $(RCA4_DIR)/config.mk $(RCA4_DIR)/constraint.sdc \
-              $(RCA4_DIR)/$(if $(filter 1,$(RCA4_STANDIN)),rca4_standin.v,rca4.v) \
+              $(RCA4_DIR)/rca4.v \
               tcl/block/dont_touch.tcl tcl/block/dont_touch_set.tcl tcl/block/dont_touch_clear.tcl
 # our LEF, tt Liberty and cell GDS (made by the views and layout fragments)
-RCA4_OURS  := $(if $(filter 1,$(RCA4_STANDIN)),,$(B)/views/zocarry.lef $(B)/views/zocarry__tt_025C_1v80.lib \
-              $(foreach c,$(CELLS),$(B)/cells/$(c).gds))
-RCA4_SSLIB := $(if $(filter 1,$(RCA4_STANDIN)),,$(B)/views/zocarry__ss_100C_1v60.lib)
+RCA4_OURS  := $(B)/views/zocarry.lef $(B)/views/zocarry__tt_025C_1v80.lib \
+              $(foreach c,$(CELLS),$(B)/cells/$(c).gds)
+RCA4_SSLIB := $(B)/views/zocarry__ss_100C_1v60.lib
 OPENROAD   := openroad -exit -no_init -no_splash
 
 .PHONY: block blockcheck

@@ -1,7 +1,7 @@
 # rca4 -- OpenROAD-flow-scripts configuration (sky130hd platform).
 # Run from a folder under the build folder, never inside $FLOW_HOME:
 #   cd $ZC_BUILD/blocks/rca4 && make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file>
-# (mk/block.mk does this).  RCA4_STANDIN=1 swaps in the kit's fa_1 (flow debugging only).
+# (mk/block.mk does this).
 ZC_ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 ZC_BUILD ?= $(ZC_ROOT)/build
 ZC_VIEWS ?= $(ZC_BUILD)/views
@@ -11,16 +11,11 @@ export DESIGN_NICKNAME = rca4
 export PLATFORM        = sky130hd
 export SDC_FILE        = $(ZC_ROOT)/blocks/rca4/constraint.sdc
 
-ifeq ($(RCA4_STANDIN),1)
-export VERILOG_FILES   = $(ZC_ROOT)/blocks/rca4/rca4_standin.v
-ZC_BLOCK_CELLS         = sky130_fd_sc_hd__fa_1
-else
 export VERILOG_FILES   = $(ZC_ROOT)/blocks/rca4/rca4.v
 ZC_BLOCK_CELLS         = zocarry__mfa_even_1 zocarry__mfa_odd_1
 export ADDITIONAL_LEFS = $(ZC_VIEWS)/zocarry.lef
 export ADDITIONAL_LIBS = $(ZC_VIEWS)/zocarry__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(foreach c,$(ZC_BLOCK_CELLS),$(ZC_BUILD)/cells/$(c).gds)
-endif
 
 # the adders are hand-instantiated: no ABC, nothing picks them on its own, nothing resizes them
 export SYNTH_ARGS      = -noabc

@@ -2,7 +2,6 @@
 # Sourced by every block driver (tclsh, OpenROAD, Magic, netgen).  Settings come
 # from the environment because OpenROAD and Magic scripts take no arguments:
 #   ZC_BLOCK_FLOW  flow folder (default $ZC_BUILD/blocks/rca4)
-#   RCA4_STANDIN   1: the kit fa_1 stand-in (flow debugging), else our adders
 #   ZC_VIEWS       our LEF/Liberty folder (default $ZC_BUILD/views)
 source [file join [file dirname [info script]] .. env.tcl]
 source [file join $zc::root spec corners.tcl]
@@ -12,15 +11,13 @@ namespace eval zb {
         expr {[info exists ::env($name)] && $::env($name) ne "" ? $::env($name) : $default}
     }
     variable design rca4
-    variable standin [expr {[env_or RCA4_STANDIN 0] eq "1"}]
-    variable flow [file normalize [env_or ZC_BLOCK_FLOW [file join $zc::build blocks \
-        [expr {$standin ? "rca4_standin" : "rca4"}]]]]
+    variable flow [file normalize [env_or ZC_BLOCK_FLOW [file join $zc::build blocks rca4]]]
     variable results [file join $flow results sky130hd $design base]
     variable reports [file join $flow reports sky130hd $design base]
     variable signoff [file join $flow signoff]
     variable views [file normalize [env_or ZC_VIEWS [file join $zc::build views]]]
-    # our masters in the block (the stand-in has none of ours)
-    variable our_cells [expr {$standin ? {} : $zc::cells}]
+    # our masters in the block
+    variable our_cells $zc::cells
     # masters with no devices to compare: Magic writes no subcircuit for them
     variable lvs_skip_masters {sky130_fd_sc_hd__tapvpwrvgnd_* sky130_fd_sc_hd__fill_*}
 }

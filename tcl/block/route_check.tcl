@@ -9,7 +9,7 @@ zc::require_kit
 set rpt [file join $zb::reports 5_route_drc.rpt]
 set log [file join $zb::flow logs sky130hd $zb::design base 5_2_route.log]
 set netlist [file join $zb::results 6_final.v]
-set source [file join $zc::root blocks rca4 [expr {$zb::standin ? "rca4_standin.v" : "rca4.v"}]]
+set source [file join $zc::root blocks rca4 rca4.v]
 zb::need $rpt $log $netlist $source
 set faults 0
 
