@@ -8,8 +8,8 @@
 # $ZC_BUILD/cells/zocarry__mfa_odd_1.{mag,gds}; exit 1 on any error).
 
 # Device widths in um (L = 0.15); cells/zocarry__mfa_odd_1/schematic.spice carries the same.
-set wn_carry 0.55   ;# carry stage nFETs (MN1-MN5)
-set wp_carry 0.85   ;# carry stage pFETs (MP1-MP5)
+set wn_carry 0.42   ;# carry stage nFETs (MN1-MN5)
+set wp_carry 0.90   ;# carry stage pFETs (MP1-MP5)
 set wn_sum   0.42   ;# sum stage nFETs (MN6-MN12)
 set wp_sum   0.73   ;# sum stage pFETs (MP6-MP12)
 set wn_inv   0.55   ;# input inverter nFETs (MN13 A, MN14 B)

@@ -11,16 +11,16 @@ XMP13 AN A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMN14 BN B VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMP14 BN B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 * -- carry stage: COUT = !MAJ(AN,BN,CIN)
-XMN1 xn AN VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMN2 xn BN VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMN3 COUT CIN xn VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMN4 yn BN VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMN5 COUT AN yn VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMP1 xp AN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.85 l=0.15
-XMP2 xp BN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.85 l=0.15
-XMP3 COUT CIN xp VPB sky130_fd_pr__pfet_01v8_hvt w=0.85 l=0.15
-XMP4 yp BN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.85 l=0.15
-XMP5 COUT AN yp VPB sky130_fd_pr__pfet_01v8_hvt w=0.85 l=0.15
+XMN1 xn AN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2 xn BN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3 COUT CIN xn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN4 yn BN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5 COUT AN yn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1 xp AN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.90 l=0.15
+XMP2 xp BN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.90 l=0.15
+XMP3 COUT CIN xp VPB sky130_fd_pr__pfet_01v8_hvt w=0.90 l=0.15
+XMP4 yp BN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.90 l=0.15
+XMP5 COUT AN yp VPB sky130_fd_pr__pfet_01v8_hvt w=0.90 l=0.15
 * -- sum stage on the carry node: SUM = !XOR3(AN,BN,CIN) = A^B^!CIN
 XMN6 zn AN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN7 zn BN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

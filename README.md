@@ -76,3 +76,35 @@ cases just past its limits; the test names say which.
 |---|---|---|---|---|
 | `tt_025C_1v80` | tt | 1.80 V | 25 C | `rules.openrcx.sky130A.nom.calibre` |
 | `ss_100C_1v60` | ss | 1.60 V | 100 C | `rules.openrcx.sky130A.max.calibre` |
+
+## Status: what the first pair reaches, and what it does not
+
+The cells pass every gate above. Their figures are in [reports/carry.md](reports/carry.md)
+(generated); every target they miss is a row of [UNMET.md](UNMET.md), and no release is
+cut while it holds one. In short:
+
+- **Carry rise/fall balance (not met).** The pull-up of the carry stage is two hvt pFETs
+  in series, and hd's bands cap a pFET at 1.0 um in a 2.72 um row; with the nFETs at the
+  0.42 um floor (narrower nFETs extract as `special_nfet_01v8`) the rising carry is still
+  the slower edge. Standard-Vt pFETs were tried: they narrow the gap at tt but overshoot at
+  ss (the tt-to-ss swing of the ratio is 17-25 %, the window 10 %), leak about 25 times more,
+  and leave the neighbours' HVTP bands meeting only at corners across flipped rows
+  (hvtp.1/hvtp.2 in KLayout's deck), so the cells keep hvt pFETs like hd. The flavour is one
+  variable in `tcl/magic/stdcell.tcl` (`sc::pfet_flavour`).
+- **Speed (not met).** The mirror carry stage drives the next cell's carry-stage and
+  sum-stage gates plus its own sum stage (about 6.5 fF per carry input after extraction),
+  so a bit costs well over half of fa_1's delay.
+- **Area.** The even cell is fa_1's width (16 sites). The odd cell needs two input
+  inverters and a diffusion break: 18 sites (not met).
+
+## Notes for users
+
+- Input pins A, B (and CI/CIN) are met1 in the LEF, as in hd's `fa_1`: their li1 lies under
+  the cell's own met1 input buses, so the pin is the bus. Outputs are li1.
+- The odd cell's SUM comes straight from the mirror sum stage (no inverter, by the
+  inversion property): its `max_capacitance` is small; buffer a SUM that drives far.
+- Cell extraction with Magic has one set of parasitics (nominal); both Liberty corners and
+  the report's ss figures use it. The routed block's timing uses OpenRCX's nom and max
+  rules per corner, as the corner table pairs them.
+- The Liberty tables hold, for each arc and point, the worst delay over the side-input
+  states that sensitise the arc; the output not being timed carries 3.4 fF.
