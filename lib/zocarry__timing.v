@@ -50,12 +50,12 @@ module zocarry__mfa_odd_1 (
     assign COUT = (A & B) | (A & ci) | (B & ci);
     // specify delays: zocarry__tt_025C_1v80, slew 0.0531 ns, load 0.0034 pF
     specify
-        (A +=> COUT) = (0.305, 0.247);
-        (B +=> COUT) = (0.318, 0.243);
-        (CIN -=> COUT) = (0.221, 0.094);
-        (A => SUM) = (0.445, 0.453);
-        (B => SUM) = (0.443, 0.458);
-        (CIN => SUM) = (0.308, 0.353);
+        (A +=> COUT) = (0.279, 0.271);
+        (B +=> COUT) = (0.297, 0.262);
+        (CIN -=> COUT) = (0.202, 0.114);
+        (A => SUM) = (0.481, 0.422);
+        (B => SUM) = (0.473, 0.431);
+        (CIN => SUM) = (0.310, 0.331);
     endspecify
 endmodule
 `endcelldefine

@@ -1,18 +1,26 @@
 # bench/check/arcs.tcl -- what the independent view bench (gate 4.4, 4.5) simulates.
-# Chosen here, apart from the characterization: one non_unate SUM arc per cell (its
-# worst and best side-input states differ by far more than the tolerance: the SUM edge
-# that also flips the carry goes through the carry stage), two points inside the
-# tables, off the grid (one mid-table, one fast/small where 2 ps governs), the input
-# pins for the capacitance bench and one leakage state.
+# Chosen here, apart from the characterization, per cell:
+#   - arcs: the arcs re-simulated, each {related_pin pin}.  The non_unate SUM arc (its
+#     worst and best side-input states differ by far more than the tolerance: the SUM
+#     edge that also flips the carry goes through the carry stage) and the carry arc
+#     (negative_unate; its rise and fall differ by 40-60 %, so a swapped edge shows,
+#     which it does not on the SUM arc, where they differ by ~2.5 %);
+#   - minmax: the arc on which a min-for-max table must be visible (arccheck.tcl makes
+#     sure its worst and best side states differ by more than 3x the limit);
+#   - points: two points inside the tables, off the grid (one mid-table, one fast/small
+#     where 2 ps governs), the same for every arc;
+#   - the input pins for the capacitance bench (all) and one leakage state.
 namespace eval zck {
     variable bench {
         zocarry__mfa_even_1 {
-            arc {A SUM}
+            arcs {{A SUM} {CI COUT_N}}
+            minmax {A SUM}
             points {{0.080 0.0042} {0.012 0.0007}}
             leakage {A 1 B 0 CI 1}
         }
         zocarry__mfa_odd_1 {
-            arc {A SUM}
+            arcs {{A SUM} {CIN COUT}}
+            minmax {A SUM}
             points {{0.080 0.0042} {0.012 0.0007}}
             leakage {A 1 B 0 CIN 1}
         }

@@ -1,50 +1,51 @@
 # tcl/check/arccheck.tcl -- gate 4.4/4.5: the Liberty agrees with the independent bench.
 #   tclsh tcl/check/arccheck.tcl LIBERTY RESULTS ?RESULTS ...?
-# RESULTS are arcsim.tcl files (one cell at the Liberty's corner each).  Checked, per cell:
+# RESULTS are arcsim.tcl files (one cell at the Liberty's corner each).  Checked, per cell
+# and per simulated arc (bench/check/arcs.tcl: the SUM arc and the carry arc):
 #   - timing_sense of the arc equals the one the bench sees over all side states;
 #   - cell_rise, cell_fall, rise_transition, fall_transition interpolated at each bench
 #     point lie within 5 % or 2 ps (whichever is larger) of the bench's worst side state
 #     (transition: of that same state);
-#   - the worst and best side states differ by more than 3x that limit at the first point
-#     (else the bench could not tell a min-for-max table: set-up error);
+#   - on the minmax arc, the worst and best side states differ by more than 3x that limit
+#     at the first point (else the bench could not tell a min-for-max table: set-up error);
+#     the spread of rise and fall (what a swapped edge would show) is printed per arc;
 #   - rise_power, fall_power at the first point within 5 % of the bench's internal energy;
 #   - capacitance, rise_capacitance, fall_capacitance of every input within 5 %;
 #   - leakage_power of the bench's state within 5 %.
 # Exit: 0 all within, 1 a value out of tolerance or a wrong sense/arc, 2 set-up error.
 source [file join [file dirname [info script]] common.tcl]
-source [file join $zc::root bench check arcs.tcl]
 source [file join [file dirname [info script]] arcref.tcl]
 
 if {[llength $argv] < 2} { zck::die "usage: arccheck.tcl LIBERTY RESULTS ?RESULTS ...?" }
 set libfile [lindex $argv 0]
 if {[catch {liberty::read $libfile} lib]} { zck::die "cannot read $libfile: $lib" }
 set worst_use [dict create]
+set worst_arc [dict create]
 
-proc report {what got ref rel abs unit} {
-    global worst_use
+# KIND is the first word of WHAT; the largest share per kind (and per arc, when ARC is
+# given) is kept for the summary
+proc report {what got ref rel abs unit {arc ""}} {
+    global worst_use worst_arc
     set use [zck::band_use $got $ref $rel $abs]
     set lim [expr {max($rel * abs($ref), $abs)}]
     set kind [lindex $what 0]
     if {![dict exists $worst_use $kind] || $use > [dict get $worst_use $kind]} { dict set worst_use $kind $use }
+    if {$arc ne "" && (![dict exists $worst_arc $arc $kind] || $use > [dict get $worst_arc $arc $kind])} { dict set worst_arc $arc $kind $use }
     set line [format "%-62s lib %10.5f  bench %10.5f %s  diff %+7.2f %%  limit %.5f  used %5.1f %%" \
         $what $got $ref $unit [expr {$ref == 0 ? 0 : 100.0 * ($got - $ref) / abs($ref)}] $lim [expr {100 * $use}]]
     if {$use > 1.0} { zck::fault $line } else { puts "  ok  $line" }
 }
 
-foreach rf [lrange $argv 1 end] {
-    set res [zck::arcsim_load $rf]
-    set cell [dict get $res cell]; set corner [dict get $res corner]
-    if {![string match *$corner* [liberty::name $lib]]} {
-        zck::die "results $rf are for $corner, the Liberty is [liberty::name $lib]"
-    }
-    if {[catch {liberty::cell $lib $cell} cnode]} { zck::fault "no cell $cell in $libfile"; continue }
-    lassign [dict get $res arc] ain aout
-    puts "$cell $corner: arc $ain -> $aout, bench [dict get $res netlist]"
+# one arc of one cell: sense, delay/transition tables at every point, energy at the first
+proc check_arc {res cnode arc} {
+    set cell [dict get $res cell]
+    lassign $arc ain aout
+    puts "$cell [dict get $res corner]: arc $ain -> $aout"
     set tgs [liberty::timings [liberty::pin $cnode $aout] $ain]
-    if {[llength $tgs] != 1} { zck::fault "$cell: [llength $tgs] timing groups $ain -> $aout, expected 1"; continue }
+    if {[llength $tgs] != 1} { zck::fault "$cell: [llength $tgs] timing groups $ain -> $aout, expected 1"; return }
     set tg [lindex $tgs 0]
     set sense [liberty::attr $tg timing_sense ""]
-    set bsense [zck::arc_sense $res]
+    set bsense [zck::arc_sense $res $arc]
     if {$sense ne $bsense} { zck::fault "$cell $ain -> $aout: timing_sense $sense in the Liberty, $bsense in the bench" } \
     else { puts "  ok  timing_sense $sense" }
 
@@ -54,29 +55,44 @@ foreach rf [lrange $argv 1 end] {
         foreach t {cell_rise cell_fall rise_transition fall_transition} {
             set tab [liberty::table [liberty::group $tg $t]]
             set got [liberty::lookup_at $tab $slew $load]
-            set ref [zck::arc_ref $res $t $pi max]
-            report [format "%s %s->%s @%g ns %g pF (%s)" $t $ain $aout $slew $load [zck::arc_ref_state $res $t $pi max]] \
-                $got $ref $zck::tol_rel $zck::tol_abs_ns ns
+            set ref [zck::arc_ref $res $arc $t $pi max]
+            report [format "%s %s->%s @%g ns %g pF (%s)" $t $ain $aout $slew $load [zck::arc_ref_state $res $arc $t $pi max]] \
+                $got $ref $zck::tol_rel $zck::tol_abs_ns ns "$cell $ain->$aout"
             if {$pi == 0 && $t in {cell_rise cell_fall}} {
-                set lo [zck::arc_ref $res $t 0 min]
-                set lim [expr {max($zck::tol_rel * $ref, $zck::tol_abs_ns)}]
+                set lo [zck::arc_ref $res $arc $t 0 min]
+                set lim [zck::delay_limit $ref]
                 puts [format "      worst state %.5f ns, best state %.5f ns (%s): spread %.1fx the limit" \
-                    $ref $lo [zck::arc_ref_state $res $t 0 min] [expr {($ref - $lo) / $lim}]]
-                if {$ref - $lo <= 3 * $lim} { zck::die "$cell $t: worst and best side states differ by too little to check min-for-max" }
+                    $ref $lo [zck::arc_ref_state $res $arc $t 0 min] [expr {($ref - $lo) / $lim}]]
+                if {$arc eq [dict get $res minmax] && $ref - $lo <= 3 * $lim} {
+                    zck::die "$cell $ain -> $aout $t: worst and best side states differ by too little to check min-for-max"
+                }
             }
         }
+        lassign [zck::edge_spread $res $arc $pi] d lim
+        puts [format "      rise and fall differ by %.5f ns: %.1fx the limit" $d [expr {$d / $lim}]]
         if {$pi == 0} {
             set ips [lmap g [liberty::groups [liberty::pin $cnode $aout] internal_power] {
                 if {[liberty::attr $g related_pin ""] ne $ain} continue; set g }]
             if {[llength $ips] != 1} { zck::fault "$cell: [llength $ips] internal_power groups $ain -> $aout, expected 1" } else {
                 foreach t {rise_power fall_power} {
                     set got [liberty::lookup_at [liberty::table [liberty::group [lindex $ips 0] $t]] $slew $load]
-                    report [format "%s %s->%s @%g ns %g pF" $t $ain $aout $slew $load] $got [zck::arc_ref $res $t 0] $zck::tol_rel 0 pJ
+                    report [format "%s %s->%s @%g ns %g pF" $t $ain $aout $slew $load] $got [zck::arc_ref $res $arc $t 0] $zck::tol_rel 0 pJ "$cell $ain->$aout"
                 }
             }
         }
         incr pi
     }
+}
+
+foreach rf [lrange $argv 1 end] {
+    set res [zck::arcsim_load $rf]
+    set cell [dict get $res cell]; set corner [dict get $res corner]
+    if {![string match *$corner* [liberty::name $lib]]} {
+        zck::die "results $rf are for $corner, the Liberty is [liberty::name $lib]"
+    }
+    if {[catch {liberty::cell $lib $cell} cnode]} { zck::fault "no cell $cell in $libfile"; continue }
+    puts "$cell $corner: bench [dict get $res netlist]"
+    foreach arc [zck::arc_list $res] { check_arc $res $cnode $arc }
     lassign [zck::model_ports $cell] ins outs
     foreach p $ins {
         set pn [liberty::pin $cnode $p]
@@ -95,6 +111,9 @@ foreach rf [lrange $argv 1 end] {
     if {$found eq ""} { zck::fault "$cell: no leakage_power for state [dict get $lk state]" } else {
         report "leakage_power [liberty::attr $found when]" [liberty::attr $found value] [dict get $lk power] $zck::tol_rel 0 nW
     }
+}
+dict for {arc uses} $worst_arc {
+    puts "largest share of the limit used, $arc: [join [lmap {k v} $uses { format "%s %.0f%%" $k [expr {100 * $v}] }] {, }]"
 }
 puts "largest share of the limit used, per kind: [join [lmap {k v} $worst_use { format "%s %.0f%%" $k [expr {100 * $v}] }] {, }]"
 zck::finish "arccheck [file tail $libfile]"

@@ -1,63 +1,83 @@
 # tcl/check/arcref.tcl -- reference values from an arcsim.tcl results file (gate 4.4/4.5):
 # what the Liberty must hold according to the independent bench.
 #   zck::arcsim_load FILE                    the results dict
-#   zck::arc_sense RES                       positive_unate | negative_unate | non_unate
-#   zck::arc_ref RES TABLE POINT ?which?     TABLE cell_rise|cell_fall|rise_transition|
-#       fall_transition|rise_power|fall_power at point index POINT; which = max (the worst
-#       side-input state, what the Liberty must hold) or min (the best one).  Transitions
-#       are those of the state that gives the worst (or best) delay of the same edge;
-#       energies are the max over the states where no other output switches (if any).
+#   zck::arc_list RES                        the simulated arcs, each {related_pin pin}
+#   zck::arc_sense RES ARC                   positive_unate | negative_unate | non_unate
+#   zck::arc_ref RES ARC TABLE POINT ?which? TABLE cell_rise|cell_fall|rise_transition|
+#       fall_transition|rise_power|fall_power of ARC at point index POINT; which = max (the
+#       worst side-input state, what the Liberty must hold) or min (the best one).
+#       Transitions are those of the state that gives the worst (or best) delay of the
+#       same edge; energies are the max over the states where no other output switches
+#       (if any).
+#   zck::delay_limit REF                     the tolerance on a delay or transition REF (ns)
+#   zck::edge_spread RES ARC POINT           {|cell_rise - cell_fall| limit}: the bench's
+#       worst-state rise and fall delays of ARC differ by that much; limit is the larger
+#       of the two values' tolerances
 #   zck::cap_ref RES PIN KIND                rise_capacitance|fall_capacitance|capacitance:
 #       the largest charge over the side states (capacitance = mean of rise and fall)
+# Needs common.tcl; the tolerances come from the bench set-up.
+source [file join $zc::root bench check arcs.tcl]
 
 proc zck::arcsim_load {file} {
     set d [string trim [zck::read_file $file]]
-    if {![dict exists $d arcs]} { zck::die "$file is not an arcsim results file" }
+    if {![dict exists $d runs] || ![dict exists $d arcs]} { zck::die "$file is not an arcsim results file of this version (make arcsim)" }
     return $d
 }
 
-proc zck::arc_sense {res} {
-    set s [lsort -unique [lmap a [dict get $res arcs] { dict get $a sense }]]
+proc zck::arc_list {res} { dict get $res arcs }
+
+proc zck::arc_runs {res arc point} {
+    if {$arc ni [dict get $res arcs]} { zck::die "arc $arc was not simulated (bench: [dict get $res arcs])" }
+    lmap a [dict get $res runs] {
+        if {[dict get $a arc] ne $arc || ($point ne "" && [dict get $a point] != $point)} continue
+        set a
+    }
+}
+
+proc zck::arc_sense {res arc} {
+    set s [lsort -unique [lmap a [zck::arc_runs $res $arc ""] { dict get $a sense }]]
     if {[llength $s] > 1} { return non_unate }
     return [lindex $s 0]_unate
 }
 
-proc zck::arc_runs {res point} {
-    lmap a [dict get $res arcs] { if {[dict get $a point] != $point} continue; set a }
-}
-
-proc zck::arc_ref {res table point {which max}} {
-    set runs [zck::arc_runs $res $point]
-    if {![llength $runs]} { zck::die "no arc runs at point $point" }
+# the run behind a reference value: worst (max) or best (min) side state
+proc zck::arc_pick {res arc table point which} {
+    set runs [zck::arc_runs $res $arc $point]
+    if {![llength $runs]} { zck::die "no runs of arc $arc at point $point" }
     switch -- $table {
-        cell_rise - cell_fall { set by $table; set take $table }
-        rise_transition { set by cell_rise; set take $table }
-        fall_transition { set by cell_fall; set take $table }
+        cell_rise - cell_fall { set by $table }
+        rise_transition { set by cell_rise }
+        fall_transition { set by cell_fall }
         rise_power - fall_power {
             set quiet [lmap a $runs { if {[llength [dict get $a others]]} continue; set a }]
             if {[llength $quiet]} { set runs $quiet }
-            set by $table; set take $table
+            set by $table
         }
         default { zck::die "unknown table $table" }
     }
     set order [lsort -real -index 0 [lmap a $runs { list [dict get $a $by] $a }]]
-    set pick [lindex [expr {$which eq "max" ? [lindex $order end] : [lindex $order 0]}] 1]
-    return [dict get $pick $take]
+    return [lindex [expr {$which eq "max" ? [lindex $order end] : [lindex $order 0]}] 1]
+}
+
+proc zck::arc_ref {res arc table point {which max}} {
+    dict get [zck::arc_pick $res $arc $table $point $which] $table
 }
 
 # the side state (as a when-like string) behind a reference value, for the printout
-proc zck::arc_ref_state {res table point {which max}} {
-    set by [dict get {cell_rise cell_rise cell_fall cell_fall rise_transition cell_rise fall_transition cell_fall rise_power rise_power fall_power fall_power} $table]
-    set runs [zck::arc_runs $res $point]
-    if {[string match *power $table]} {
-        set quiet [lmap a $runs { if {[llength [dict get $a others]]} continue; set a }]
-        if {[llength $quiet]} { set runs $quiet }
-    }
-    set order [lsort -real -index 0 [lmap a $runs { list [dict get $a $by] $a }]]
-    set pick [lindex [expr {$which eq "max" ? [lindex $order end] : [lindex $order 0]}] 1]
+proc zck::arc_ref_state {res arc table point {which max}} {
     set terms {}
-    dict for {p v} [dict get $pick side] { lappend terms [expr {$v ? $p : "!$p"}] }
+    dict for {p v} [dict get [zck::arc_pick $res $arc $table $point $which] side] { lappend terms [expr {$v ? $p : "!$p"}] }
     return [join $terms &]
+}
+
+proc zck::delay_limit {ref} {
+    expr {max($zck::tol_rel * abs($ref), $zck::tol_abs_ns)}
+}
+
+proc zck::edge_spread {res arc point} {
+    set r [zck::arc_ref $res $arc cell_rise $point]
+    set f [zck::arc_ref $res $arc cell_fall $point]
+    list [expr {abs($r - $f)}] [expr {max([zck::delay_limit $r], [zck::delay_limit $f])}]
 }
 
 proc zck::cap_ref {res pin kind} {

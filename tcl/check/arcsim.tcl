@@ -1,18 +1,20 @@
-# tcl/check/arcsim.tcl -- gate 4.4/4.5 bench: simulates one arc, the input pin
+# tcl/check/arcsim.tcl -- gate 4.4/4.5 bench: simulates the listed arcs, the input pin
 # capacitances and one leakage state of a cell, independently of the characterization.
 #   tclsh tcl/check/arcsim.tcl ?-netlist FILE? CELL CORNER OUT
 # One transient holds many copies of the cell side by side, each with its own supply
 # source and its own stimulus (no alter loops):
-#   - arc copies: per side-input state that sensitises the arc (bench/check/arcs.tcl) and
-#     per check point (slew, load): the input pulses up then down; delay 50-50 % from the
-#     input edge to the output edge, transition 20-80 %, internal energy = charge from the
-#     copy's own supply over the edge window (less the settled leakage current
+#   - arc copies: per arc (bench/check/arcs.tcl), per side-input state that sensitises it
+#     and per check point (slew, load): the input pulses up then down; delay 50-50 % from
+#     the input edge to the output edge, transition 20-80 %, internal energy = charge from
+#     the copy's own supply over the edge window (less the settled leakage current
 #     times the window) x VDD, minus 1/2 C V^2 of each output load that switched;
 #   - capacitance copies: per input and side state, a slow ramp (0.5 ns full swing) up
 #     then down; the charge the input source delivers until all settles / VDD;
 #   - leakage copy: inputs held in one state; VDD x supply current at the end.
 # Sensitisation and the output edge directions come from running the Verilog model.
-# OUT is a Tcl dict (read by arccheck.tcl).  Exit: 0 written, 2 tool error, 3 nokit.
+# OUT is a Tcl dict (read by arcref.tcl / arccheck.tcl): arcs (the list of {related pin}),
+# minmax, points, side_load, runs (one record per arc copy, with its arc), caps, leakage.
+# Exit: 0 written, 2 tool error, 3 nokit.
 source [file join [file dirname [info script]] common.tcl]
 source [file join $zc::root bench check arcs.tcl]
 
@@ -39,8 +41,12 @@ proc model {state o} {
     return [lindex $model_out [lsearch -exact $states $v] [lsearch -exact $outs $o]]
 }
 
-lassign [dict get $cfg arc] arc_in arc_out
-set side_pins [lmap p $ins { if {$p eq $arc_in} continue; set p }]
+set arcs [dict get $cfg arcs]
+foreach arc $arcs {
+    lassign $arc arc_in arc_out
+    if {$arc_in ni $ins || $arc_out ni $outs} { zck::die "$cell: arc $arc_in -> $arc_out is not input -> output of the model" }
+}
+if {[dict get $cfg minmax] ni $arcs} { zck::die "$cell: minmax arc [dict get $cfg minmax] is not among the arcs" }
 set ports [zck::subckt_ports $netlist $cell]
 
 # timing of every copy (ns): each edge has 2 ns to settle, at ss too
@@ -82,48 +88,56 @@ proc pulse {slew_full v} {
 proc level {b} { global vdd; format "DC %g" [expr {$b ? $vdd : 0}] }
 
 set vh [expr {0.5 * $vdd}]; set v20 [expr {0.2 * $vdd}]; set v80 [expr {0.8 * $vdd}]
-set meas ""
 set arc_copies {}
 set k 0
-foreach sv [zck::all_states [llength $side_pins]] {
-    set side [dict create]
-    foreach p $side_pins b $sv { dict set side $p $b }
-    set o0 [model [dict merge $side [list $arc_in 0]] $arc_out]
-    set o1 [model [dict merge $side [list $arc_in 1]] $arc_out]
-    if {$o0 eq $o1} continue
-    set sense [expr {$o1 ? "positive" : "negative"}]
-    # does another output switch in this state?
-    set others {}
-    foreach o $outs {
-        if {$o ne $arc_out && [model [dict merge $side [list $arc_in 0]] $o] ne [model [dict merge $side [list $arc_in 1]] $o]} { lappend others $o }
+# the copies of one arc {IN OUT}: every side state that sensitises it, at every point
+proc add_arc_copies {arc} {
+    global ins outs cfg k arc_copies vdd vh v20 v80 t_up t_dn t_end
+    lassign $arc arc_in arc_out
+    set side_pins [lmap p $ins { if {$p eq $arc_in} continue; set p }]
+    set n 0
+    foreach sv [zck::all_states [llength $side_pins]] {
+        set side [dict create]
+        foreach p $side_pins b $sv { dict set side $p $b }
+        set o0 [model [dict merge $side [list $arc_in 0]] $arc_out]
+        set o1 [model [dict merge $side [list $arc_in 1]] $arc_out]
+        if {$o0 eq $o1} continue
+        set sense [expr {$o1 ? "positive" : "negative"}]
+        # does another output switch in this state?
+        set others {}
+        foreach o $outs {
+            if {$o ne $arc_out && [model [dict merge $side [list $arc_in 0]] $o] ne [model [dict merge $side [list $arc_in 1]] $o]} { lappend others $o }
+        }
+        set pi 0
+        foreach pt [dict get $cfg points] {
+            lassign $pt slew load
+            incr k; incr n
+            set inputs [dict create]
+            foreach p $ins { dict set inputs $p [expr {$p eq $arc_in ? [pulse [expr {$slew / 0.6}] $vdd] : [level [dict get $side $p]]}] }
+            set loads [dict create]
+            foreach o $outs { dict set loads $o [expr {$o eq $arc_out ? $load : $zck::side_load}]p }
+            add_copy arc $k $inputs $loads
+            # output rises after the input edge of the same direction if positive
+            set in_for_rise [expr {$sense eq "positive" ? "rise" : "fall"}]
+            set in_for_fall [expr {$sense eq "positive" ? "fall" : "rise"}]
+            set ni i_${k}_$arc_in; set no o_${k}_$arc_out
+            add_meas arc ".meas tran a${k}_dr trig v($ni) val=$vh $in_for_rise=1 targ v($no) val=$vh rise=1"
+            add_meas arc ".meas tran a${k}_df trig v($ni) val=$vh $in_for_fall=1 targ v($no) val=$vh fall=1"
+            add_meas arc ".meas tran a${k}_tr trig v($no) val=$v20 rise=1 targ v($no) val=$v80 rise=1"
+            add_meas arc ".meas tran a${k}_tf trig v($no) val=$v80 fall=1 targ v($no) val=$v20 fall=1"
+            # supply charge of each edge window
+            add_meas arc ".meas tran a${k}_q1 integ i(Vdd_$k) from=[expr {$t_up - 0.05}]n to=[expr {$t_dn - 0.05}]n"
+            add_meas arc ".meas tran a${k}_q2 integ i(Vdd_$k) from=[expr {$t_dn - 0.05}]n to=${t_end}n"
+            # settled supply current at the end of each window: leakage, taken out of the energy
+            add_meas arc ".meas tran a${k}_s1 find i(Vdd_$k) at=[expr {$t_dn - 0.06}]n"
+            add_meas arc ".meas tran a${k}_s2 find i(Vdd_$k) at=[expr {$t_end - 0.01}]n"
+            lappend arc_copies [dict create k $k arc $arc side $side sense $sense others $others point $pi slew $slew load $load]
+            incr pi
+        }
     }
-    set pi 0
-    foreach pt [dict get $cfg points] {
-        lassign $pt slew load
-        incr k
-        set inputs [dict create]
-        foreach p $ins { dict set inputs $p [expr {$p eq $arc_in ? [pulse [expr {$slew / 0.6}] $vdd] : [level [dict get $side $p]]}] }
-        set loads [dict create]
-        foreach o $outs { dict set loads $o [expr {$o eq $arc_out ? $load : $zck::side_load}]p }
-        add_copy arc $k $inputs $loads
-        # output rises after the input edge of the same direction if positive
-        set in_for_rise [expr {$sense eq "positive" ? "rise" : "fall"}]
-        set in_for_fall [expr {$sense eq "positive" ? "fall" : "rise"}]
-        set ni i_${k}_$arc_in; set no o_${k}_$arc_out
-        add_meas arc ".meas tran a${k}_dr trig v($ni) val=$vh $in_for_rise=1 targ v($no) val=$vh rise=1"
-        add_meas arc ".meas tran a${k}_df trig v($ni) val=$vh $in_for_fall=1 targ v($no) val=$vh fall=1"
-        add_meas arc ".meas tran a${k}_tr trig v($no) val=$v20 rise=1 targ v($no) val=$v80 rise=1"
-        add_meas arc ".meas tran a${k}_tf trig v($no) val=$v80 fall=1 targ v($no) val=$v20 fall=1"
-        # supply charge of each edge window
-        add_meas arc ".meas tran a${k}_q1 integ i(Vdd_$k) from=[expr {$t_up - 0.05}]n to=[expr {$t_dn - 0.05}]n"
-        add_meas arc ".meas tran a${k}_q2 integ i(Vdd_$k) from=[expr {$t_dn - 0.05}]n to=${t_end}n"
-        # settled supply current at the end of each window: leakage, taken out of the energy
-        add_meas arc ".meas tran a${k}_s1 find i(Vdd_$k) at=[expr {$t_dn - 0.06}]n"
-        add_meas arc ".meas tran a${k}_s2 find i(Vdd_$k) at=[expr {$t_end - 0.01}]n"
-        lappend arc_copies [dict create k $k side $side sense $sense others $others point $pi slew $slew load $load]
-        incr pi
-    }
+    if {!$n} { zck::die "arc $arc_in -> $arc_out is sensitised by no side-input state of the model" }
 }
+foreach arc $arcs { add_arc_copies $arc }
 
 set cap_copies {}
 foreach p $ins {
@@ -167,7 +181,7 @@ proc val {key} {
     return [dict get $vals $key]
 }
 
-set res [dict create cell $cell corner $cname vdd $vdd netlist $netlist arc [dict get $cfg arc] \
+set res [dict create cell $cell corner $cname vdd $vdd netlist $netlist arcs $arcs minmax [dict get $cfg minmax] \
              points [dict get $cfg points] side_load $zck::side_load]
 set recs {}
 foreach ac $arc_copies {
@@ -186,7 +200,7 @@ foreach ac $arc_copies {
     lappend recs [dict merge $ac [dict create cell_rise $dr cell_fall $df rise_transition $tr fall_transition $tf \
         rise_power [expr {$erise - $half}] fall_power [expr {$efall - $half}]]]
 }
-dict set res arcs $recs
+dict set res runs $recs
 set caps {}
 foreach cc $cap_copies {
     set k [dict get $cc k]
@@ -198,5 +212,5 @@ dict set res caps $caps
 dict set res leakage [dict create state $lk_state power [expr {-[val l_i] * $vdd * 1e9}]]
 dict set res seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
 zck::write_file $out "$res\n"
-puts "arcsim $cell $cname: [llength $recs] arc runs, [llength $caps] capacitance runs, 1 leakage state -> $out ([dict get $res seconds] s)"
+puts "arcsim $cell $cname: [llength $arcs] arcs ([join [lmap a $arcs { join $a -> }] {, }]), [llength $recs] arc runs, [llength $caps] capacitance runs, 1 leakage state -> $out ([dict get $res seconds] s)"
 exit 0

@@ -16,6 +16,15 @@ namespace eval zt::v {
     proc dmg {recipe in out args} {
         return "tclsh tcl/check/damage.tcl tests/cases/views/$recipe.tcl $in \$ZC_RUN/$out $args || exit 2\n"
     }
+    # arccheck of LIB against the bench at CORNER that must fault on the damaged value:
+    # exit 1 only when a FAULT line matches the extended regexp WHAT, so that an
+    # unrelated fault of the real file can never make a damage test pass
+    proc arcfault {lib corner what} {
+        return "tclsh tcl/check/arccheck.tcl $lib [res $corner] > \$ZC_RUN/arccheck.txt; rc=\$?; cat \$ZC_RUN/arccheck.txt
+    \[ \$rc -eq 1 \] || exit \$rc
+    grep -Eq -- '^FAULT: $what' \$ZC_RUN/arccheck.txt || { echo 'no FAULT line matches: $what'; exit 0; }
+    exit 1"
+    }
 }
 
 # ---- 4.1 LEF: same text as regenerated; pins on the labelled GDS pin shapes
@@ -40,14 +49,27 @@ foreach {name expect kind amount} {
     zt::check views.lib.bound.$name $expect "[zt::v::dmg lib_bump $ttlib bumped.lib kind $kind amount $amount]
         tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/bumped.lib"
 }
-# damaged copies of the checked SUM arc (A -> SUM of the even cell)
-set arc "cell $zt::v::even pin SUM related A"
-foreach {name recipe extra} [list halved lib_halve_delay "" rise_fall_swapped lib_swap_rise_fall "" \
-                                 sense_flipped lib_flip_sense "" min_for_max arc_minmax "results [zt::v::one $zt::v::even $zt::v::tt]"] {
+# damaged copies of the arcs the bench checks, in the even cell: the SUM arc (A -> SUM,
+# non_unate; its side states differ a lot, so min-for-max shows there) and the carry arc
+# (CI -> COUT_N, negative_unate; its rise and fall differ by 40-60 %, so a swapped edge
+# shows there and not on the SUM arc, where they differ by ~2.5 %: the swap recipe exits 2
+# unless they differ by more than 3x the bench limit at every point, in the bench and in
+# the Liberty).  WHAT: the FAULT line the 4.4 check must print.
+set sum_arc "cell $zt::v::even pin SUM related A"
+set carry_arc "cell $zt::v::even pin COUT_N related CI"
+set ttres "results [zt::v::one $zt::v::even $zt::v::tt]"
+foreach {name recipe arc extra what} [list \
+    halved              lib_halve_delay    $sum_arc   ""     {cell_rise A->SUM } \
+    carry_halved        lib_halve_delay    $carry_arc ""     {cell_rise CI->COUT_N } \
+    rise_fall_swapped   lib_swap_rise_fall $carry_arc $ttres {cell_(rise|fall) CI->COUT_N } \
+    sense_flipped       lib_flip_sense     $sum_arc   ""     "$zt::v::even A -> SUM: timing_sense" \
+    carry_sense_flipped lib_flip_sense     $carry_arc ""     "$zt::v::even CI -> COUT_N: timing_sense" \
+    min_for_max         arc_minmax         ""         $ttres {cell_rise A->SUM @0.08 } \
+] {
     set d [zt::v::dmg $recipe $ttlib damaged.lib {*}$arc {*}$extra]
     zt::check views.lib.$name fault "$d    tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/damaged.lib"
     # 4.4: the independent bench catches the same damage without the regenerated file
-    zt::check views.arc.$name fault "$d    tclsh tcl/check/arccheck.tcl \$ZC_RUN/damaged.lib [zt::v::res $zt::v::tt]"
+    zt::check views.arc.$name fault "$d    [zt::v::arcfault \$ZC_RUN/damaged.lib $zt::v::tt $what]"
 }
 
 # ---- 4.3 specify delays = the Liberty values they claim
@@ -60,23 +82,32 @@ foreach corner [list $zt::v::tt $zt::v::ss] {
     zt::check views.arc.$corner pass "tclsh tcl/check/arccheck.tcl lib/zocarry__$corner.lib [zt::v::res $corner]"
 }
 # boundary cases on a copy of the Liberty value: x1.055 / x0.945 where 5 % governs (cell_rise,
-# mid-table point, both corners), +-2.2 ps where 2 ps governs (the smallest of the four
-# values at the fast small-load point, at tt; at ss none of the arc's values is under
-# 40 ps); x1.045 and +1.8 ps just inside must pass
-foreach {name expect table point need factor add corners} {
-    x1.055  fault cell_rise 0 rel 1.055 0       {tt ss}
-    x0.945  fault cell_rise 0 rel 0.945 0       {tt ss}
-    x1.045  pass  cell_rise 0 rel 1.045 0       {tt ss}
-    +2.2ps  fault auto      1 abs 1.0   0.0022  tt
-    -2.2ps  fault auto      1 abs 1.0   -0.0022 tt
-    +1.8ps  pass  auto      1 abs 1.0   0.0018  tt
+# mid-table point, both corners, the SUM arc and the carry arc), +-2.2 ps where 2 ps governs
+# (the smallest of the four values at the fast small-load point, at tt, SUM arc only: at ss
+# none of its values, and at either corner none of the carry arc's, is under 40 ps);
+# x1.045 and +1.8 ps just inside must pass
+foreach {name expect table point need factor add corners arcs} {
+    x1.055  fault cell_rise 0 rel 1.055 0       {tt ss} {sum carry}
+    x0.945  fault cell_rise 0 rel 0.945 0       {tt ss} {sum carry}
+    x1.045  pass  cell_rise 0 rel 1.045 0       {tt ss} {sum carry}
+    +2.2ps  fault auto      1 abs 1.0   0.0022  tt      sum
+    -2.2ps  fault auto      1 abs 1.0   -0.0022 tt      sum
+    +1.8ps  pass  auto      1 abs 1.0   0.0018  tt      sum
 } {
     foreach corner [lmap k $corners { set zt::v::$k }] {
-        zt::check views.arc.$corner.bound.$name $expect "[zt::v::dmg arc_bound lib/zocarry__$corner.lib bound.lib \
-            results [zt::v::one $zt::v::even $corner] table $table point $point need $need factor $factor add $add]
-            tclsh tcl/check/arccheck.tcl \$ZC_RUN/bound.lib [zt::v::res $corner]"
+        foreach which $arcs {
+            lassign [dict get {sum {A SUM "" } carry {CI COUT_N carry.}} $which] related pin tag
+            set d [zt::v::dmg arc_bound lib/zocarry__$corner.lib bound.lib results [zt::v::one $zt::v::even $corner] \
+                related $related pin $pin table $table point $point need $need factor $factor add $add]
+            set pt [lindex {@0.08 @0.012} $point]
+            set what [expr {$table eq "auto" ? "\[a-z_\]+ $related->$pin $pt " : "$table $related->$pin $pt "}]
+            if {$expect eq "fault"} {
+                zt::check views.arc.$corner.bound.$tag$name fault "$d    [zt::v::arcfault \$ZC_RUN/bound.lib $corner $what]"
+            } else {
+                zt::check views.arc.$corner.bound.$tag$name pass "$d    tclsh tcl/check/arccheck.tcl \$ZC_RUN/bound.lib [zt::v::res $corner]"
+            }
+        }
     }
 }
-
 # ---- 4.6 OpenSTA reads both Liberty files and times a design with both cells
 zt::check views.sta pass "tclsh tcl/check/stacheck.tcl lib/zocarry__$zt::v::tt.lib lib/zocarry__$zt::v::ss.lib"
