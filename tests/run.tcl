@@ -43,6 +43,7 @@ proc zt::start {t} {
     file delete -force $run
     file mkdir $run
     set ::env(ZC_RUN) $run
+    set ::started($name) [clock milliseconds]
     set fh [open [list | bash -c "cd '$zc::root' && ( $cmd ) > '$run/out.txt' 2>&1" 2>@1] r]
     fconfigure $fh -blocking 0
     fileevent $fh readable [list zt::done $fh $t $run]
@@ -59,12 +60,14 @@ proc zt::done {fh t run} {
         if {[lindex $ec 0] eq "CHILDSTATUS"} { set code [lindex $ec 2] } else { set code 2 }
     }
     set want [dict get $zt::codes $expect]
+    # wall time is printed for information only: no check depends on it
+    set secs [format %.1f [expr {([clock milliseconds] - $::started($name)) / 1000.0}]]
     if {$code == $want} {
         incr ::passed
-        puts "PASS  $name  (expect $expect)"
+        puts "PASS  $name  (expect $expect, ${secs} s)"
     } else {
         incr ::failed
-        puts "FAIL  $name  (exit $code, expected $want = $expect); last lines of $run/out.txt:"
+        puts "FAIL  $name  (exit $code, expected $want = $expect, ${secs} s); last lines of $run/out.txt:"
         set f [open $run/out.txt]; set lines [split [string trimright [read $f]] \n]; close $f
         foreach l [lrange $lines end-14 end] { puts "      | $l" }
     }
