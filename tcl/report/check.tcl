@@ -9,12 +9,8 @@
 #       evaluates the targets of spec/targets.tcl on the report's own tables (not on
 #       the writer's code) and requires UNMET.md to list exactly the ones missed.
 # Exit 0 consistent, 1 a difference, 2 set-up error.
+# Sourced (not run) it only defines its procedures: damage.tcl takes col_tol from it.
 source [file join [file dirname [info script]] lib.tcl]
-
-set usage "usage: check.tcl compare A.md B.md | unmet REPORT.md UNMET.md"
-if {[llength $argv] != 3} { zr::die 2 $usage }
-lassign $argv mode a b
-foreach f [list $a $b] { if {![file readable $f]} { zr::die 2 "cannot read $f" } }
 
 # Tolerance of one column: {relative absolute}; an empty list means exact text.
 proc col_tol {col} {
@@ -141,6 +137,12 @@ proc unmet {report unmetfile} {
     return [expr {$bad ? 1 : 0}]
 }
 
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
+
+set usage "usage: check.tcl compare A.md B.md | unmet REPORT.md UNMET.md"
+if {[llength $argv] != 3} { zr::die 2 $usage }
+lassign $argv mode a b
+foreach f [list $a $b] { if {![file readable $f]} { zr::die 2 "cannot read $f" } }
 switch -- $mode {
     compare { exit [compare $a $b] }
     unmet {

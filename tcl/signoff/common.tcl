@@ -99,6 +99,55 @@ proc so::spice_value {s} {
     return [expr {double($num) * [dict get $scale [string tolower $suf]]}]
 }
 
+# ---- capacitance agreement of the rc netlist with the c-only one -----------
+# rc (extract.tcl): the R network is extresist's, its capacitors rebuilt from the
+# C-only extraction, so the totals must agree; a relative limit only (no absolute
+# floor: a cell's total is several fF, never near zero).
+namespace eval so { variable cap_tol 0.02 }
+
+# {subckt total-farads count} of the capacitors of the one .subckt in TEXT.
+proc so::netlist_caps {text {what netlist}} {
+    set name ""; set in 0; set total 0.0; set n 0
+    foreach l [so::spice_lines $text] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w] || [string match "\\**" [lindex $w 0]]} continue
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} {
+            if {$name ne ""} { so::die "$what: more than one .subckt" }
+            set name [lindex $w 1]; set in 1
+        } elseif {$key eq ".ends"} {
+            set in 0
+        } elseif {$in && [string match c* $key]} {
+            set v [lindex $w 3]
+            if {![regexp -nocase {^[-+]?[0-9.]+(e[-+]?[0-9]+)?(meg|[fpnumkga])?$} $v]} {
+                so::die "$what: capacitor [lindex $w 0] has no plain value: $l"
+            }
+            set total [expr {$total + [so::spice_value $v]}]
+            incr n
+        }
+    }
+    if {$name eq ""} { so::die "$what: no .subckt" }
+    return [list $name $total $n]
+}
+
+# Relative difference of the rc total TRC from the c-only total TC.
+proc so::cap_difference {tc trc} {
+    expr {$tc > 0 ? abs($trc - $tc) / $tc : ($trc > 0 ? 1.0 : 0.0)}
+}
+
+# Print the comparison (EXTRA: more text for the line) and return 0 agree, 1 not.
+proc so::cap_agreement {tc trc {extra ""}} {
+    variable cap_tol
+    set dev [so::cap_difference $tc $trc]
+    puts [format "total C: c-only %.3f fF, rc %.3f fF%s, difference %.2f %% (limit %g %%)" \
+              [expr {$tc * 1e15}] [expr {$trc * 1e15}] $extra [expr {$dev * 100}] [expr {$cap_tol * 100}]]
+    if {$dev > $cap_tol} {
+        puts [format "FAIL: rc total capacitance differs from the c-only extraction by more than %g %%" [expr {$cap_tol * 100}]]
+        return 1
+    }
+    return 0
+}
+
 # ---- abutment arrays (the same geometry for Magic and KLayout) -------------
 
 namespace eval so {

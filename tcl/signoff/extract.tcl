@@ -7,10 +7,23 @@
 # rc: Magic's raw extresist netlist counts coupling capacitance twice (Magic issue
 # #550), so the R network is kept and the capacitors are rebuilt from the C-only
 # extraction; the totals of both are printed and must agree within 2 %.
-# Exit: 0 written, 1 rc/c totals disagree, 2 tool or set-up error, 3 nokit.
+#   tclsh tcl/signoff/extract.tcl check C_NETLIST RC_NETLIST
+# runs only that comparison (so::cap_agreement, common.tcl) on two netlists made
+# before (no kit, no Magic); both must hold one .subckt of the same name.
+# Exit: 0 written (check: agree), 1 rc/c totals disagree, 2 tool or set-up error, 3 nokit.
 source [file join [file dirname [info script]] common.tcl]
 
-set usage "usage: tclsh tcl/signoff/extract.tcl lvs|c|rc LAYOUT CELL OUTDIR"
+set usage "usage: tclsh tcl/signoff/extract.tcl lvs|c|rc LAYOUT CELL OUTDIR | check C_NETLIST RC_NETLIST"
+if {[lindex $argv 0] eq "check"} {
+    if {[llength $argv] != 3} { puts stderr $usage; exit 2 }
+    lassign $argv - cnet rcnet
+    foreach f [list $cnet $rcnet] { if {![file readable $f]} { so::die "cannot read $f" } }
+    lassign [so::netlist_caps [so::read_file $cnet] $cnet] cname tc nc
+    lassign [so::netlist_caps [so::read_file $rcnet] $rcnet] rname trc nrc
+    if {$cname ne $rname} { so::die "subckt $cname in $cnet, $rname in $rcnet" }
+    puts "check: $cname c-only $nc capacitors ($cnet), rc $nrc capacitors ($rcnet)"
+    exit [so::cap_agreement $tc $trc]
+}
 if {[llength $argv] != 4} { puts stderr $usage; exit 2 }
 lassign $argv mode layout cell outdir
 if {$mode ni {lvs c rc}} { puts stderr $usage; exit 2 }
@@ -265,14 +278,8 @@ switch $mode {
         }
         write_subckt $target $cell $ports $relems $caps \
             "R + C for simulation (extresist R network, C-only capacitance)"
-        set dev [expr {$tc > 0 ? abs($trc - $tc) / $tc : ($trc > 0 ? 1.0 : 0.0)}]
         puts [format "extract rc: %s %d devices, %d resistors, %d capacitors" $cell $ndev_rc $nres [llength $caps]]
-        puts [format "total C: c-only %.3f fF, rc %.3f fF (raw extresist %.3f fF), difference %.2f %%" \
-                  [expr {$tc * 1e15}] [expr {$trc * 1e15}] [expr {$traw * 1e15}] [expr {$dev * 100}]]
-        if {$dev > 0.02} {
-            puts "FAIL: rc total capacitance differs from the c-only extraction by more than 2 %"
-            set status 1
-        }
+        set status [so::cap_agreement $tc $trc [format " (raw extresist %.3f fF)" [expr {$traw * 1e15}]]]
     }
 }
 puts [format "wrote %s (%.1f s)" $target [expr {([clock milliseconds] - $t0) / 1000.0}]]

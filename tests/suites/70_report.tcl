@@ -59,3 +59,134 @@ zt::check report.unmet_ratio_crossed fault {
     tclsh tcl/report/damage.tcl reports/carry.md $ZC_RUN/carry.md cell_ratio cell=zocarry__mfa_even_1,corner=tt_025C_1v80 cross ratio || exit 2
     tclsh tcl/report/check.tcl unmet $ZC_RUN/carry.md UNMET.md
 }
+
+# ---- just past the tolerances (limits never loosened) ---------------------------
+# Each tolerance of the cross-check (zr::xc_tol, lib.tcl) gets one figure of the
+# committed report moved just past its limit, up and down (damage.tcl `limit`: the
+# limit plus 0.1 % of the reference for a relative limit, plus 5 % of the floor for an
+# absolute one, rounded to the printed decimals away from the reference); it must fail
+# on that figure itself.  The reference is the check value of the figure in a run of
+# the cross-check on the committed report ($ZC_RUN/ref.log, cached waveforms), not the
+# reported figure: the two differ by up to 0.6 % (the maj3_1 slew below), enough that
+# the figure x(1 - tol - 0.1 %) would still be inside.  Two reports with every
+# inside-able figure moved just inside (up, then down) must pass.
+# Kinds: relative delay, slew, load, energy, ratio, Liberty delay, Liberty transition;
+# absolute slew (2 ps: maj3_1 tt slews of ~65 ps, under the 66.7 ps where 3 % = 2 ps)
+# and area (0.001 um2, no relative part; the reference is the figure itself since the
+# log's %.4g is coarser than the limit, and the report's area equals the LEF SIZE
+# exactly).  No floor governs anywhere else: no delay is under 50 ps (the 1 ps floor;
+# the smallest is 83.5 ps, fahcon_1), no Liberty delay under 26.7 ps nor transition
+# under 20 ps (4 ps floors), and load, energy and ratio have no floor.
+# No just-inside Liberty case: the Liberty limits (15 %, 20 %) judge the same figures
+# (delay_ps, slew_out_ps of our worst-state rows) as the single-stage 2 %/3 %, so a
+# figure moved just inside the former is far past the latter.
+set ::zr_xc_ref [string map {$ZC_RUN/xc $ZC_RUN/ref} $::zr_xc]
+# figures: KEY KIND TABLE MATCH COLUMN LABEL (the cross-check's name of the figure, a
+# regexp for both Tcl and grep: no parentheses; "" = the figure itself as reference)
+set ::zr_xc_bounds {
+    delay rel carry_delay chain=zocarry,corner=tt_025C_1v80 mean_ps
+        {zocarry tt_025C_1v80 mean per-bit delay}
+    slew rel stages chain=zocarry,corner=tt_025C_1v80,state=AB10,stage=2,carry=rise slew_out_ps
+        {zocarry tt_025C_1v80 AB10 stage 2 carry rise output slew}
+    slew abs stages chain=maj3_1,corner=tt_025C_1v80,state=AB10,stage=1,carry=rise slew_out_ps
+        {maj3_1 tt_025C_1v80 AB10 stage 1 carry rise output slew}
+    load rel stages chain=zocarry,corner=tt_025C_1v80,state=AB10,stage=1,carry=rise load_fF
+        {zocarry tt_025C_1v80 AB10 stage 1 carry rise load}
+    energy rel carry_delay chain=zocarry,corner=tt_025C_1v80 energy_rise_fJ
+        {zocarry tt_025C_1v80 energy per rising carry}
+    ratio rel cell_ratio cell=zocarry__mfa_even_1,corner=tt_025C_1v80 ratio
+        {zocarry__mfa_even_1 tt_025C_1v80 rise/fall ratio}
+    liberty rel stages chain=zocarry,corner=tt_025C_1v80,state=AB10,stage=4,carry=fall delay_ps
+        {zocarry tt_025C_1v80 AB10 stage 4 .*COUT fall.* vs Liberty delay}
+    liberty_slew rel stages chain=zocarry,corner=tt_025C_1v80,state=AB10,stage=1,carry=fall slew_out_ps
+        {zocarry tt_025C_1v80 AB10 stage 1 .*COUT_N rise.* vs Liberty transition}
+    area abs cells cell=zocarry__mfa_even_1 area_um2
+        {}
+}
+# the damage.tcl command moving one figure of IN to OUT
+proc zr_xc_move {in out side key kind table match col label} {
+    set ref [expr {$label eq "" ? "" : [format {$ZC_RUN/ref.log '%s'} $label]}]
+    format {tclsh tcl/report/damage.tcl %s %s %s %s limit xc:%s:%s %s %s %s || exit 2} $in $out $table $match $key $kind $side $col $ref
+}
+set ::zr_xc_refrun [format {%s reports/carry.md > $ZC_RUN/ref.log || { echo "the committed report fails the cross-check"; exit 2; }} $::zr_xc_ref]
+foreach {key kind table match col label} $::zr_xc_bounds {
+    # area has no label of its own to grep without parentheses: its FAIL line starts so
+    set grep [expr {$label eq "" ? "area [lindex [split $match =] 1] " : "$label: "}]
+    foreach side {up down} {
+        zt::check report.xc_past_${key}_${kind}_$side fault [format {
+            %s
+            %s
+            %s $ZC_RUN/carry.md > $ZC_RUN/out.log; rc=$?
+            grep -v '^ok' $ZC_RUN/out.log
+            [ $rc = 1 ] || exit $rc
+            grep -q '^FAIL %s' $ZC_RUN/out.log || { echo "not caught: %s"; exit 2; }
+            exit 1
+        } $::zr_xc_refrun [zr_xc_move reports/carry.md {$ZC_RUN/carry.md} $side $key $kind $table $match $col $label] \
+            $::zr_xc $grep $grep]
+    }
+}
+foreach side {up down} {
+    set moves {}
+    set n 0
+    foreach {key kind table match col label} $::zr_xc_bounds {
+        if {[string match liberty* $key]} continue
+        lappend moves [zr_xc_move "\$ZC_RUN/c$n.md" "\$ZC_RUN/c[incr n].md" in$side $key $kind $table $match $col $label]
+    }
+    zt::check report.xc_inside_$side pass [format {
+        %s
+        cp reports/carry.md $ZC_RUN/c0.md
+        %s
+        %s $ZC_RUN/c%d.md > $ZC_RUN/out.log; rc=$?
+        grep -v '^ok' $ZC_RUN/out.log
+        exit $rc
+    } $::zr_xc_refrun [join $moves "\n        "] $::zr_xc $n]
+}
+
+# The regeneration compare (check.tcl compare, col_tol): the reference is the committed
+# figure itself (compare measures from it).  Relative: *_ps (1 %, mean_ps 257.7),
+# *_fJ (1 %), *_fF (1 %, a 6.5 fF load); absolute: *_ps (1 ps, fahcon_1's 83.9 ps
+# delay, under 100 ps), *_fF (0.05 fF, maj3_1's 3.46 fF load, under 5 fF), ratio
+# (0.01), area_um2 (0.001), width_um (0.005; height_um has the same tolerance).  No
+# energy is under 5 fJ (the smallest is 14.27 fJ), so the 0.05 fJ floor never governs.
+# width_um is printed to 0.01 um, twice its limit: its nearest other value is past
+# (0.01), none is inside, so it has no just-inside case.
+# Each must fail with exactly one difference, in that table and column.
+set ::zr_cmp_bounds {
+    rel carry_delay chain=zocarry,corner=tt_025C_1v80 mean_ps {carry_delay (zocarry tt_025C_1v80 [^)]*) mean_ps}
+    rel carry_delay chain=zocarry,corner=tt_025C_1v80 energy_rise_fJ {carry_delay (zocarry tt_025C_1v80 [^)]*) energy_rise_fJ}
+    rel stages chain=zocarry,corner=tt_025C_1v80,state=AB10,stage=1,carry=rise load_fF {stages (zocarry tt_025C_1v80 AB10) load_fF}
+    abs stages chain=fahcon_fahcin,corner=tt_025C_1v80,state=AB10,stage=1,carry=rise delay_ps {stages (fahcon_fahcin tt_025C_1v80 AB10) delay_ps}
+    abs stages chain=maj3_1,corner=tt_025C_1v80,state=AB10,stage=1,carry=rise load_fF {stages (maj3_1 tt_025C_1v80 AB10) load_fF}
+    abs cell_ratio cell=zocarry__mfa_even_1,corner=tt_025C_1v80 ratio {cell_ratio (zocarry__mfa_even_1 tt_025C_1v80 [^)]*) ratio}
+    abs cells cell=zocarry__mfa_even_1 area_um2 {cells (zocarry__mfa_even_1 [^)]*) area_um2}
+    abs cells cell=zocarry__mfa_even_1 width_um {cells (zocarry__mfa_even_1 [^)]*) width_um}
+}
+proc zr_cmp_move {in out side kind table match col} {
+    format {tclsh tcl/report/damage.tcl %s %s %s %s limit cmp:%s %s %s || exit 2} $in $out $table $match $kind $side $col
+}
+foreach {kind table match col fail} $::zr_cmp_bounds {
+    foreach side {up down} {
+        zt::check report.cmp_past_${col}_${kind}_$side fault [format {
+            %s
+            tclsh tcl/report/check.tcl compare reports/carry.md $ZC_RUN/carry.md > $ZC_RUN/out.log; rc=$?
+            cat $ZC_RUN/out.log
+            [ $rc = 1 ] || exit $rc
+            grep -q '^FAIL %s: ' $ZC_RUN/out.log || { echo "not caught: %s"; exit 2; }
+            grep -q ', 1 difference(s)$' $ZC_RUN/out.log || { echo "more than the moved figure differs"; exit 2; }
+            exit 1
+        } [zr_cmp_move reports/carry.md {$ZC_RUN/carry.md} $side $kind $table $match $col] $fail $fail]
+    }
+}
+foreach side {up down} {
+    set moves {}
+    set n 0
+    foreach {kind table match col fail} $::zr_cmp_bounds {
+        if {$col eq "width_um"} continue
+        lappend moves [zr_cmp_move "\$ZC_RUN/c$n.md" "\$ZC_RUN/c[incr n].md" in$side $kind $table $match $col]
+    }
+    zt::check report.cmp_inside_$side pass [format {
+        cp reports/carry.md $ZC_RUN/c0.md
+        %s
+        tclsh tcl/report/check.tcl compare reports/carry.md $ZC_RUN/c%d.md
+    } [join $moves "\n        "] $n]
+}
