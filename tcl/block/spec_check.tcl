@@ -112,6 +112,9 @@ compare "corners" [lsort [dict keys $zc::corners]] [lsort [dict keys $issue2::co
 dict for {corner spec} $issue2::corners {
     if {![dict exists $zc::corners $corner]} { continue }
     set row [dict get $zc::corners $corner]
+    compare "$corner device models" [dict get $row models] [dict get $spec models]
+    compare "$corner supply (V)" [dict get $row vdd] [dict get $spec vdd]
+    compare "$corner temperature (C)" [dict get $row temp] [dict get $spec temp]
     compare "$corner RC corner" [dict get $row rc] [dict get $spec rc]
     compare "$corner RC rule file" [dict get $row rcx] [dict get $spec rcx]
     compare "$corner kit Liberty" [dict get $row hdlib] sky130_fd_sc_hd__[dict get $spec liberty].lib

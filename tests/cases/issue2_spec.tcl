@@ -16,10 +16,11 @@ namespace eval issue2 {
         max_transition  1.5
         max_fanout      10
     }
-    # corner -> Liberty corner of the kit and our cells, RC corner and its OpenRCX rule file
+    # corner -> device models, supply (V), temperature (C), Liberty corner of the kit and
+    # our cells, RC corner and its OpenRCX rule file
     variable corners {
-        tt_025C_1v80 {liberty tt_025C_1v80 rc nom rcx rules.openrcx.sky130A.nom.calibre}
-        ss_100C_1v60 {liberty ss_100C_1v60 rc max rcx rules.openrcx.sky130A.max.calibre}
+        tt_025C_1v80 {models tt vdd 1.80 temp 25  liberty tt_025C_1v80 rc nom rcx rules.openrcx.sky130A.nom.calibre}
+        ss_100C_1v60 {models ss vdd 1.60 temp 100 liberty ss_100C_1v60 rc max rcx rules.openrcx.sky130A.max.calibre}
     }
     # flow settings: OR_SEED must be set to a fixed integer
     variable flow {

@@ -7,6 +7,12 @@ zt::check spec.issue2_period_changed fault {
     ! cmp -s blocks/rca4/constraint.sdc $ZC_RUN/constraint.sdc || exit 2
     tclsh tcl/block/spec_check.tcl -sdc $ZC_RUN/constraint.sdc
 }
+# the ss corner's supply changed in a copy of the corner table (1.60 V -> 1.62 V)
+zt::check spec.issue2_vdd_changed fault {
+    sed 's/models ss vdd 1\.60 /models ss vdd 1.62 /' spec/corners.tcl > $ZC_RUN/corners.tcl
+    ! cmp -s spec/corners.tcl $ZC_RUN/corners.tcl || exit 2
+    tclsh tcl/block/spec_check.tcl -corners $ZC_RUN/corners.tcl
+}
 # the RC rule files of the two corners swapped in a copy of the corner table
 zt::check spec.issue2_rc_swapped fault {
     sed -e 's/nom\.calibre/@RC@/; s/max\.calibre/nom.calibre/; s/@RC@/max.calibre/' spec/corners.tcl > $ZC_RUN/corners.tcl
