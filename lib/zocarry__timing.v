@@ -22,10 +22,10 @@ module zocarry__mfa_even_1 (
     // specify delays: zocarry__tt_025C_1v80, slew 0.0531 ns, load 0.0034 pF
     specify
         (A -=> COUT_N) = (0.194, 0.126);
-        (B -=> COUT_N) = (0.209, 0.126);
+        (B -=> COUT_N) = (0.211, 0.126);
         (CI -=> COUT_N) = (0.189, 0.118);
         (A => SUM) = (0.395, 0.388);
-        (B => SUM) = (0.415, 0.382);
+        (B => SUM) = (0.416, 0.382);
         (CI => SUM) = (0.395, 0.360);
     endspecify
 endmodule

@@ -29,7 +29,10 @@ namespace eval zck {
     # the output not being measured carries 3.4 fF
     variable side_load 0.0034
     # tolerance of the independent bench: 5 % or 2 ps, whichever is larger (delays,
-    # transitions); 5 % for capacitance, internal energy and leakage
+    # transitions); 5 % for capacitance and leakage.  Internal energy is the supply energy
+    # of the edge less 1/2 C V^2 of the loads, a difference that nears zero on an output's
+    # falling edge (0.3 fJ of 12 fJ drawn), below what either bench resolves; it is held
+    # to 5 % of the supply energy the edge draws, the quantity both benches measure.
     variable tol_rel 0.05
     variable tol_abs_ns 0.002
 }

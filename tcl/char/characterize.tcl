@@ -88,16 +88,18 @@ proc zc::char::cases {cell} {
         foreach out [outputs $cell] {
             foreach sc [sensitising $cell $in $out] {
                 lassign $sc state sense
-                # does the other output switch too (for the energy split)?
-                set others {}
+                # does the other output switch too (for the energy split)?  finals: the
+                # level of every other output after the input rises and after it falls
+                set others {}; set finals {}
                 foreach o [outputs $cell] {
                     if {$o eq $out} continue
                     set fn [function $cell $o]
-                    if {[eval_function $fn [dict merge $state [list $in 0]]] != [eval_function $fn [dict merge $state [list $in 1]]]} {
-                        lappend others $o
-                    }
+                    set y0 [eval_function $fn [dict merge $state [list $in 0]]]
+                    set y1 [eval_function $fn [dict merge $state [list $in 1]]]
+                    if {$y0 != $y1} { lappend others $o }
+                    dict set finals $o [list $y1 $y0]
                 }
-                lappend result [dict create in $in out $out state $state sense $sense others $others]
+                lappend result [dict create in $in out $out state $state sense $sense others $others finals $finals]
             }
         }
     }
@@ -169,6 +171,30 @@ proc zc::char::tran_lines {cell cs slew load vdd tag what {tm {}}} {
         lappend L [format "meas tran %s_y%s find v(n_%s) at=%.6gn" $tag $edge $out $b]
         if {"energy" in $what} {
             lappend L [format "meas tran %s_e%s integ i(v_pwr) from=%.6gn to=%.6gn" $tag $edge $a $b]
+            # supply current at the end of the window: the energy is complete only when
+            # it is back near leakage (check_settled)
+            # (averages over the last two settle_drift_ns: the trapezoidal rule rings by
+            # +-0.1 uA at the large steps of large loads)
+            set d [setting settle_drift_ns]
+            lappend L [format "meas tran %s_i%s avg i(v_pwr) from=%.6gn to=%.6gn" $tag $edge [expr {$b - $d}] $b]
+            lappend L [format "meas tran %s_j%s avg i(v_pwr) from=%.6gn to=%.6gn" $tag $edge [expr {$b - 2 * $d}] [expr {$b - $d}]]
+        }
+    }
+    # every other output at the end of each window (window 1: the input has risen)
+    foreach o [expr {[dict exists $cs finals] ? [dict keys [dict get $cs finals]] : {}}] {
+        foreach k {1 2} {
+            lassign [dict get $win $k] a b
+            lappend L [format "meas tran %s_w%d_%s find v(n_%s) at=%.6gn" $tag $k [string tolower $o] [string tolower $o] $b]
+        }
+    }
+    if {"csettle" in $what} {
+        # last time in each window that the supply current is outside +-settle_current
+        # (missing when it never is: then the window start counts)
+        set ith [expr {[setting settle_current_ua] * 1e-6}]
+        foreach k {1 2} {
+            lassign [dict get $win $k] a b
+            lappend L [format "meas tran %s_c%dn when i(v_pwr)=%g rise=last from=%.6gn to=%.6gn" $tag $k [expr {-$ith}] $a $b]
+            lappend L [format "meas tran %s_c%dp when i(v_pwr)=%g fall=last from=%.6gn to=%.6gn" $tag $k $ith $a $b]
         }
     }
     if {"charge" in $what} {
@@ -187,12 +213,37 @@ proc zc::char::value {vals key what} {
     dict get $vals $key
 }
 
+# Every edge's window must end with the timed output and every other output at their
+# final levels (within settle_tolerance) and, where the energy is measured, with the
+# supply current back within settle_current_ua of zero (leakage is some 10 pA): the
+# internal nodes and the other output settle after the timed one, and their supply
+# charge belongs to the edge.
 proc zc::char::check_settled {vals tag cs vdd what} {
     set tol [expr {[setting settle_tolerance] * $vdd}]
     set yr [value $vals ${tag}_yr $what]
     set yf [value $vals ${tag}_yf $what]
     if {abs($yr - $vdd) > $tol || abs($yf) > $tol} {
         error "output not settled ($what): [dict get $cs out] ends at $yr V after rising, $yf V after falling"
+    }
+    dict for {o levels} [expr {[dict exists $cs finals] ? [dict get $cs finals] : {}}] {
+        foreach k {1 2} level $levels {
+            set y [value $vals ${tag}_w${k}_[string tolower $o] $what]
+            if {abs($y - $level * $vdd) > $tol} {
+                error "output not settled ($what): $o ends window $k at $y V, expected [expr {$level * $vdd}] V"
+            }
+        }
+    }
+    set ith [expr {[setting settle_current_ua] * 1e-6}]
+    set imax [expr {[setting drift_current_ua] * 1e-6}]
+    foreach edge {r f} {
+        if {![dict exists $vals ${tag}_e$edge]} continue
+        set i [value $vals ${tag}_i$edge $what]
+        set j [value $vals ${tag}_j$edge $what]
+        # settled: small, or a slow leakage-like drift (a floating stack node) below the cap
+        set slow [expr {abs($j - $i) <= [setting drift_change] * abs($i)}]
+        if {abs($i) > $ith && !($slow && abs($i) <= $imax)} {
+            error "supply not settled ($what): [format %.3g $i] A over the end of the [dict get $cs out] [expr {$edge eq "r" ? "rise" : "fall"}] window ([format %.3g $j] A [setting settle_drift_ns] ns before)"
+        }
     }
 }
 
@@ -292,8 +343,11 @@ proc zc::char::corner_slopes {cell netlist corner mc dir} {
 }
 
 # Settle allowance (ns) of every output at CORNER: all cases at the smallest slew and
-# load with long windows (probe_settle_ns); the allowance is settle_delay_factor x the
-# worst delay + settle_fixed_ns.  SLOPES: output -> transition per load (ns/pF).
+# load with long windows (probe_settle_ns); the allowance is the larger of
+# settle_delay_factor x the worst delay and the latest time (from the window start) at
+# which the supply current of any of its cases is still outside settle_current_ua (the
+# other output and the internal nodes settle after the timed output), plus
+# settle_fixed_ns.  SLOPES: output -> transition per load (ns/pF).
 proc zc::char::settle_times {cell netlist corner slopes dir} {
     set vdd [dict get [corner $corner] vdd]
     set slew [lindex [lib slew_index] 0]
@@ -301,20 +355,30 @@ proc zc::char::settle_times {cell netlist corner slopes dir} {
     set points {}; set k 0; set tags {}
     foreach cs [cases $cell] {
         set tag m[incr k]
-        lappend points [list $tag $cs $slew $load {delay}]
+        lappend points [list $tag $cs $slew $load {delay energy csettle}]
         lappend tags $tag $cs
     }
     set tms [dict map {o b} $slopes {dict create slope $b settle [setting probe_settle_ns]}]
-    set vals [lindex [run_points $cell $corner $netlist $points $tms $vdd [file join $dir settle] {}] 0]
+    lassign [run_points $cell $corner $netlist $points $tms $vdd [file join $dir settle] {}] vals retried
+    if {$retried} { error "settle probe at $corner: $retried cases needed longer windows than probe_settle_ns" }
     set worst {}
     foreach {tag cs} $tags {
         set what "settle probe [case_name $cs], $corner"
         check_settled $vals $tag $cs $vdd $what
-        set d [expr {max([value $vals ${tag}_dr $what], [value $vals ${tag}_df $what]) * 1e9}]
+        set d [expr {[setting settle_delay_factor] * max([value $vals ${tag}_dr $what], [value $vals ${tag}_df $what]) * 1e9}]
+        # window starts as tran_lines places them
+        lassign [step_and_window [expr {$slew / 0.6}] $load [dict get $tms [dict get $cs out]]] - w
+        foreach k {1 2} start [list 0.1 [expr {0.1 + $w}]] {
+            foreach s {n p} {
+                if {[dict exists $vals ${tag}_c$k$s]} {
+                    set d [expr {max($d, [dict get $vals ${tag}_c$k$s] * 1e9 - $start)}]
+                }
+            }
+        }
         set o [dict get $cs out]
         if {![dict exists $worst $o] || $d > [dict get $worst $o]} { dict set worst $o $d }
     }
-    return [dict map {o d} $worst {format %.4g [expr {[setting settle_delay_factor] * $d + [setting settle_fixed_ns]}]}]
+    return [dict map {o d} $worst {format %.4g [expr {$d + [setting settle_fixed_ns]}]}]
 }
 
 # Run the transients of POINTS (list of {tag case slew load what}) in one ngspice

@@ -42,6 +42,10 @@ namespace eval zc::char {
         probe_settle_ns 2.0
         settle_ns_per_pf 100.0
         settle_tolerance 0.02
+        settle_current_ua 0.1
+        settle_drift_ns 0.2
+        drift_change 0.3
+        drift_current_ua 1.0
         settle_factor 2.5
         fast_fixed_ns 0.015
         fast_divisor 3.0
@@ -70,12 +74,30 @@ namespace eval zc::char {
     #   simulated at the largest input slew; max_capacitance is the load where the
     #   worst transition reaches default_max_transition (secant steps).
     # settle_*: each edge's window is the input ramp + settle + settle_factor x (output
-    #   transition per load) x (load + side load), settle = settle_delay_factor x the
-    #   output's worst delay at the smallest slew and load (a probe with probe_settle_ns
-    #   windows) + settle_fixed;
+    #   transition per load) x (load + side load), settle = the larger of
+    #   settle_delay_factor x the output's worst delay and the latest time at which the
+    #   supply current of its cases is still above settle_current_ua, both at the smallest
+    #   slew and load (a probe with probe_settle_ns windows), + settle_fixed;
     #   settle_ns_per_pf replaces the last term in the max_capacitance probes;
-    #   settle_retries: points whose output has not settled within settle_tolerance are
-    #   rerun with windows twice as long, at most this many times (then the run fails).
+    #   settle_retries: points whose outputs (the timed one and the other) have not settled
+    #   within settle_tolerance, or whose supply current at the end of an energy window is
+    #   above settle_current_ua, are rerun with windows twice as long, at most this many
+    #   times (then the run fails).
+    # settle_current_ua: an edge's energy is complete when the supply current is back
+    #   below this (uA).  A carry edge also flips SUM through the sum stage and the SUM
+    #   inverter; the sum-stage node SN and the pull-up stack above it reach the rail
+    #   0.3-0.5 ns after the timed output has settled, and windows sized from the timed
+    #   output alone lost 0.1-0.25 fJ per edge.  0.1 uA leaves about 0.02 fJ of that
+    #   approach (time constant ~0.1 ns).  A slower drift remains where an internal node
+    #   of a transistor stack is left floating (it discharges by subthreshold current and
+    #   its junction draws 0.01-0.08 uA from VPWR for nanoseconds, the most at ss 100 C):
+    #   that is leakage-like and not waited for (0.05 uA is not reached within 2 ns at ss).
+    #   In the odd cell such drifts reach 0.15 uA: a window also counts as settled when its
+    #   end current is below drift_current_ua and changed by at most drift_change (relative)
+    #   over the last settle_drift_ns (the edge's own decay, ~0.1 ns time constant, falls by
+    #   86 % in 0.2 ns).  The end current is the mean over the last settle_drift_ns (and
+    #   the one before): at the large steps of large loads the trapezoidal rule rings by
+    #   +-0.1 uA around the true current.
     # maxcap_margin: max_capacitance is that load times this, rounded down to three
     #   digits, so that the table's own run at the slow corner stays within the limit.
     # fast_*, steps_per_edge: the time step (also the largest step) is 1/steps_per_edge of a

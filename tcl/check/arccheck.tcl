@@ -9,7 +9,8 @@
 #   - on the minmax arc, the worst and best side states differ by more than 3x that limit
 #     at the first point (else the bench could not tell a min-for-max table: set-up error);
 #     the spread of rise and fall (what a swapped edge would show) is printed per arc;
-#   - rise_power, fall_power at the first point within 5 % of the bench's internal energy;
+#   - rise_power, fall_power at the first point within 5 % of the supply energy the
+#     bench's edge draws (bench/check/arcs.tcl);
 #   - capacitance, rise_capacitance, fall_capacitance of every input within 5 %;
 #   - leakage_power of the bench's state within 5 %.
 # Exit: 0 all within, 1 a value out of tolerance or a wrong sense/arc, 2 set-up error.
@@ -76,7 +77,8 @@ proc check_arc {res cnode arc} {
             if {[llength $ips] != 1} { zck::fault "$cell: [llength $ips] internal_power groups $ain -> $aout, expected 1" } else {
                 foreach t {rise_power fall_power} {
                     set got [liberty::lookup_at [liberty::table [liberty::group [lindex $ips 0] $t]] $slew $load]
-                    report [format "%s %s->%s @%g ns %g pF" $t $ain $aout $slew $load] $got [zck::arc_ref $res $arc $t 0] $zck::tol_rel 0 pJ "$cell $ain->$aout"
+                    report [format "%s %s->%s @%g ns %g pF" $t $ain $aout $slew $load] $got [zck::arc_ref $res $arc $t 0] \
+                        0 [zck::power_limit $res $arc $t 0] pJ "$cell $ain->$aout"
                 }
             }
         }

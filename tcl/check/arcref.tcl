@@ -70,6 +70,15 @@ proc zck::arc_ref_state {res arc table point {which max}} {
     return [join $terms &]
 }
 
+# internal energy (rise_power | fall_power) of the worst run at POINT: its limit is 5 % of
+# the supply energy that run's edge draws (bench/check/arcs.tcl says why)
+proc zck::power_limit {res arc table point} {
+    set run [zck::arc_pick $res $arc $table $point max]
+    set supply [string map {_power _supply} $table]
+    if {![dict exists $run $supply]} { zck::die "bench results without $supply: make arcsim" }
+    expr {$zck::tol_rel * abs([dict get $run $supply])}
+}
+
 proc zck::delay_limit {ref} {
     expr {max($zck::tol_rel * abs($ref), $zck::tol_abs_ns)}
 }

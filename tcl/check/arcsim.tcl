@@ -198,7 +198,8 @@ foreach ac $arc_copies {
     set half [expr {0.5 * $load * $vdd * $vdd}]
     foreach o [dict get $ac others] { set half [expr {$half + 0.5 * $zck::side_load * $vdd * $vdd}] }
     lappend recs [dict merge $ac [dict create cell_rise $dr cell_fall $df rise_transition $tr fall_transition $tf \
-        rise_power [expr {$erise - $half}] fall_power [expr {$efall - $half}]]]
+        rise_power [expr {$erise - $half}] fall_power [expr {$efall - $half}] \
+        rise_supply $erise fall_supply $efall]]
 }
 dict set res runs $recs
 set caps {}

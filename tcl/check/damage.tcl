@@ -174,7 +174,15 @@ proc damage::lib_flip_sense {in out cell pin related} {
 # (and other check points in other grid cells) keep their values
 proc damage::lib_table_to {in out cell pin related table slew load target} {
     set lib [liberty::read $in]
-    set tab [liberty::group [timing $lib $cell $pin $related] $table]
+    if {[string match *_power $table]} {
+        # energy tables live in the pin's internal_power group of that related pin
+        set ips [lmap g [liberty::groups [liberty::pin [liberty::cell $lib $cell] $pin] internal_power] {
+            if {[liberty::attr $g related_pin ""] ne $related} continue; set g }]
+        if {[llength $ips] != 1} { zck::die "[llength $ips] internal_power groups $cell/$pin from $related" }
+        set tab [liberty::group [lindex $ips 0] $table]
+    } else {
+        set tab [liberty::group [timing $lib $cell $pin $related] $table]
+    }
     set t [liberty::table $tab]
     set now [liberty::lookup_at $t $slew $load]
     if {[string match *capacitance* [dict get $t variable_1]]} { set x $load; set y $slew } else { set x $slew; set y $load }

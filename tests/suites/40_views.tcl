@@ -109,5 +109,23 @@ foreach {name expect table point need factor add corners arcs} {
         }
     }
 }
+# internal energy of the carry arc at the mid-table point, both corners: the limit is 5 % of
+# the supply energy the bench's edge draws (one kind only: it always exceeds 5 % of the
+# internal energy itself); just past it up and down must fail, just inside must pass, and
+# a halved rise energy must be caught
+foreach {name expect table limits} {
+    fall+1.1 fault fall_power 1.1   fall-1.1 fault fall_power -1.1   fall+0.9 pass fall_power 0.9
+    rise-1.1 fault rise_power -1.1  rise+1.1 fault rise_power 1.1    rise-0.9 pass rise_power -0.9
+} {
+    foreach corner [list $zt::v::tt $zt::v::ss] {
+        set d [zt::v::dmg arc_bound lib/zocarry__$corner.lib bound.lib results [zt::v::one $zt::v::even $corner] \
+            related CI pin COUT_N table $table point 0 need supply factor 1 add 0 limits $limits]
+        if {$expect eq "fault"} {
+            zt::check views.arc.$corner.bound.carry.$name fault "$d    [zt::v::arcfault \$ZC_RUN/bound.lib $corner "$table CI->COUT_N @0.08 "]"
+        } else {
+            zt::check views.arc.$corner.bound.carry.$name pass "$d    tclsh tcl/check/arccheck.tcl \$ZC_RUN/bound.lib [zt::v::res $corner]"
+        }
+    }
+}
 # ---- 4.6 OpenSTA reads both Liberty files and times a design with both cells
 zt::check views.sta pass "tclsh tcl/check/stacheck.tcl lib/zocarry__$zt::v::tt.lib lib/zocarry__$zt::v::ss.lib"
