@@ -60,8 +60,9 @@ extraction, DEF, SPEF, logs and waveforms stay in `build/`.
    single-input transition, against the outputs of the Verilog model run in Icarus.
 4. Views: the committed LEF equals the regenerated one; every Liberty figure within 1 %
    or 0.5 ps of the regenerated one; the Verilog specify delays equal the Liberty values
-   they name; one arc per cell re-simulated by a separate bench within 5 % or 2 ps;
-   OpenSTA reads both Liberty files.
+   they name; two arcs per cell (A->SUM and the carry arc) re-simulated by a separate
+   bench within 5 % or 2 ps, pin capacitance and leakage within 5 %, internal energy
+   within 5 % of the supply energy the edge draws; OpenSTA reads both Liberty files.
 5. No cell equals a kit cell (KLayout XOR of diff, poly, li1, met1 against all of hd).
 6. Block `rca4` routed by OpenROAD-flow-scripts (sky130hd, `OR_SEED` fixed): zero router
    DRC, setup and hold met at tt (RC nom) and ss (RC max); the merged GDS is clean in
@@ -108,3 +109,7 @@ cut while it holds one. In short:
   rules per corner, as the corner table pairs them.
 - The Liberty tables hold, for each arc and point, the worst delay over the side-input
   states that sensitise the arc; the output not being timed carries 3.4 fF.
+- Internal energy follows hd's split (supply energy of the edge less 1/2 C V^2 of every
+  load that switched), so on a falling output it is a small difference of two large
+  numbers (about 0.3 fJ of 12 fJ drawn); the independent bench holds it to 5 % of the
+  energy drawn, not of the difference.
