@@ -27,7 +27,7 @@ include $(sort $(wildcard mk/*.mk))
 
 # `make test` rebuilds into build/ only: the committed lib/, reports/ and UNMET.md are
 # what the checks compare against, so it never writes them.
-test: kitcheck cells extract views $(REPORT_FIG) $(REPORT_XC) block ## rebuild everything in build/, then run every gate and damaged copy
+test: kitcheck cells extract views $(REPORT_FIG) $(REPORT_CACHE) block ## rebuild everything in build/, then run every gate and damaged copy
 	tclsh tests/run.tcl -j $(JOBS)
 
 clean: ## remove the build folder

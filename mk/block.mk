@@ -28,7 +28,7 @@ $(RCA4_RES)/6_final.gds $(RCA4_RES)/6_final.odb &: $(RCA4_SRC) $(RCA4_OURS) | ki
 	rm -rf $(RCA4_FLOW)/results $(RCA4_FLOW)/logs $(RCA4_FLOW)/reports $(RCA4_FLOW)/objects $(RCA4_SO)
 	mkdir -p $(RCA4_FLOW)
 	cd $(RCA4_FLOW) && start=$$(date +%s) && \
-	  $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(RCA4_DIR)/config.mk \
+	  $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(RCA4_DIR)/config.mk \
 	    ZC_BUILD=$(B) NUM_CORES=$(NUM_CORES) > flow.log 2>&1 || { tail -40 flow.log; exit 1; }; \
 	  echo "rca4 flow: $$(( $$(date +%s) - start )) s with NUM_CORES=$(NUM_CORES) (log $(RCA4_FLOW)/flow.log)"
 

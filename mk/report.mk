@@ -12,7 +12,11 @@ REPORT_VIEWS   := $(B)/views/zocarry.lef $(foreach k,$(REPORT_CORNERS),$(B)/view
 
 .PHONY: report report-check unmet
 
-report: reports/carry.md UNMET.md $(REPORT_XC) ## ripple-chain bench -> reports/carry.md and UNMET.md, every figure cross-checked
+# `make report` rewrites the committed report; `make test` only reads it (it builds the
+# figures and the cross-check of the committed report), so the report has no file rule
+report: $(REPORT_FIG) tcl/report/write.tcl $(REPORT_LIB) ## ripple-chain bench -> reports/carry.md and UNMET.md, every figure cross-checked
+	tclsh tcl/report/write.tcl $(REPORT_FIG) reports/carry.md UNMET.md
+	$(MAKE) --no-print-directory $(REPORT_XC)
 report-check: $(REPORT_XC) ## cross-check reports/carry.md: single-stage benches, our Liberty, LEF, netlists
 unmet: ## print UNMET.md (the targets the carry figures miss)
 	@cat UNMET.md
@@ -22,8 +26,13 @@ $(REPORT_FIG): $(foreach c,$(CELLS),$(B)/cells/$(c).mag) tcl/report/bench.tcl $(
 		tcl/signoff/extract.tcl tcl/signoff/common.tcl | kitcheck
 	tclsh tcl/report/bench.tcl -j $(REPORT_JOBS) -o $@
 
-reports/carry.md UNMET.md &: $(REPORT_FIG) tcl/report/write.tcl $(REPORT_LIB)
-	tclsh tcl/report/write.tcl $< reports/carry.md UNMET.md
+# `make test` needs the cross-check's simulations of the committed report (the report
+# checks reuse them) but leaves the verdict to the check report.crosscheck
+REPORT_CACHE := $(B)/report/crosscheck.cache
+$(REPORT_CACHE): reports/carry.md $(REPORT_FIG) tcl/report/crosscheck.tcl $(REPORT_LIB) $(REPORT_VIEWS) \
+		tcl/liberty/liberty.tcl $(foreach c,$(CELLS),cells/$(c)/schematic.spice)
+	-tclsh tcl/report/crosscheck.tcl -j $(REPORT_JOBS) reports/carry.md > $(B)/report/crosscheck.log
+	@touch $@
 
 # the pass file is written only when every figure is within tolerance
 $(REPORT_XC): reports/carry.md $(REPORT_FIG) tcl/report/crosscheck.tcl $(REPORT_LIB) $(REPORT_VIEWS) \
