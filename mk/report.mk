@@ -14,7 +14,8 @@ REPORT_VIEWS   := $(B)/views/zocarry.lef $(foreach k,$(REPORT_CORNERS),$(B)/view
 
 # `make report` rewrites the committed report; `make test` only reads it (it builds the
 # figures and the cross-check of the committed report), so the report has no file rule
-report: $(REPORT_FIG) tcl/report/write.tcl $(REPORT_LIB) ## ripple-chain bench -> reports/carry.md and UNMET.md, every figure cross-checked
+# (the views are built before the sub-make checks the report, so no two makes build them)
+report: $(REPORT_FIG) $(REPORT_VIEWS) tcl/report/write.tcl $(REPORT_LIB) ## ripple-chain bench -> reports/carry.md and UNMET.md, every figure cross-checked
 	tclsh tcl/report/write.tcl $(REPORT_FIG) reports/carry.md UNMET.md
 	$(MAKE) --no-print-directory $(REPORT_XC)
 report-check: $(REPORT_XC) ## cross-check reports/carry.md: single-stage benches, our Liberty, LEF, netlists
