@@ -25,7 +25,9 @@ make          # draw the cells, extract, characterize, write lib/ and reports/ (
 make test     # rebuild everything in build/ and run every sign-off gate; ends "N passed, N failed"
 ```
 
-`make help` lists every target. `PDK=... PDK_ROOT=...` choose the kit; a kit that is not
+On two cores `make test` takes about 25 minutes (characterization of both cells at both
+corners is about half of it); `make` about 11 minutes on four. `make help` lists every
+target. `PDK=... PDK_ROOT=...` choose the kit; a kit that is not
 known or not installed stops every target with a line `nokit: ...` (exit 3 from the Tcl
 drivers). CI runs `bash .ci/run`, which installs the system packages it uses, prints
 `UNMET.md`, and runs `make test`.
