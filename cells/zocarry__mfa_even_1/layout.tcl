@@ -20,11 +20,8 @@ source [file join $here .. .. tcl env.tcl]
 source [file join $zc::root tcl magic stdcell.tcl]
 
 sc::run {
-    set W [expr {$sites * $sc::site_w}]
+    set W [sc::frame $cell $sites]
     set outdir [file join $zc::build cells]
-    sc::begin_cell $cell $W
-    sc::wells $W
-    sc::rails $W
     # core inputs: a = A on the pad-level bus P, b = B on U, c = CI on D;
     # the end column is the SUM inverter, its gate fed from SN along the p-high lane
     set widths [dict create carry [list $wn_carry $wp_carry] sum [list $wn_sum $wp_sum] \

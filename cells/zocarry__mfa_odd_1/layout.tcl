@@ -22,11 +22,8 @@ source [file join $here .. .. tcl env.tcl]
 source [file join $zc::root tcl magic stdcell.tcl]
 
 sc::run {
-    set W [expr {$sites * $sc::site_w}]
+    set W [sc::frame $cell $sites]
     set outdir [file join $zc::build cells]
-    sc::begin_cell $cell $W
-    sc::wells $W
-    sc::rails $W
     # B inverter strip: BN -B- VGND/VPWR, its output joined by a li1 wire on the left
     set xb 0.57
     sc::strip [list [list $xb $wn_inv $wp_inv]]

@@ -119,6 +119,16 @@ proc sc::pfet_type {} {
 # --- cell frame -----------------------------------------------------------------
 # Open a new cell of width W (um, a multiple of the site), set the abutment box,
 # LEF properties and the hd implant bands as mask hints.
+# The frame every cell starts from: an empty cell SITES sites wide with hd's wells,
+# implant bands and rails.  Returns the width in um.
+proc sc::frame {name sites} {
+    set W [expr {$sites * $sc::site_w}]
+    sc::begin_cell $name $W
+    sc::wells $W
+    sc::rails $W
+    return $W
+}
+
 proc sc::begin_cell {name W} {
     set sites [expr {$W / $sc::site_w}]
     if {abs($sites - round($sites)) > 1e-6} { error "width $W is not a multiple of $sc::site_w" }
