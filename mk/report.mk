@@ -6,20 +6,24 @@
 REPORT_JOBS    ?= 2
 REPORT_CORNERS := $(shell echo 'source spec/corners.tcl; puts [dict keys $$zc::corners]' | tclsh)
 REPORT_LIB     := tcl/report/lib.tcl tcl/env.tcl spec/corners.tcl spec/targets.tcl spec/liberty.tcl
+# UNMET.md also reads the brief and which checks exist
+REPORT_BRIEF   := tcl/report/brief.tcl spec/brief.tcl tests/registry.tcl $(wildcard tests/suites/*.tcl)
 REPORT_FIG     := $(B)/report/figures.tcl
 REPORT_XC      := $(B)/report/crosscheck.pass
 REPORT_VIEWS   := $(B)/views/zocarry.lef $(foreach k,$(REPORT_CORNERS),$(B)/views/zocarry__$(k).lib)
 
-.PHONY: report report-check unmet
+.PHONY: report report-check report-figures report-cache unmet
 
 # `make report` rewrites the committed report; `make test` only reads it (it builds the
 # figures and the cross-check of the committed report), so the report has no file rule
 # (the views are built before the sub-make checks the report, so no two makes build them)
-report: $(REPORT_FIG) $(REPORT_VIEWS) tcl/report/write.tcl $(REPORT_LIB) ## ripple-chain bench -> reports/carry.md and UNMET.md, every figure cross-checked
+report: $(REPORT_FIG) $(REPORT_VIEWS) tcl/report/write.tcl $(REPORT_LIB) $(REPORT_BRIEF) ## ripple-chain bench -> reports/carry.md and UNMET.md, every figure cross-checked
 	tclsh tcl/report/write.tcl $(REPORT_FIG) reports/carry.md UNMET.md
 	$(MAKE) --no-print-directory $(REPORT_XC)
+report-figures: $(REPORT_FIG) ## the ripple-chain bench alone: build/report/figures.tcl
+report-cache: $(REPORT_CACHE) ## the cross-check's simulations of the committed report (the report checks reuse them)
 report-check: $(REPORT_XC) ## cross-check reports/carry.md: single-stage benches, our Liberty, LEF, netlists
-unmet: ## print UNMET.md (the targets the carry figures miss)
+unmet: ## print UNMET.md (figure targets missed, brief items not built)
 	@cat UNMET.md
 
 # extraction of the six cells (kit cells from copies of their .mag) and the chains

@@ -1,23 +1,12 @@
-# tests/run.tcl -- runs every check registered by tests/suites/*.tcl.
+# tests/run.tcl -- runs every check registered by tests/suites/*.tcl (tests/registry.tcl).
 #   tclsh tests/run.tcl ?-j WORKERS? ?PATTERN ...?
 # A check is a shell command with the exit code it must give:
 #   pass 0 (clean), fault 1 (the check caught something), nokit 3 (kit refused).
 # Each check runs in its own folder build/tests/<name> (ZC_RUN), so workers never
-# share files.  The last line is "N passed, N failed".
+# share files.  Final checks (zt::final) run after all the others, with ZC_RESULTS
+# naming a file of every result so far (a Tcl dict: name -> PASS or FAIL).
+# The last line is "N passed, N failed".
 source [file join [file dirname [info script]] .. tcl env.tcl]
-
-namespace eval zt {
-    variable tests {}
-    variable codes {pass 0 fault 1 nokit 3}
-}
-
-# zt::check NAME EXPECT COMMAND -- register one check (COMMAND runs in bash from the repo root)
-proc zt::check {name expect cmd} {
-    variable tests; variable codes
-    if {![dict exists $codes $expect]} { error "check $name: expect must be one of [dict keys $codes]" }
-    foreach t $tests { if {[lindex $t 0] eq $name} { error "check $name registered twice" } }
-    lappend tests [list $name $expect $cmd]
-}
 
 set workers 1
 set patterns {}
@@ -26,16 +15,22 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     if {$a eq "-j"} { set workers [lindex $argv [incr i]] } else { lappend patterns $a }
 }
 
-foreach f [lsort [glob -nocomplain [file join $zc::root tests suites *.tcl]]] { source $f }
+source [file join $zc::root tests registry.tcl]
 
-set todo {}
-foreach t $zt::tests {
-    if {[llength $patterns] == 0} { lappend todo $t; continue }
-    foreach p $patterns { if {[string match $p [lindex $t 0]]} { lappend todo $t; break } }
+proc zt::select {tests patterns} {
+    set todo {}
+    foreach t $tests {
+        if {[llength $patterns] == 0} { lappend todo $t; continue }
+        foreach p $patterns { if {[string match $p [lindex $t 0]]} { lappend todo $t; break } }
+    }
+    return $todo
 }
+set todo [zt::select $zt::tests $patterns]
+set finals [zt::select $zt::finals $patterns]
 
 set ::running 0; set ::passed 0; set ::failed 0; set ::queue $todo
-set ::total [llength $todo]
+set ::total [expr {[llength $todo] + [llength $finals]}]
+set ::results {}
 
 proc zt::start {t} {
     lassign $t name expect cmd
@@ -62,6 +57,7 @@ proc zt::done {fh t run} {
     set want [dict get $zt::codes $expect]
     # wall time is printed for information only: no check depends on it
     set secs [format %.1f [expr {([clock milliseconds] - $::started($name)) / 1000.0}]]
+    dict set ::results $name [expr {$code == $want ? "PASS" : "FAIL"}]
     if {$code == $want} {
         incr ::passed
         puts "PASS  $name  (expect $expect, ${secs} s)"
@@ -86,7 +82,19 @@ proc zt::fill {} {
 }
 
 puts "running $::total checks with $workers worker(s)"
-if {$::total == 0} { set ::finished 1 } else { zt::fill }
-if {![info exists ::finished]} { vwait ::finished }
+foreach phase [list $todo $finals] {
+    if {$phase eq $finals && [llength $finals]} {
+        # the results of every check so far, for the final checks
+        set rf [file join $zc::build tests results.tcl]
+        file mkdir [file dirname $rf]
+        set f [open $rf w]; puts $f $::results; close $f
+        set ::env(ZC_RESULTS) $rf
+    }
+    set ::queue $phase
+    unset -nocomplain ::finished
+    if {[llength $phase] == 0} continue
+    zt::fill
+    if {![info exists ::finished]} { vwait ::finished }
+}
 puts "$::passed passed, $::failed failed"
 exit [expr {$::failed > 0 || $::total == 0 ? 1 : 0}]

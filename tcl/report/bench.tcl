@@ -1,11 +1,13 @@
-# tcl/report/bench.tcl -- the ripple-chain bench (issue 2).
+# tcl/report/bench.tcl -- the ripple-chain bench (issues 2 and 5).
 #   tclsh tcl/report/bench.tcl ?-j JOBS? ?-o FIGURES.tcl? ?-work DIR? ?-chains {..}? ?-corners {..}?
 # Extracts every chain cell (R+C, tcl/signoff/extract.tcl; kit cells from their .mag,
-# ours from build/cells), then runs one ngspice process per chain and corner:
-# 4 stages + 1 load stage, per data state A=1 B=0 and A=0 B=1 in every bit (a
-# process each), the carry input a ramp of
-# bench_slew_ns (20-80 %), 50 % delay thresholds.  Writes a Tcl dict of every
-# figure to build/report/figures.tcl (default; -work DIR moves every file).  Exit 0 done, 2 tool error, 3 nokit.
+# ours from build/cells), then runs one ngspice process per chain, corner and data
+# state (A=1 B=0 and A=0 B=1 in every bit): spec/targets.tcl's `stages` stages + 1 load
+# stage, the carry input a ramp of bench_slew_ns (20-80 %), 50 % delay thresholds.
+# The figures are means over the settled stages (settled_from .. stages), which have
+# a supply of their own for the energy.  Writes a Tcl dict of every figure to
+# build/report/figures.tcl (default; -work DIR moves every file).
+# Exit 0 done, 2 tool error, 3 nokit.
 source [file join [file dirname [info script]] lib.tcl]
 zc::require_kit
 
@@ -28,7 +30,7 @@ if {$out eq ""} { set out [zr::workdir figures.tcl] }
 # timing of the stimulus (ns): carry rises at t_edge, falls half a period later
 namespace eval zr {
     variable t_edge 1.0
-    variable half 6.0
+    variable half 8.0
 }
 
 # polarity of chain node c_J (0: true carry, 1: inverted); c_0 is the true carry
@@ -51,7 +53,8 @@ proc zr::stage_line {chain k netlists state} {
     set cell [zr::stage_cell $chain $k]
     set pins [dict get $zr::carry_pins $cell]
     set last [expr {$k > $zr::nstages}]
-    set sup [expr {$last ? "vddl" : "vdd"}]
+    # driver stages, settled (measured) stages and the load stage each have a supply
+    set sup [expr {$last ? "vddl" : ($k < $zr::settled_from ? "vddr" : "vdd")}]
     set conn {}
     foreach p [zr::subckt_ports [dict get $netlists $cell] $cell] {
         if {$p eq [dict get $pins in]} { lappend conn c[expr {$k - 1}]
@@ -81,8 +84,8 @@ proc zr::chain_deck {chain corner netlists state} {
     lappend d [zr::stamp [list {*}$nets [zc::kit libs.tech combined sky130.lib.spice]]]
     foreach n $nets { lappend d ".include \"$n\"" }
     lappend d ".temp [dict get $c temp]"
-    lappend d "* supply of the measured stages, of the load stage, data levels"
-    lappend d "Vdd vdd 0 $vdd" "Vddl vddl 0 $vdd" "Vhi hi 0 $vdd" "Vlo lo 0 0"
+    lappend d "* supply of the settled stages, of the driver stages, of the load stage, data levels"
+    lappend d "Vdd vdd 0 $vdd" "Vddr vddr 0 $vdd" "Vddl vddl 0 $vdd" "Vhi hi 0 $vdd" "Vlo lo 0 0"
     lappend d [format "Vin c0 0 PWL(0 0 %gn 0 %gn %g %gn %g %gn 0)" \
                    $t1 [expr {$t1 + $full}] $vdd $t2 $vdd [expr {$t2 + $full}]]
     for {set k 1} {$k <= $nstages + 1} {incr k} { lappend d [zr::stage_line $chain $k $netlists $state] }
@@ -137,19 +140,20 @@ proc zr::state_figures {chain corner res} {
             dict lappend fig stages [dict create stage $k edge $e cell [zr::stage_cell $chain $k] \
                 out_edge [zr::node_dir $chain $k $e] delay $delay slew_in $sin slew_out $sout load $cload]
         }
-        # supply energy of the 4 measured stages over the window, less the static
+        # supply energy of the settled stages over the window, less the static
         # (leakage) part, per bit
         set q [expr {[dict get $res qdd_$e] - [dict get $res idd_$e] * $half * 1e-9}]
-        dict set fig energy_$e [expr {-$q * $vdd / $nstages}]
+        dict set fig energy_$e [expr {-$q * $vdd / [llength [zr::settled]]}]
         dict set fig leak_power_$e [expr {-[dict get $res idd_$e] * $vdd}]
     }
     return $fig
 }
 
 # Figures of one chain and corner from its data states: per stage and carry edge the
-# worse state; energies the mean over the states.
+# worse state; chain means over the settled stages in the worse state of each; energies
+# the mean over the states; per cell and data state its own output's rise and fall,
+# means over the settled stages it holds.
 proc zr::chain_figures {chain corner perstate} {
-    variable nstages
     set fig [dict create states $perstate]
     set worst {}
     dict for {st f} $perstate {
@@ -161,28 +165,31 @@ proc zr::chain_figures {chain corner perstate} {
         }
     }
     dict set fig worst [dict values $worst]
+    set settled [zr::settled]
     foreach e {r f} {
         set sum 0.0
-        for {set k 1} {$k <= $nstages} {incr k} { set sum [expr {$sum + [dict get $worst [list $k $e] delay]}] }
-        dict set fig delay_$e [expr {$sum / $nstages}]
+        foreach k $settled { set sum [expr {$sum + [dict get $worst [list $k $e] delay]}] }
+        dict set fig delay_$e [expr {$sum / [llength $settled]}]
         set en {}
         dict for {st f} $perstate { lappend en [dict get $f energy_$e] }
         dict set fig energy_$e [expr {[tcl::mathop::+ {*}$en] / [llength $en]}]
     }
     dict set fig delay_mean [expr {([dict get $fig delay_r] + [dict get $fig delay_f]) / 2}]
     dict set fig energy_mean [expr {([dict get $fig energy_r] + [dict get $fig energy_f]) / 2}]
-    # per cell, by the edge of its own output pin: mean over the stages it occupies
-    set percell {}
-    foreach s [dict get $fig worst] {
-        dict lappend percell [dict get $s cell] [list [dict get $s out_edge] [dict get $s delay]]
-    }
-    dict for {cell l} $percell {
-        foreach dir {rise fall} {
-            set v {}
-            foreach x $l { if {[lindex $x 0] eq $dir} { lappend v [lindex $x 1] } }
-            dict set fig cells $cell $dir [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
+    # per cell and state, by the edge of its own output pin
+    dict for {st f} $perstate {
+        set percell {}
+        foreach s [dict get $f stages] {
+            if {[dict get $s stage] ni $settled} continue
+            dict lappend percell [dict get $s cell] [list [dict get $s out_edge] [dict get $s delay]]
         }
-        dict set fig cells $cell ratio [expr {[dict get $fig cells $cell rise] / [dict get $fig cells $cell fall]}]
+        dict for {cell l} $percell {
+            foreach dir {rise fall} {
+                set v {}
+                foreach x $l { if {[lindex $x 0] eq $dir} { lappend v [lindex $x 1] } }
+                dict set fig cells $cell $st $dir [expr {[tcl::mathop::+ {*}$v] / [llength $v]}]
+            }
+        }
     }
     return $fig
 }
@@ -247,7 +254,7 @@ if {!$bad} {
 }
 if {$bad} { zr::die 2 "bench: $bad run(s) failed" }
 dict set figures cells $celldata
-dict set figures bench [dict create t_edge $zr::t_edge half $zr::half slew $zr::ramp_slew stages $zr::nstages]
+dict set figures bench [dict create t_edge $zr::t_edge half $zr::half slew $zr::ramp_slew stages $zr::nstages settled [zr::settled]]
 dict set figures run [dict create extract_s $t_ext total_s [expr {([clock milliseconds] - $t0) / 1000.0}] jobs $jobs]
 file mkdir [file dirname $out]
 set f [open $out w]; puts $f $figures; close $f

@@ -1,6 +1,7 @@
 # tcl/report/crosscheck.tcl -- checks every figure of a carry report by other means.
 #   tclsh tcl/report/crosscheck.tcl ?-j JOBS? ?-work DIR? ?-cache DIR? REPORT.md
-# - delays, output slews, loads, per-cell ratios and energies: a single-stage bench of
+# - delays, output slews, loads, pair and per-cell ratios and energies (means over the
+#   settled stages, as the report defines them): a single-stage bench of
 #   the same extraction (build/report/ext), written and measured independently of
 #   bench.tcl (its own deck; waveforms written by ngspice and measured here, energy by
 #   trapezoidal integration of the supply current in Tcl).  Stage k of a chain becomes
@@ -395,33 +396,41 @@ dict for {chain bycorner} $stagerows {
                 }
             }
         }
-        # chain means and energies
+        # chain means, pair ratio and energies over the settled stages
+        set settled [zr::settled]
         foreach r [dict get $tables carry_delay] {
             if {[dict get $r chain] ne $chain || [dict get $r corner] ne $corner} continue
-            set dr [mean [lmap k {1 2 3 4} {lindex [dict get $worst [list $k r]] 0}]]
-            set df [mean [lmap k {1 2 3 4} {lindex [dict get $worst [list $k f]] 0}]]
-            set er [mean [lmap st $states {mean [lmap k {1 2 3 4} {dict get $sims $chain $corner $st [list $k r] energy}]}]]
-            set ef [mean [lmap st $states {mean [lmap k {1 2 3 4} {dict get $sims $chain $corner $st [list $k f] energy}]}]]
+            set dr [mean [lmap k $settled {lindex [dict get $worst [list $k r]] 0}]]
+            set df [mean [lmap k $settled {lindex [dict get $worst [list $k f]] 0}]]
+            set er [mean [lmap st $states {mean [lmap k $settled {dict get $sims $chain $corner $st [list $k r] energy}]}]]
+            set ef [mean [lmap st $states {mean [lmap k $settled {dict get $sims $chain $corner $st [list $k f] energy}]}]]
             xc::cmp "$tag mean rising-carry delay" [dict get $r rise_ps] $dr ps $xc::tol_delay $xc::abs_delay
             xc::cmp "$tag mean falling-carry delay" [dict get $r fall_ps] $df ps $xc::tol_delay $xc::abs_delay
             xc::cmp "$tag mean per-bit delay" [dict get $r mean_ps] [expr {($dr + $df) / 2}] ps $xc::tol_delay $xc::abs_delay
+            xc::cmp "$tag rise/fall ratio" [dict get $r ratio] [expr {$dr / $df}] "" $xc::tol_ratio $xc::abs_ratio
             xc::cmp "$tag energy per rising carry" [dict get $r energy_rise_fJ] $er fJ $xc::tol_energy $xc::abs_energy
             xc::cmp "$tag energy per falling carry" [dict get $r energy_fall_fJ] $ef fJ $xc::tol_energy $xc::abs_energy
             xc::cmp "$tag energy per carry edge" [dict get $r energy_mean_fJ] [expr {($er + $ef) / 2}] fJ $xc::tol_energy $xc::abs_energy
         }
-        # per cell, by its output pin's edge
+        # per cell and data state, by its output pin's edge, over its settled stages
         foreach r [dict get $tables cell_ratio] {
             if {[dict get $r corner] ne $corner} continue
             set cell [dict get $r cell]
-            set ks {}
-            for {set k 1} {$k <= $zr::nstages} {incr k} { if {[cell_at $chain $k] eq $cell} { lappend ks $k } }
+            set st [dict get $r state]
+            set ks [lmap k $settled { expr {[cell_at $chain $k] eq $cell ? $k : [continue]} }]
             if {![llength $ks]} continue
+            if {![dict exists $sims $chain $corner $st]} { puts "FAIL $cell $corner $st: no such data state in the stage table"; incr xc::fails; continue }
             set rise {}; set fall {}
-            foreach k $ks { foreach e {r f} { lassign [dict get $worst [list $k $e]] d - dir; lappend $dir $d } }
+            foreach k $ks {
+                foreach e {r f} {
+                    set s [dict get $sims $chain $corner $st [list $k $e]]
+                    lappend [dict get $s out_edge] [dict get $s delay]
+                }
+            }
             set mr [mean $rise]; set mf [mean $fall]
-            xc::cmp "$cell $corner output rise" [dict get $r out_rise_ps] $mr ps $xc::tol_delay $xc::abs_delay
-            xc::cmp "$cell $corner output fall" [dict get $r out_fall_ps] $mf ps $xc::tol_delay $xc::abs_delay
-            xc::cmp "$cell $corner rise/fall ratio" [dict get $r ratio] [expr {$mr / $mf}] "" $xc::tol_ratio $xc::abs_ratio
+            xc::cmp "$cell $corner $st output rise" [dict get $r out_rise_ps] $mr ps $xc::tol_delay $xc::abs_delay
+            xc::cmp "$cell $corner $st output fall" [dict get $r out_fall_ps] $mf ps $xc::tol_delay $xc::abs_delay
+            xc::cmp "$cell $corner $st rise/fall ratio" [dict get $r ratio] [expr {$mr / $mf}] "" $xc::tol_ratio $xc::abs_ratio
         }
     }
 }

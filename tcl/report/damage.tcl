@@ -1,10 +1,20 @@
 # tcl/report/damage.tcl -- a damaged copy of a report (or of UNMET.md) for the tests.
 #   tclsh tcl/report/damage.tcl IN OUT TABLE MATCH scale FACTOR COLUMN
 #   tclsh tcl/report/damage.tcl IN OUT TABLE MATCH swap COLUMN_A COLUMN_B
-#   tclsh tcl/report/damage.tcl IN OUT TABLE MATCH cross COLUMN
-#       moves a ratio across its target: just above ratio_max (+0.001) if it meets
-#       the target, to the middle of the range if it does not
-#   tclsh tcl/report/damage.tcl IN OUT unmet drop|add
+#   tclsh tcl/report/damage.tcl IN OUT TABLE MATCH target KIND SIDE
+#       moves a figure onto (in) or just past (past) the limit of a target of
+#       spec/targets.tcl, as printed: KIND pair_ratio or cell_ratio (TABLE
+#       carry_delay or cell_ratio; SIDE hi_in, hi_past, lo_in, lo_past: the printed
+#       ratio becomes the bound, or the bound + / - 0.001, by moving the rise delay),
+#       delay_vs_fa1 or delay_vs_fahc_pair (TABLE carry_delay; mean_ps becomes the
+#       largest 0.1 ps at or under the limit, or 0.1 ps more), area_vs_fa1 (TABLE
+#       cells; area_um2 likewise on 0.0001 um2)
+#   tclsh tcl/report/damage.tcl IN OUT unmet OP ?ARG?  (IN is UNMET.md)
+#       drop TABLE       the first row of TABLE removed
+#       notable TABLE    the table and its heading removed
+#       measured         the first figure row's measured: "0.999 = 1.0 / 1.0 ps"
+#       add_figure       a figure row of a met target (the kit's maj3_1 area)
+#       add_brief ITEM   a brief row for ITEM (a built cell)
 #   tclsh tcl/report/damage.tcl IN OUT TABLE MATCH limit GATE SIDE COLUMN ?XCLOG LABEL?
 #       moves one figure just past (SIDE up|down) or just inside (inup|indown) the
 #       tolerance of a gate, from a reference value:
@@ -19,7 +29,7 @@
 #       decimals away from the reference (past) or toward it (inside), and verified
 #       against the gate's own test, allowing for the %.4g of XCLOG's check value.
 # TABLE is a "### TABLE" of the report, MATCH "col=value,col=value" picks the rows:
-# scale and cross act on the first, swap on the one whose two values differ most.
+# scale, target and limit act on the first, swap on the one whose two values differ most.
 # unmet drop removes the first row of UNMET.md; add appends a row of a met target.
 # Exit 0 written (the copy differs), 2 nothing to damage.
 source [file join [file dirname [info script]] lib.tcl]
@@ -115,13 +125,47 @@ proc move_to_limit {gate side col v log label} {
 set f [open $in]; set lines [split [read $f] \n]; close $f
 
 if {$table eq "unmet"} {
-    set rows [lsearch -all -regexp $lines {^\| (?!figure |---)}]
-    if {$match eq "drop"} {
-        if {![llength $rows]} { zr::die 2 "$in has no row to drop" }
-        set lines [lreplace $lines [lindex $rows 0] [lindex $rows 0]]
-    } else {
-        set at [expr {[llength $rows] ? [lindex $rows end] + 1 : [lsearch -regexp $lines {^\|---}] + 1}]
-        set lines [linsert $lines $at "| cell area | <= 20.0192 um2 (1.0 x fa_1) | 1.0000 um2 | all | sky130_fd_sc_hd__maj3_1 |"]
+    # line ranges of each table: heading line, rows
+    set name ""; set heads {}; set rowsof {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set l [lindex $lines $i]
+        if {[regexp {^###\s+(\S+)} $l -> name]} { dict set heads $name $i; dict set rowsof $name {}; set hdr 1; continue }
+        if {$name eq "" || ![string match |* $l]} continue
+        if {$hdr || [string match |---* $l]} { set hdr 0; continue }
+        dict lappend rowsof $name $i
+    }
+    switch -- $match {
+        drop {
+            if {![dict exists $rowsof $op] || ![llength [dict get $rowsof $op]]} { zr::die 2 "$in has no row in table $op to drop" }
+            set i [lindex [dict get $rowsof $op] 0]
+            puts "dropped from $op: [lindex $lines $i]"
+            set lines [lreplace $lines $i $i]
+        }
+        notable {
+            if {![dict exists $heads $op]} { zr::die 2 "$in has no table $op" }
+            set a [dict get $heads $op]
+            set b [expr {[llength [dict get $rowsof $op]] ? [lindex [dict get $rowsof $op] end] : $a + 2}]
+            set lines [lreplace $lines $a $b]
+            puts "removed table $op (lines [expr {$a + 1}]-[expr {$b + 1}])"
+        }
+        measured {
+            if {![llength [dict get $rowsof figures]]} { zr::die 2 "$in has no figure row" }
+            set i [lindex [dict get $rowsof figures] 0]
+            set cells [lrange [split [lindex $lines $i] |] 1 end-1]
+            lset cells end " 0.999 = 1.0 / 1.0 ps "
+            lset lines $i "|[join $cells |]|"
+            puts "measured changed: [lindex $lines $i]"
+        }
+        add_figure - add_brief {
+            set t [expr {$match eq "add_figure" ? "figures" : "brief"}]
+            set at [expr {[llength [dict get $rowsof $t]] ? [lindex [dict get $rowsof $t] end] + 1 : [dict get $heads $t] + 3}]
+            set row [expr {$match eq "add_figure"
+                ? "| cell area | sky130_fd_sc_hd__maj3_1 | all | - | <= 1.25 x fa_1 20.0192 um2 = 25.0240 um2 | 10.0096 um2 |"
+                : "| cell | $op | a built cell listed as unbuilt | lvs.$op |"}]
+            set lines [linsert $lines $at $row]
+            puts "added to $t: $row"
+        }
+        default { zr::die 2 "unknown unmet damage $match" }
     }
 } else {
     set want {}
@@ -143,7 +187,7 @@ if {$table eq "unmet"} {
     }
     if {![llength $hits]} { zr::die 2 "no row $match in table $table of $in" }
     set head $thead
-    # scale and cross: the first matching row; swap: the matching row whose two
+    # scale and target: the first matching row; swap: the matching row whose two
     # values differ most (a swap of two equal values would damage nothing)
     lassign [lindex $hits 0] i cells
     if {$op eq "swap"} {
@@ -170,13 +214,52 @@ if {$table eq "unmet"} {
             lset cells $ia $vb; lset cells $ib $va
             puts "damaged $table ([lrange $cells 0 3]): $x $va <-> $y $vb"
         }
-        cross {
-            set ix [lsearch -exact $head $x]
-            set v [lindex $cells $ix]
-            set lo [dict get $zc::targets ratio_min]; set hi [dict get $zc::targets ratio_max]
-            set nv [expr {$v >= $lo && $v <= $hi ? $hi + 0.001 : ($lo + $hi) / 2}]
-            lset cells $ix [format %.3f $nv]
-            puts "damaged $table ([lrange $cells 0 3]) $x: $v -> [lindex $cells $ix]"
+        target {
+            set ix [lsearch -exact $head $y]
+            set tg $zc::targets
+            set kind $x; set side $y
+            set t [zr::read_tables $in]
+            switch -- $kind {
+                pair_ratio - cell_ratio {
+                    lassign [expr {$table eq "carry_delay" ? {rise_ps fall_ps} : {out_rise_ps out_fall_ps}}] rc fc
+                    set ir [lsearch -exact $head $rc]; set ifc [lsearch -exact $head $fc]; set iq [lsearch -exact $head ratio]
+                    set bound [dict get $tg [expr {[string match hi* $side] ? "${kind}_max" : "${kind}_min"}]]
+                    set want [switch -- $side { hi_in - lo_in {set bound} hi_past {expr {$bound + 0.001}} lo_past {expr {$bound - 0.001}} default {zr::die 2 "side $side"} }]
+                    set want [format %.3f $want]
+                    set fall [lindex $cells $ifc]
+                    # the rise (0.1 ps steps) whose printed ratio is WANT
+                    set rise [format %.1f [expr {$want * $fall}]]
+                    foreach d {0 0.1 -0.1 0.2 -0.2} {
+                        set r [format %.1f [expr {$rise + $d}]]
+                        if {[format %.3f [expr {$r / $fall}]] eq $want} { set rise $r; break }
+                    }
+                    if {[format %.3f [expr {$rise / $fall}]] ne $want} { zr::die 2 "no rise gives the ratio $want over $fall" }
+                    puts "damaged $table ([lrange $cells 0 3]): $rc [lindex $cells $ir] -> $rise, ratio [lindex $cells $iq] -> $want ($side of $kind)"
+                    lset cells $ir $rise; lset cells $iq $want
+                }
+                delay_vs_fa1 - delay_vs_fahc_pair {
+                    set ref [expr {$kind eq "delay_vs_fa1" ? "fa_1" : "fahcon_fahcin"}]
+                    set co [lindex $cells [lsearch -exact $head corner]]
+                    set refv ""
+                    foreach r [dict get $t carry_delay] { if {[dict get $r chain] eq $ref && [dict get $r corner] eq $co} { set refv [dict get $r mean_ps] } }
+                    if {$refv eq ""} { zr::die 2 "no $ref chain at $co" }
+                    set lim [expr {[dict get $tg $kind] * $refv}]
+                    set v [expr {floor($lim * 10 + 1e-9) / 10.0 + ($side eq "past" ? 0.1 : 0)}]
+                    set im [lsearch -exact $head mean_ps]
+                    puts "damaged $table ([lrange $cells 0 3]): mean_ps [lindex $cells $im] -> [format %.1f $v] ($side of the limit [format %.4f $lim] ps)"
+                    lset cells $im [format %.1f $v]
+                }
+                area_vs_fa1 {
+                    set fa ""
+                    foreach r [dict get $t cells] { if {[dict get $r cell] eq "sky130_fd_sc_hd__fa_1"} { set fa [dict get $r area_um2] } }
+                    set lim [expr {[dict get $tg $kind] * $fa}]
+                    set v [expr {floor($lim * 1e4 + 1e-6) / 1e4 + ($side eq "past" ? 1e-4 : 0)}]
+                    set ia [lsearch -exact $head area_um2]
+                    puts "damaged $table ([lrange $cells 0 3]): area_um2 [lindex $cells $ia] -> [format %.4f $v] ($side of the limit [format %.6f $lim] um2)"
+                    lset cells $ia [format %.4f $v]
+                }
+                default { zr::die 2 "unknown target kind $kind" }
+            }
         }
         limit {
             if {[llength $hits] != 1} { zr::die 2 "limit: $match picks [llength $hits] rows of $table, not one" }

@@ -10,8 +10,10 @@ source [file join $zc::root spec liberty.tcl]
 namespace eval zr {
     variable here [file dirname [file normalize [info script]]]
     # Every chain: the stage cells in order (they repeat), the carry pins of
-    # each cell, and whether the cell inverts the carry.  4 measured stages + 1 load
-    # stage.  Each chain runs in both data states that propagate the carry
+    # each cell, and whether the cell inverts the carry.  spec/targets.tcl's `stages`
+    # measured stages + 1 load stage; the figures are means over the settled stages
+    # (settled_from .. stages: the first stages turn the ideal ramp into a real cell's
+    # waveform, so every chain's figures come from stages driven as in a block).  Each chain runs in both data states that propagate the carry
     # (A xor B = 1 in every bit): the cells are not symmetric in A and B (the even
     # cell's COUT_N falls 17 % slower with A=0 B=1 than with A=1 B=0), so a bit's
     # delay is the worse of the two, as in the Liberty and an STA.
@@ -50,7 +52,8 @@ namespace eval zr {
     }
     # data states: name -> levels of the side inputs of every bit
     variable states {AB10 {A 1 B 0} AB01 {A 0 B 1}}
-    variable nstages 4
+    variable nstages [dict get $zc::targets stages]
+    variable settled_from [dict get $zc::targets settled_from]
     variable ramp_slew [dict get $zc::targets bench_slew_ns]
     # Cross-check tolerances {relative absolute-floor (SI)}: a figure passes when it is
     # within either.  Why these values: the head of crosscheck.tcl.
@@ -70,6 +73,12 @@ proc zr::die {code msg} { puts stderr $msg; exit $code }
 
 proc zr::is_ours {cell} { expr {[string match zocarry__* $cell]} }
 proc zr::short {cell} { regsub {^sky130_fd_sc_hd__} $cell {} }
+# the stages whose figures count (settled_from .. nstages)
+proc zr::settled {} {
+    set l {}
+    for {set k $zr::settled_from} {$k <= $zr::nstages} {incr k} { lappend l $k }
+    return $l
+}
 proc zr::chain_cells {chain} {
     lsort -unique [dict get $zr::chains $chain stages]
 }

@@ -1,8 +1,10 @@
-# tcl/report/write.tcl -- the carry report and UNMET.md from the bench's figures.
+# tcl/report/write.tcl -- the carry report and UNMET.md from the bench's figures and
+# the brief (spec/brief.tcl, which items have their gates registered).
 #   tclsh tcl/report/write.tcl ?FIGURES.tcl? ?REPORT.md? ?UNMET.md?
 # Defaults: build/report/figures.tcl -> reports/carry.md and UNMET.md (repo root).
 # Deterministic: fixed formats, no dates, no paths.  Exit 0 written, 2 set-up error.
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] brief.tcl]
 
 lassign $argv figfile repfile unmetfile
 if {$figfile eq ""} { set figfile [zr::workdir figures.tcl] }
@@ -23,31 +25,40 @@ proc out_pin {cell} { dict get $zr::carry_pins $cell out }
 proc in_pin {cell} { dict get $zr::carry_pins $cell in }
 
 # ---- tables --------------------------------------------------------------
+# Every target is judged on the figures as printed here (check.tcl recomputes them
+# from the printed tables); a ratio is the printed rise over the printed fall.
+proc ratio_of {rise fall} { zr::fmt [expr {$rise / $fall}] 3 }
+set printed {}
 set rows {}
 foreach ch $chains {
     foreach co $corners {
         if {![dict exists $fig chains $ch $co]} continue
         set x [dict get $fig chains $ch $co]
-        lappend rows [list $ch $co [apply $ps [dict get $x delay_r]] [apply $ps [dict get $x delay_f]] \
-            [apply $ps [dict get $x delay_mean]] [apply $fj [dict get $x energy_r]] \
-            [apply $fj [dict get $x energy_f]] [apply $fj [dict get $x energy_mean]]]
+        set r [apply $ps [dict get $x delay_r]]; set f [apply $ps [dict get $x delay_f]]
+        lappend rows [list $ch $co $r $f [apply $ps [dict get $x delay_mean]] [ratio_of $r $f] \
+            [apply $fj [dict get $x energy_r]] [apply $fj [dict get $x energy_f]] [apply $fj [dict get $x energy_mean]]]
+        dict set printed chain $ch $co [list rise $r fall $f mean [lindex $rows end 4] ratio [lindex $rows end 5]]
     }
 }
-set t_delay [zr::table_lines {chain corner rise_ps fall_ps mean_ps energy_rise_fJ energy_fall_fJ energy_mean_fJ} $rows]
+set t_delay [zr::table_lines {chain corner rise_ps fall_ps mean_ps ratio energy_rise_fJ energy_fall_fJ energy_mean_fJ} $rows]
 
 set rows {}
 foreach ch $chains {
     foreach co $corners {
         if {![dict exists $fig chains $ch $co]} continue
-        dict for {cell r} [dict get $fig chains $ch $co cells] {
-            lappend rows [list $cell $co [out_pin $cell] [apply $ps [dict get $r rise]] \
-                [apply $ps [dict get $r fall]] [zr::fmt [dict get $r ratio] 3]]
+        dict for {cell bystate} [dict get $fig chains $ch $co cells] {
+            dict for {st r} $bystate {
+                set ri [apply $ps [dict get $r rise]]; set fa [apply $ps [dict get $r fall]]
+                lappend rows [list $cell $co $st [out_pin $cell] $ri $fa [ratio_of $ri $fa]]
+                dict set printed cell $cell $co $st [list rise $ri fall $fa ratio [ratio_of $ri $fa]]
+            }
         }
     }
 }
-set t_ratio [zr::table_lines {cell corner output out_rise_ps out_fall_ps ratio} $rows]
+set t_ratio [zr::table_lines {cell corner state output out_rise_ps out_fall_ps ratio} $rows]
 
 set rows {}
+set settled [dict get $fig bench settled]
 foreach ch $chains {
     foreach co $corners {
         if {![dict exists $fig chains $ch $co]} continue
@@ -63,62 +74,82 @@ foreach ch $chains {
                 [expr {[dict get $s edge] eq "r" ? "rise" : "fall"}] \
                 "[out_pin $cell] [dict get $s out_edge]" \
                 [apply $ps [dict get $s delay]] [apply $ps [dict get $s slew_in]] \
-                [apply $ps [dict get $s slew_out]] [apply $ff [dict get $s load]] $isworst]
+                [apply $ps [dict get $s slew_out]] [apply $ff [dict get $s load]] \
+                [expr {[dict get $s stage] in $settled ? "yes" : "no"}] $isworst]
           }
         }
     }
 }
-set t_stages [zr::table_lines {chain corner state stage cell carry output delay_ps slew_in_ps slew_out_ps load_fF worst} $rows]
+set t_stages [zr::table_lines {chain corner state stage cell carry output delay_ps slew_in_ps slew_out_ps load_fF settled worst} $rows]
 
 set rows {}
 dict for {cell c} [dict get $fig cells] {
     lappend rows [list $cell [zr::fmt [dict get $c width] 2] [zr::fmt [dict get $c height] 2] \
         [zr::fmt [dict get $c area] 4] [dict get $c fets]]
+    dict set printed area $cell [lindex $rows end 3]
 }
 set t_cells [zr::table_lines {cell width_um height_um area_um2 transistors} $rows]
 
 # ---- targets (spec/targets.tcl) ---------------------------------------------
+# each: {figure cell corner state target measured met}
 set tg $zc::targets
 set targets {}
-proc chain_val {ch co key} {
-    global fig
-    if {![dict exists $fig chains $ch $co]} { return "" }
-    dict get $fig chains $ch $co $key
+proc window {lo hi} { return "$lo .. $hi" }
+set pairlim [window [dict get $tg pair_ratio_min] [dict get $tg pair_ratio_max]]
+set celllim [window [dict get $tg cell_ratio_min] [dict get $tg cell_ratio_max]]
+proc in_window {v lo hi} { expr {$v >= $lo && $v <= $hi} }
+foreach co $corners {
+    if {![dict exists $printed chain zocarry $co]} {
+        lappend targets [list "carry rise/fall over an even+odd pair" "zocarry pair" $co worst $pairlim "not measured" 0]
+        continue
+    }
+    set p [dict get $printed chain zocarry $co]
+    lappend targets [list "carry rise/fall over an even+odd pair" "zocarry pair" $co worst $pairlim \
+        "[dict get $p ratio] = [dict get $p rise] / [dict get $p fall] ps" \
+        [in_window [dict get $p ratio] [dict get $tg pair_ratio_min] [dict get $tg pair_ratio_max]]]
 }
 foreach cell $zc::cells {
     foreach co $corners {
-        set r ""
-        if {[dict exists $fig chains zocarry $co cells $cell]} { set r [dict get $fig chains zocarry $co cells $cell ratio] }
-        set lim "[dict get $tg ratio_min] .. [dict get $tg ratio_max]"
-        if {$r eq ""} { lappend targets [list "carry rise/fall ratio" $lim "not measured" $co $cell 0]; continue }
-        set ok [expr {$r >= [dict get $tg ratio_min] && $r <= [dict get $tg ratio_max]}]
-        lappend targets [list "carry rise/fall ratio" $lim [zr::fmt $r 3] $co $cell $ok]
+        foreach st [dict keys $zr::states] {
+            if {![dict exists $printed cell $cell $co $st]} {
+                lappend targets [list "carry output rise/fall" $cell $co $st $celllim "not measured" 0]
+                continue
+            }
+            set p [dict get $printed cell $cell $co $st]
+            lappend targets [list "carry output rise/fall" $cell $co $st $celllim \
+                "[dict get $p ratio] = [dict get $p rise] / [dict get $p fall] ps" \
+                [in_window [dict get $p ratio] [dict get $tg cell_ratio_min] [dict get $tg cell_ratio_max]]]
+        }
     }
 }
-set ours [chain_val zocarry $tt delay_mean]
-foreach {ref key label} {fa_1 delay_vs_fa1 "fa_1" fahcon_fahcin delay_vs_fahc_pair "fahcon_1/fahcin_1 pair"} {
-    set refv [chain_val $ref $tt delay_mean]
-    if {$refv eq ""} { zr::die 2 "write: reference chain $ref at $tt is missing from $figfile" }
+foreach {ref key label} {fa_1 delay_vs_fa1 "fa_1" fahcon_fahcin delay_vs_fahc_pair "fahcon_1/fahcin_1"} {
+    if {![dict exists $printed chain $ref $tt]} { zr::die 2 "write: reference chain $ref at $tt is missing from $figfile" }
+    set refv [dict get $printed chain $ref $tt mean]
     set lim [expr {[dict get $tg $key] * $refv}]
-    set limtxt "< [zr::fmt [expr {$lim * 1e12}] 1] ps ([dict get $tg $key] x $label [zr::fmt [expr {$refv * 1e12}] 1] ps)"
-    if {$ours eq ""} { lappend targets [list "mean per-bit carry delay" $limtxt "not measured" $tt "zocarry pair" 0]; continue }
-    lappend targets [list "mean per-bit carry delay" $limtxt "[zr::fmt [expr {$ours * 1e12}] 1] ps" $tt "zocarry pair" [expr {$ours < $lim}]]
+    set limtxt "<= [dict get $tg $key] x $label [zr::fmt $refv 1] ps = [zr::fmt $lim 1] ps"
+    if {![dict exists $printed chain zocarry $tt]} {
+        lappend targets [list "settled mean per-bit carry delay vs $label" "zocarry pair" $tt worst $limtxt "not measured" 0]
+        continue
+    }
+    set ours [dict get $printed chain zocarry $tt mean]
+    lappend targets [list "settled mean per-bit carry delay vs $label" "zocarry pair" $tt worst $limtxt "$ours ps" [expr {$ours <= $lim}]]
 }
-set fa_area [dict get $fig cells sky130_fd_sc_hd__fa_1 area]
+set fa_area [dict get $printed area sky130_fd_sc_hd__fa_1]
 foreach cell $zc::cells {
-    set lim "<= [zr::fmt [expr {[dict get $tg area_vs_fa1] * $fa_area}] 4] um2 ([dict get $tg area_vs_fa1] x fa_1)"
-    if {![dict exists $fig cells $cell]} { lappend targets [list "cell area" $lim "not measured" all $cell 0]; continue }
-    set a [dict get $fig cells $cell area]
-    lappend targets [list "cell area" $lim "[zr::fmt $a 4] um2" all $cell [expr {$a <= [dict get $tg area_vs_fa1] * $fa_area + 1e-9}]]
+    set lim [expr {[dict get $tg area_vs_fa1] * $fa_area}]
+    set limtxt "<= [dict get $tg area_vs_fa1] x fa_1 $fa_area um2 = [zr::fmt $lim 4] um2"
+    if {![dict exists $printed area $cell]} { lappend targets [list "cell area" $cell all - $limtxt "not measured" 0]; continue }
+    set a [dict get $printed area $cell]
+    lappend targets [list "cell area" $cell all - $limtxt "$a um2" [expr {$a <= $lim + 1e-9}]]
 }
 set rows {}
 set unmet {}
 foreach t $targets {
-    lassign $t what lim val co cell ok
-    lappend rows [list $what $cell $co $val $lim [expr {$ok ? "met" : "NOT MET"}]]
-    if {!$ok} { lappend unmet [list $what $lim $val $co $cell] }
+    lassign $t what cell co st lim val ok
+    lappend rows [list $what $cell $co $st $val $lim [expr {$ok ? "met" : "NOT MET"}]]
+    if {!$ok} { lappend unmet [list $what $cell $co $st $lim $val] }
 }
-set t_targets [zr::table_lines {figure cell corner measured target result} $rows]
+set t_targets [zr::table_lines {figure cell corner state measured target result} $rows]
 
 # ---- the report --------------------------------------------------------------
 set slew_ps [zr::fmt [expr {$zr::ramp_slew * 1000}] 0]
@@ -136,8 +167,9 @@ proc tol_text {key unit scale} {
 }
 set xctol "delays [tol_text delay ps 1e-12], slews [tol_text slew ps 1e-12], loads [tol_text load fF 1e-15],\n  energies [tol_text energy fJ 1e-15], ratios [tol_text ratio {} 1]"
 set libtol "delays [tol_text liberty ps 1e-12], transitions [tol_text liberty_slew ps 1e-12]"
+set s1 [lindex $settled 0]; set s2 [lindex $settled end]
 set text [string map [list @XCTOL@ $xctol @LIBTOL@ $libtol @AREATOL@ "[tol_text area um2 1]" @SLEW@ $slew_ps @CORNERS@ [join $cornertxt {; }] @N@ $zr::nstages \
-    @DELAY@ $t_delay @RATIO@ $t_ratio @STAGES@ $t_stages @CELLS@ $t_cells @TARGETS@ $t_targets \
+    @S1@ $s1 @S2@ $s2 @NS@ [llength $settled] @DELAY@ $t_delay @RATIO@ $t_ratio @STAGES@ $t_stages @CELLS@ $t_cells @TARGETS@ $t_targets \
     @NUNMET@ [llength $unmet] @HALF@ [zr::fmt [dict get $fig bench half] 0] @EDGE@ [zr::fmt [dict get $fig bench t_edge] 0]] {# Carry report: ripple-chain bench
 
 Generated by `make report` (tcl/report/bench.tcl, tcl/report/write.tcl); checked by
@@ -154,6 +186,11 @@ Generated by `make report` (tcl/report/bench.tcl, tcl/report/write.tcl); checked
   AB10 (A = 1, B = 0 in every bit) and AB01 (A = 0, B = 1), one ngspice process per chain,
   corner and state, one thread. The carry input is an ideal ramp of @SLEW@ ps (20-80 %), rising
   at @EDGE@ ns and falling @HALF@ ns later. SUM outputs are unloaded.
+- Settled stages: every figure is a mean over stages @S1@-@S2@ (`settled` in the stage table),
+  which are driven by real cells of the chain, never by the ideal ramp: stages 1 and 2
+  only shape the ramp into a cell's waveform (stage 1 of our pair is 20-45 % faster than a
+  settled even stage). Alternating chains hold each of their cells twice there, and every
+  chain, ours and the kit's, is measured the same way in the same run.
 - Delays at 50 % of the supply, slews 20-80 %.
 
 ## Definitions
@@ -162,26 +199,28 @@ Generated by `make report` (tcl/report/bench.tcl, tcl/report/write.tcl); checked
 - Per-bit delay of stage k: t50(output pin of stage k) - t50(carry pin into stage k), for the
   rising and for the falling carry, in the worse of the two data states (`worst` in the stage
   table: the cells are not symmetric in A and B, and the Liberty and an STA take the worse);
-  `rise_ps` / `fall_ps` are the means over the @N@ stages, `mean_ps` = (rise + fall) / 2, the
-  *mean per-bit carry delay*.
+  `rise_ps` / `fall_ps` are the means over the @NS@ settled stages, `mean_ps` = (rise + fall) / 2,
+  the *settled mean per-bit carry delay*; `ratio` = rise_ps / fall_ps as printed, the carry
+  rise/fall over an even+odd pair for the alternating chains.
 - Alternating chains (zocarry, fahcon/fahcin): the even cell and fahcon_1 take the true carry
   (CI) and give it inverted (COUT_N): a rising carry is a *falling* COUT_N there. The odd cell
   and fahcin_1 take the inverted carry (CIN) and give it true (COUT): a rising carry is a
   rising COUT with a falling CIN.
-- Ratio per cell (target): rise / fall delay of the cell's own output pin (COUT_N of the even
-  cell, COUT of the odd cell; COUT, X, COUT_N, COUT of the kit cells), means over the stages
-  the cell holds in its chain (even cell: stages 1 and 3; odd cell: stages 2 and 4), each
-  stage in its worse data state.
-- Energy per carry transition: supply energy (VPWR + VPB) of the @N@ measured stages over the
-  @HALF@ ns window from 0.2 ns before a carry edge, less their static power over the same time,
-  divided by @N@; the mean over the two data states.
+- Cell ratio (per data state): rise / fall delay of the cell's own output pin (COUT_N of the
+  even cell, COUT of the odd cell; COUT, X, COUT_N, COUT of the kit cells), each the mean over
+  the settled stages the cell holds in its chain (even cell: stages 3 and 5; odd cell: 4 and 6),
+  in that data state; the ratio is of the printed rise and fall.
+- Energy per carry transition: supply energy (VPWR + VPB, a supply of their own) of the settled
+  stages over the @HALF@ ns window from 0.2 ns before a carry edge, less their static power over
+  the same time, divided by @NS@; the mean over the two data states.
 - load_fF: charge drawn by the next stage's carry pin during the edge, divided by the supply.
 - Area: the layout's abutment box (FIXED_BBOX of the .mag); transistors: devices in the
   extracted netlist.
+- Targets (spec/targets.tcl) are judged on the figures as printed here.
 
 ## Cross-check (tcl/report/crosscheck.tcl; exit 1 if any figure is out of tolerance)
-- Every stage row (delay, output slew, load), every chain mean and energy, and every per-cell
-  rise/fall: a single-stage bench of the same extraction, with its own deck and its own
+- Every stage row (delay, output slew, load), every chain mean, ratio and energy, and every
+  per-cell rise/fall: a single-stage bench of the same extraction, with its own deck and its own
   measurement (waveforms integrated in Tcl): the stage is driven through up to two driver cells
   of the preceding stages from an ideal ramp of the report's input slew, and loaded by the next
   two cells, as in the chain. Tolerances: @XCTOL@.
@@ -211,9 +250,7 @@ Generated by `make report` (tcl/report/bench.tcl, tcl/report/write.tcl); checked
 file mkdir [file dirname $repfile]
 set f [open $repfile w]; puts -nonewline $f $text; close $f
 
-set rows {}
-foreach u $unmet { lappend rows $u }
-set utext "# UNMET\n\nTargets of spec/targets.tcl that the ripple-chain figures (reports/carry.md) miss.\nGenerated by `make report`; one row per target not met.\n\n"
-append utext [zr::table_lines {figure target measured corner cell} $rows] \n
+# ---- UNMET.md: the figure targets missed and the brief not yet built ----------
+set utext [zr::unmet_text $unmet [zr::brief_rows]]
 set f [open $unmetfile w]; puts -nonewline $f $utext; close $f
-puts "report -> $repfile; [llength $unmet] unmet -> $unmetfile"
+puts "report -> $repfile; [llength $unmet] figure(s) and [llength [zr::brief_rows]] brief item(s) unmet -> $unmetfile"

@@ -19,3 +19,14 @@ zt::check spec.issue2_rc_swapped fault {
     ! cmp -s spec/corners.tcl $ZC_RUN/corners.tcl || exit 2
     tclsh tcl/block/spec_check.tcl -corners $ZC_RUN/corners.tcl
 }
+# the carry report's targets (spec/targets.tcl) are issue 5's; a copy with one changed
+# (the pair's upper bound 1.03 -> 1.04) must differ
+zt::check spec.issue5_targets pass {tclsh tcl/report/targets_check.tcl}
+zt::check spec.issue5_target_changed fault {
+    sed 's/pair_ratio_max 1\.03$/pair_ratio_max 1.04/' spec/targets.tcl > $ZC_RUN/targets.tcl
+    ! cmp -s spec/targets.tcl $ZC_RUN/targets.tcl || exit 2
+    tclsh tcl/report/targets_check.tcl -targets $ZC_RUN/targets.tcl > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log; [ $rc = 1 ] || exit $rc
+    grep -q '^DIFF pair_ratio_max' $ZC_RUN/out.log || exit 2
+    exit 1
+}

@@ -24,25 +24,25 @@ zt::check drc.klayout.copy_path_clean pass "$zso::B
     tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN \$ZC_RUN/dmg/$zso::E.gds \$ZC_RUN/dmg/$zso::O.gds"
 
 # li1 painted 0.12 um from the li1 of SUM (li.3: 0.17 um)
-zt::check drc.magic.li_spacing fault "$zso::B
+zt::check drc.magic.li_spacing.$zso::E fault "$zso::B
     tclsh tests/cases/signoff/damage.tcl li_near \$B/$zso::E.mag \$ZC_RUN/dmg SUM || exit 2
     [zso::caught "tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN \$ZC_RUN/dmg/$zso::E.mag \$B/$zso::O.mag" {\(li\.3\)}]"
-zt::check drc.klayout.li_spacing fault "$zso::B
+zt::check drc.klayout.li_spacing.$zso::E fault "$zso::B
     tclsh tests/cases/signoff/damage.tcl li_near \$B/$zso::E.mag \$ZC_RUN/dmg SUM -gds || exit 2
     cp \$B/$zso::O.mag \$B/$zso::O.gds \$ZC_RUN/dmg/
     [zso::caught "tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN \$ZC_RUN/dmg/$zso::E.gds \$ZC_RUN/dmg/$zso::O.gds" {^  li\.3 in }]"
 
 # met1 0.05 um inside the cell edge: clean between taps, 0.10 um from its mirror
 # image where two copies abut (met1.2: 0.14 um); only the array may find it
-zt::check drc.magic.abutment fault "$zso::B
+zt::check drc.magic.abutment_spacing.$zso::O fault "$zso::B
     tclsh tests/cases/signoff/damage.tcl edge_met1 \$B/$zso::O.mag \$ZC_RUN/dmg || exit 2
     out=\$(tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN/alone \$ZC_RUN/dmg/$zso::O.mag 2>&1); echo \"\$out\"
     grep -Eq '^  single_$zso::O +0 errors' <<<\"\$out\" || { echo 'the damage is not abutment-only'; exit 2; }
     [zso::caught "tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN \$B/$zso::E.mag \$ZC_RUN/dmg/$zso::O.mag" {\(met1\.2\)}]"
-zt::check drc.klayout.abutment fault "$zso::B
+zt::check drc.klayout.abutment_spacing.$zso::O fault "$zso::B
     tclsh tests/cases/signoff/damage.tcl edge_met1 \$B/$zso::O.mag \$ZC_RUN/dmg -gds || exit 2
     cp \$B/$zso::E.mag \$B/$zso::E.gds \$ZC_RUN/dmg/
     [zso::caught "tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN \$ZC_RUN/dmg/$zso::E.gds \$ZC_RUN/dmg/$zso::O.gds" {^  m1\.2 in drc_all \(drc_array\)}]"
 
-zt::check drc.magic.nokit nokit "PDK=foo tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN x.mag"
-zt::check drc.klayout.nokit nokit "PDK=foo tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN x.gds"
+zt::check drc.magic.nokit nokit "PDK=nokit tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN x.mag"
+zt::check drc.klayout.nokit nokit "PDK=nokit tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN x.gds"

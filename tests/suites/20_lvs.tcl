@@ -20,7 +20,7 @@ foreach c [list $zso::E $zso::O] {
     zt::check lvs.$c pass "$zso::B; tclsh tcl/signoff/lvs.tcl \$B/$c.mag $c \$ZC_RUN"
 }
 # the pin labels A and CI swapped: the mirror core treats them differently
-zt::check lvs.swap_a_ci fault "$zso::B
+zt::check lvs.$zso::E.swap_a_ci fault "$zso::B
     tclsh tests/cases/signoff/damage.tcl swap_labels \$B/$zso::E.mag \$ZC_RUN/dmg A CI -verify || exit 2
     tclsh tcl/signoff/lvs.tcl \$ZC_RUN/dmg/$zso::E.mag $zso::E \$ZC_RUN/lvs"
 # the only poly contact of a gate node removed: an input pin's gate in the even
@@ -31,9 +31,9 @@ foreach {c which} [list $zso::E "" $zso::O inner] {
         tclsh tcl/signoff/lvs.tcl \$ZC_RUN/dmg/$c.mag $c \$ZC_RUN/lvs"
 }
 # an inner node cut: the li1 strap joining its diffusion contacts erased
-zt::check lvs.cut_strap fault "$zso::B
+zt::check lvs.$zso::E.cut_strap fault "$zso::B
     tclsh tests/cases/signoff/damage.tcl cut_strap \$B/$zso::E.mag \$ZC_RUN/dmg -verify || exit 2
     tclsh tcl/signoff/lvs.tcl \$ZC_RUN/dmg/$zso::E.mag $zso::E \$ZC_RUN/lvs"
 
-zt::check extract.nokit nokit "PDK=foo tclsh tcl/signoff/extract.tcl rc x.mag x \$ZC_RUN"
-zt::check lvs.nokit nokit "PDK=foo tclsh tcl/signoff/lvs.tcl x.mag x \$ZC_RUN"
+zt::check extract.nokit nokit "PDK=nokit tclsh tcl/signoff/extract.tcl rc x.mag x \$ZC_RUN"
+zt::check lvs.nokit nokit "PDK=nokit tclsh tcl/signoff/lvs.tcl x.mag x \$ZC_RUN"

@@ -30,9 +30,9 @@ namespace eval zt::v {
 # ---- 4.1 LEF: same text as regenerated; pins on the labelled GDS pin shapes
 zt::check views.lef.same pass {tclsh tcl/check/lefcompare.tcl build/views/zocarry.lef lib/zocarry.lef}
 zt::check views.lef.pins_on_shapes pass "\$PYTHON_EXE tcl/check/lefpins.py lib/zocarry.lef $zt::v::gds"
-zt::check views.lef.moved_pin.text fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $zt::v::even pin A dx 0.46 dy 0]
+zt::check views.lef.moved_pin.$zt::v::even.text fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $zt::v::even pin A dx 0.46 dy 0]
     tclsh tcl/check/lefcompare.tcl build/views/zocarry.lef \$ZC_RUN/moved.lef"
-zt::check views.lef.moved_pin.shapes fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $zt::v::even pin A dx 0.46 dy 0]
+zt::check views.lef.moved_pin.$zt::v::even.shapes fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $zt::v::even pin A dx 0.46 dy 0]
     \$PYTHON_EXE tcl/check/lefpins.py \$ZC_RUN/moved.lef $zt::v::gds"
 
 # ---- 4.2 Liberty: committed = regenerated within 1 % or 0.5 ps
@@ -67,14 +67,14 @@ foreach {name recipe arc extra what} [list \
     min_for_max         arc_minmax         ""         $ttres {cell_rise A->SUM @0.08 } \
 ] {
     set d [zt::v::dmg $recipe $ttlib damaged.lib {*}$arc {*}$extra]
-    zt::check views.lib.$name fault "$d    tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/damaged.lib"
+    zt::check views.lib.$zt::v::even.$name fault "$d    tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/damaged.lib"
     # 4.4: the independent bench catches the same damage without the regenerated file
-    zt::check views.arc.$name fault "$d    [zt::v::arcfault \$ZC_RUN/damaged.lib $zt::v::tt $what]"
+    zt::check views.arc.$zt::v::even.$name fault "$d    [zt::v::arcfault \$ZC_RUN/damaged.lib $zt::v::tt $what]"
 }
 
 # ---- 4.3 specify delays = the Liberty values they claim
 zt::check views.specify pass "tclsh tcl/check/specifycheck.tcl lib/zocarry__timing.v $ttlib"
-zt::check views.specify.changed fault "[zt::v::dmg specify_change lib/zocarry__timing.v timing.v]
+zt::check views.specify.$zt::v::even.changed fault "[zt::v::dmg specify_change lib/zocarry__timing.v timing.v]
     tclsh tcl/check/specifycheck.tcl \$ZC_RUN/timing.v $ttlib"
 
 # ---- 4.4, 4.5 Liberty against the independent bench (delays, transitions, energy, caps, leakage)

@@ -15,4 +15,4 @@ zt::check xor.kit_copy fault "$zso::B; $zso::kitgds; $zso::py
 zt::check xor.kit_copy_mirrored fault "$zso::B; $zso::kitgds; $zso::py
     \$PY tests/cases/signoff/kit_copy_gds.py \$K sky130_fd_sc_hd__maj3_1 $zso::O \$ZC_RUN/$zso::O.gds mirror || exit 2
     tclsh tcl/signoff/xor_kit.tcl \$ZC_RUN \$B/$zso::E.gds \$ZC_RUN/$zso::O.gds"
-zt::check xor.nokit nokit "PDK=foo tclsh tcl/signoff/xor_kit.tcl \$ZC_RUN x.gds"
+zt::check xor.nokit nokit "PDK=nokit tclsh tcl/signoff/xor_kit.tcl \$ZC_RUN x.gds"

@@ -1,5 +1,6 @@
-# 70_report -- the carry report (issue 2): regenerated equal to the committed one,
-# every figure cross-checked, damaged copies caught, UNMET.md exactly the missed targets.
+# 70_report -- the carry report (issues 2, 5): regenerated equal to the committed one,
+# every figure cross-checked, damaged copies caught; UNMET.md row by row (the figure
+# targets missed and the brief not built), the targets at their limits.
 # Reads build/report from `make report` (extractions, figures, and the cross-check's
 # waveforms, reused when a report asks for the same benches).  A damaged copy must
 # fail on the damaged figure itself (grep), not on something else.
@@ -38,26 +39,110 @@ zr_damaged area_doubled {{cells cell=zocarry__mfa_even_1 scale 2 area_um2}
 zr_damaged kit_stage_halved {{stages chain=fa_1,corner=ss_100C_1v60,state=AB10,stage=2,carry=fall scale 0.5 delay_ps}
     {{fa_1 ss_100C_1v60 AB10 stage 2 carry fall delay}}}
 zr_damaged ratio_inverted {{cell_ratio cell=zocarry__mfa_odd_1 swap out_rise_ps out_fall_ps}
-    {{zocarry__mfa_odd_1 [^ ]* output rise} {zocarry__mfa_odd_1 [^ ]* output fall}}}
+    {{zocarry__mfa_odd_1 [^ ]* [^ ]* output rise} {zocarry__mfa_odd_1 [^ ]* [^ ]* output fall}}}
+# the pair ratio of a chain against the benches' rise over fall
+zr_damaged pair_ratio_inverted {{carry_delay chain=zocarry,corner=ss_100C_1v60 scale 0.9 ratio}
+    {{zocarry ss_100C_1v60 rise/fall ratio}}}
 
-# UNMET.md lists exactly the targets that the figures of `make report` miss
+# ---- UNMET.md, row by row (check.tcl unmet) -------------------------------------
+# UNMET.md holds exactly the targets the committed report misses and the brief items
+# not built, every cell as the figures and the brief give it; the figures of this
+# build give the same rows.
 zt::check report.unmet_exact pass {
     tclsh tcl/report/write.tcl ${ZC_BUILD:-build}/report/figures.tcl $ZC_RUN/carry.md $ZC_RUN/UNMET.md || exit 2
     tclsh tcl/report/check.tcl unmet $ZC_RUN/carry.md UNMET.md || exit 1
     tclsh tcl/report/check.tcl unmet reports/carry.md UNMET.md
 }
-zt::check report.unmet_row_dropped fault {
-    tclsh tcl/report/damage.tcl UNMET.md $ZC_RUN/UNMET.md unmet drop || exit 2
-    tclsh tcl/report/check.tcl unmet reports/carry.md $ZC_RUN/UNMET.md
+# after every other check: an item counts as built only when its gates passed in this run
+zt::final report.unmet_after_run pass {
+    tclsh tcl/report/check.tcl unmet reports/carry.md UNMET.md $ZC_RESULTS
 }
-zt::check report.unmet_row_added fault {
-    tclsh tcl/report/damage.tcl UNMET.md $ZC_RUN/UNMET.md unmet add || exit 2
-    tclsh tcl/report/check.tcl unmet reports/carry.md $ZC_RUN/UNMET.md
+# damaged copies of UNMET.md, each caught for its own fault: DAMAGE-ARGS, the FAIL line
+proc zr_unmet_damaged {name dmg fail} {
+    zt::check report.unmet_$name fault [format {
+        tclsh tcl/report/damage.tcl UNMET.md $ZC_RUN/UNMET.md unmet %s || exit 2
+        tclsh tcl/report/check.tcl unmet reports/carry.md $ZC_RUN/UNMET.md > $ZC_RUN/out.log; rc=$?
+        cat $ZC_RUN/out.log
+        [ $rc = 1 ] || exit $rc
+        grep -Eq '^FAIL UNMET.md %s' $ZC_RUN/out.log || { echo "not caught: %s"; exit 2; }
+        [ $(grep -c '^FAIL' $ZC_RUN/out.log) = 1 ] || { echo "more than the planted fault fails"; exit 2; }
+        exit 1
+    } $dmg [string map {$ZC_RUN/UNMET.md UNMET.md} $fail] $fail]
 }
-# a ratio moved just across its target (in the report) must change what UNMET.md must list
-zt::check report.unmet_ratio_crossed fault {
-    tclsh tcl/report/damage.tcl reports/carry.md $ZC_RUN/carry.md cell_ratio cell=zocarry__mfa_even_1,corner=tt_025C_1v80 cross ratio || exit 2
-    tclsh tcl/report/check.tcl unmet $ZC_RUN/carry.md UNMET.md
+zr_unmet_damaged measured_changed measured {figures \([^)]*\) measured: '0.999 = 1.0 / 1.0 ps'}
+zr_unmet_damaged figures_table_missing {notable figures} {: no table figures}
+zr_unmet_damaged brief_table_missing {notable brief} {: no table brief}
+zr_unmet_damaged figure_row_missing {drop figures} {figures: missing row: }
+zr_unmet_damaged brief_row_missing {drop brief} {brief: missing row: }
+zr_unmet_damaged figure_row_extra add_figure {figures: extra row .*sky130_fd_sc_hd__maj3_1}
+zr_unmet_damaged built_cell_listed {add_brief zocarry__mfa_even_1} {brief: extra row .*zocarry__mfa_even_1}
+# a built cell whose gate failed in the run must be listed: a copy of a run's results
+# with one LVS failed
+zt::check report.unmet_gate_failed fault {
+    tclsh tcl/report/brief.tcl results $ZC_RUN/results.tcl lvs.zocarry__mfa_even_1 FAIL > /dev/null || exit 2
+    tclsh tcl/report/check.tcl unmet reports/carry.md UNMET.md $ZC_RUN/results.tcl > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log
+    [ $rc = 1 ] || exit $rc
+    grep -q '^FAIL UNMET.md brief: missing row: cell | zocarry__mfa_even_1 | .*lvs.zocarry__mfa_even_1 (lvs.zocarry__mfa_even_1 failed)' $ZC_RUN/out.log || { echo "not caught"; exit 2; }
+    exit 1
+}
+# the report's ratio column must be its printed rise over its printed fall
+zt::check report.unmet_ratio_column fault {
+    tclsh tcl/report/damage.tcl reports/carry.md $ZC_RUN/carry.md carry_delay chain=zocarry,corner=tt_025C_1v80 scale 1.1 ratio || exit 2
+    tclsh tcl/report/check.tcl unmet $ZC_RUN/carry.md UNMET.md > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log
+    [ $rc = 1 ] || exit $rc
+    grep -q '^FAIL .* carry_delay (zocarry tt_025C_1v80) ratio: ' $ZC_RUN/out.log || { echo "not caught"; exit 2; }
+    exit 1
+}
+# empty or table-less inputs fail
+zt::check report.compare_no_tables fault {
+    echo hello > $ZC_RUN/hello.md
+    tclsh tcl/report/check.tcl compare $ZC_RUN/hello.md $ZC_RUN/hello.md > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log; [ $rc = 1 ] || exit $rc
+    grep -q '^FAIL no table' $ZC_RUN/out.log || exit 2
+    exit 1
+}
+zt::check report.unmet_empty fault {
+    : > $ZC_RUN/UNMET.md
+    tclsh tcl/report/check.tcl unmet reports/carry.md $ZC_RUN/UNMET.md > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log; [ $rc = 1 ] || exit $rc
+    grep -q '^FAIL .*: no table figures' $ZC_RUN/out.log && grep -q '^FAIL .*: no table brief' $ZC_RUN/out.log || exit 2
+    exit 1
+}
+
+# ---- the targets at their limits (check.tcl targets) ------------------------------
+# Each target of spec/targets.tcl with a figure of the committed report moved onto its
+# limit (must be met) and just past it (must not), as printed: the ratio windows are
+# absolute bounds, both sides (+-0.001 past); the delay and area targets are relative
+# (a factor of a kit figure) and one-sided (0.1 ps, 0.0001 um2 past).
+foreach {kind table match sides grep} {
+    pair_ratio carry_delay chain=zocarry,corner=tt_025C_1v80 {hi lo}
+        {carry rise/fall over an even\+odd pair \| zocarry pair \| tt_025C_1v80 \| worst}
+    pair_ratio carry_delay chain=zocarry,corner=ss_100C_1v60 {hi lo}
+        {carry rise/fall over an even\+odd pair \| zocarry pair \| ss_100C_1v60 \| worst}
+    cell_ratio cell_ratio cell=zocarry__mfa_odd_1,corner=ss_100C_1v60,state=AB01 {hi lo}
+        {carry output rise/fall \| zocarry__mfa_odd_1 \| ss_100C_1v60 \| AB01}
+    delay_vs_fa1 carry_delay chain=zocarry,corner=tt_025C_1v80 {""}
+        {settled mean per-bit carry delay vs fa_1 \| zocarry pair \| tt_025C_1v80}
+    delay_vs_fahc_pair carry_delay chain=zocarry,corner=tt_025C_1v80 {""}
+        {settled mean per-bit carry delay vs fahcon_1/fahcin_1 \| zocarry pair \| tt_025C_1v80}
+    area_vs_fa1 cells cell=zocarry__mfa_odd_1 {""}
+        {cell area \| zocarry__mfa_odd_1 \| all}
+} {
+    foreach side $sides {
+        foreach {at verdict} {in {met    } past {NOT MET}} {
+            set s [expr {$side eq "" ? $at : "${side}_$at"}]
+            set co [expr {[string match *ss_100C* $match] ? "ss" : "tt"}]
+            zt::check report.target.$kind.$co.$s [expr {$at eq "in" ? "pass" : "fault"}] [format {
+                tclsh tcl/report/damage.tcl reports/carry.md $ZC_RUN/carry.md %s %s target %s %s || exit 2
+                tclsh tcl/report/check.tcl targets $ZC_RUN/carry.md > $ZC_RUN/out.log || exit 2
+                grep -E '%s' $ZC_RUN/out.log
+                line=$(grep -E '^[A-Z a-z]{7} %s:' $ZC_RUN/out.log) || { echo "no verdict"; exit 2; }
+                case "$line" in "met "*) exit 0;; "NOT MET "*) exit 1;; *) exit 2;; esac
+            } $table $match $kind $s $grep $grep]
+        }
+    }
 }
 
 # ---- just past the tolerances (limits never loosened) ---------------------------
@@ -94,8 +179,8 @@ set ::zr_xc_bounds {
         {zocarry tt_025C_1v80 AB10 stage 1 carry rise load}
     energy rel carry_delay chain=zocarry,corner=tt_025C_1v80 energy_rise_fJ
         {zocarry tt_025C_1v80 energy per rising carry}
-    ratio rel cell_ratio cell=zocarry__mfa_even_1,corner=tt_025C_1v80 ratio
-        {zocarry__mfa_even_1 tt_025C_1v80 rise/fall ratio}
+    ratio rel cell_ratio cell=zocarry__mfa_even_1,corner=tt_025C_1v80,state=AB10 ratio
+        {zocarry__mfa_even_1 tt_025C_1v80 AB10 rise/fall ratio}
     liberty rel stages chain=zocarry,corner=tt_025C_1v80,state=AB10,stage=4,carry=fall delay_ps
         {zocarry tt_025C_1v80 AB10 stage 4 .*COUT fall.* vs Liberty delay}
     liberty_slew rel stages chain=zocarry,corner=tt_025C_1v80,state=AB10,stage=1,carry=fall slew_out_ps
@@ -143,7 +228,7 @@ foreach side {up down} {
 }
 
 # The regeneration compare (check.tcl compare, col_tol): the reference is the committed
-# figure itself (compare measures from it).  Relative: *_ps (1 %, mean_ps 257.7),
+# figure itself (compare measures from it).  Relative: *_ps (1 %, mean_ps 280.8),
 # *_fJ (1 %), *_fF (1 %, a 6.5 fF load); absolute: *_ps (1 ps, fahcon_1's 83.9 ps
 # delay, under 100 ps), *_fF (0.05 fF, maj3_1's 3.46 fF load, under 5 fF), ratio
 # (0.01), area_um2 (0.001), width_um (0.005; height_um has the same tolerance).  No
@@ -157,7 +242,7 @@ set ::zr_cmp_bounds {
     rel stages chain=zocarry,corner=tt_025C_1v80,state=AB10,stage=1,carry=rise load_fF {stages (zocarry tt_025C_1v80 AB10) load_fF}
     abs stages chain=fahcon_fahcin,corner=tt_025C_1v80,state=AB10,stage=1,carry=rise delay_ps {stages (fahcon_fahcin tt_025C_1v80 AB10) delay_ps}
     abs stages chain=maj3_1,corner=tt_025C_1v80,state=AB10,stage=1,carry=rise load_fF {stages (maj3_1 tt_025C_1v80 AB10) load_fF}
-    abs cell_ratio cell=zocarry__mfa_even_1,corner=tt_025C_1v80 ratio {cell_ratio (zocarry__mfa_even_1 tt_025C_1v80 [^)]*) ratio}
+    abs cell_ratio cell=zocarry__mfa_even_1,corner=tt_025C_1v80,state=AB10 ratio {cell_ratio (zocarry__mfa_even_1 tt_025C_1v80 AB10) ratio}
     abs cells cell=zocarry__mfa_even_1 area_um2 {cells (zocarry__mfa_even_1 [^)]*) area_um2}
     abs cells cell=zocarry__mfa_even_1 width_um {cells (zocarry__mfa_even_1 [^)]*) width_um}
 }

@@ -12,8 +12,13 @@ ripple carry passes one inverting gate per bit and no inverter:
 
 Chain them even, odd, even, odd ... (`blocks/rca4/rca4.v` shows how). Their figures, next
 to the kit's `fa_1`, `maj3_1` and the `fahcon_1`/`fahcin_1` pair measured by the same
-bench, are in [reports/carry.md](reports/carry.md); the targets not met yet are in
-[UNMET.md](UNMET.md).
+bench in the same run, are in [reports/carry.md](reports/carry.md).
+
+[UNMET.md](UNMET.md) is the release gate: every figure target the report misses and every
+cell, block, proof and damage test of the brief not built yet is a row of it, and no
+release is cut while it holds one. It is generated (`make report`) from `spec/brief.tcl`
+(the brief as data: each item with the checks that prove it) and the report's figures,
+and checked row by row in CI (`report.unmet_*`).
 
 ## Two commands
 
@@ -30,7 +35,9 @@ corners is about half of it); `make` about 11 minutes on four. `make help` lists
 target. `PDK=... PDK_ROOT=...` choose the kit; a kit that is not
 known or not installed stops every target with a line `nokit: ...` (exit 3 from the Tcl
 drivers). CI runs `bash .ci/run`, which installs the system packages it uses, prints
-`UNMET.md`, and runs `make test`.
+`UNMET.md`, builds stage by stage (cells, extract, views, arcsim, report-figures,
+report-cache, block) printing each stage's wall time, then runs the checks (`make test`)
+and ends with `N passed, N failed`.
 
 ## What is where
 
@@ -41,11 +48,11 @@ drivers). CI runs `bash .ci/run`, which installs the system packages it uses, pr
 | `tcl/signoff/` | extraction (lvs, c, rc), Magic and KLayout DRC on tap and abutment rows, netgen LVS, XOR against every kit cell |
 | `tcl/char/`, `tcl/liberty/` | characterization, Liberty/LEF/Verilog writers; a Liberty reader used by the checks |
 | `tcl/check/`, `bench/check/` | gate 3 (extracted simulation vs the Verilog model) and gate 4 (views vs regenerated views and an independent bench) |
-| `tcl/report/` | the ripple-chain bench, the carry report, `UNMET.md` and the report's cross-check |
+| `tcl/report/` | the ripple-chain bench, the carry report, `UNMET.md` (`brief.tcl` evaluates the brief), the report's cross-check and the row-by-row check of `UNMET.md` |
 | `blocks/rca4/`, `tcl/block/` | the routed 4-bit block: Verilog, OpenROAD-flow-scripts config, SDC; timing at both corners, merged-GDS DRC and LVS |
-| `spec/` | corners and RC pairs, Liberty units and axes, report targets |
+| `spec/` | the brief as data (`brief.tcl`: cells, blocks, proofs, damage kinds and the checks that prove each), corners and RC pairs, Liberty units and axes, report targets (`targets.tcl`) |
 | `lib/` | committed generated views: `zocarry.lef`, `zocarry__tt_025C_1v80.lib`, `zocarry__ss_100C_1v60.lib`, `zocarry.v`, `zocarry__timing.v` |
-| `tests/` | `run.tcl` (the runner), `suites/` (the checks in gate order), `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere) |
+| `tests/` | `run.tcl` (the runner), `registry.tcl` (every check, read by the runner and by `UNMET.md`), `suites/` (the checks in gate order), `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere) |
 | `mk/` | the Makefile's parts, one per stage |
 
 Nothing the build makes is committed except `lib/`, `reports/` and `UNMET.md`; GDS,
@@ -83,8 +90,9 @@ cases just past its limits; the test names say which.
 ## Status: what the first pair reaches, and what it does not
 
 The cells pass every gate above. Their figures are in [reports/carry.md](reports/carry.md)
-(generated); every target they miss is a row of [UNMET.md](UNMET.md), and no release is
-cut while it holds one. In short:
+(generated); every target they miss is a row of [UNMET.md](UNMET.md), with every part of
+the brief not built yet. In short (settled stages, tt): 280.8 ps per bit against fa_1's
+327.6 ps and the fahcon_1/fahcin_1 pair's 159.7 ps; carry rise/fall over a pair 1.06.
 
 - **Carry rise/fall balance (not met).** The pull-up of the carry stage is two hvt pFETs
   in series, and hd's bands cap a pFET at 1.0 um in a 2.72 um row; with the nFETs at the
@@ -97,13 +105,31 @@ cut while it holds one. In short:
 - **Speed (not met).** The mirror carry stage drives the next cell's carry-stage and
   sum-stage gates plus its own sum stage (about 6.5 fF per carry input after extraction),
   so a bit costs well over half of fa_1's delay.
-- **Area.** The even cell is fa_1's width (16 sites). The odd cell needs two input
-  inverters and a diffusion break: 18 sites (not met).
+- **Area (met).** The even cell is fa_1's width (16 sites), the odd cell 18 sites
+  (1.12 x fa_1, inside the 1.25 x target).
+
+### How the figures are defined (issue 5)
+
+- **Settled stages.** Every chain, ours and the kit's, is 6 measured stages and a load
+  stage; every figure is a mean over stages 3-6, which real cells drive (two of each cell
+  of an alternating pair). Stages 1-2 only turn the ideal 50 ps ramp into a cell's
+  waveform: the old 4-stage means included stage 1 and flattered our pair by 9 % (257.7 ps
+  then, 280.8 ps settled) while fa_1 moved 1.6 %. Energy is the settled stages' own supply.
+- **Targets (spec/targets.tcl, from the physics of the pre-layout sweep).** No single
+  sizing holds one cell's rise/fall within +-5 % at both corners (it moves +-0.05-0.1 with
+  which of A and B is 1 and drops 5-12 % from tt to ss), while a ripple sees the pair:
+  carry rise / carry fall over an even+odd pair 0.97-1.03 at tt and ss; each cell's own
+  carry output rise/fall 0.90-1.10 at tt and ss in every data state that propagates (the
+  report's `cell_ratio` is now per data state, no longer the worst state's); settled mean
+  per-bit carry delay at tt at most 0.40 x fa_1's and 0.85 x the fahcon_1/fahcin_1 pair's;
+  each mirror cell's area at most 1.25 x fa_1's. Every target is judged on the figures as
+  the report prints them, and a ratio is the printed rise over the printed fall.
 
 ## Notes for users
 
-- Input pins A, B (and CI/CIN) are met1 in the LEF, as in hd's `fa_1`: their li1 lies under
-  the cell's own met1 input buses, so the pin is the bus. Outputs are li1.
+- Pins are not all on li1 yet (a row of UNMET.md): the even cell's A, B and CI and the odd
+  cell's CIN are met1 buses in the LEF, so the router meets the cells' own met1 there; the
+  odd cell's A and B and every output are li1. (hd's `fa_1` has its CIN on li1.)
 - The odd cell's SUM comes straight from the mirror sum stage (no inverter, by the
   inversion property): its `max_capacitance` is small; buffer a SUM that drives far.
 - Cell extraction with Magic has one set of parasitics (nominal); both Liberty corners and
