@@ -4,7 +4,8 @@
 #   pass 0 (clean), fault 1 (the check caught something), nokit 3 (kit refused).
 # Each check runs in its own folder build/tests/<name> (ZC_RUN), so workers never
 # share files.  Final checks (zt::final) run after all the others, with ZC_RESULTS
-# naming a file of every result so far (a Tcl dict: name -> PASS or FAIL).
+# naming a file of every result so far (a Tcl dict: name -> PASS or FAIL); they judge
+# a whole run, so a run limited by PATTERNs leaves them out.
 # The last line is "N passed, N failed".
 source [file join [file dirname [info script]] .. tcl env.tcl]
 
@@ -26,7 +27,8 @@ proc zt::select {tests patterns} {
     return $todo
 }
 set todo [zt::select $zt::tests $patterns]
-set finals [zt::select $zt::finals $patterns]
+# final checks judge a whole run: they run only when every check does
+set finals [expr {[llength $patterns] ? {} : $zt::finals}]
 
 set ::running 0; set ::passed 0; set ::failed 0; set ::queue $todo
 set ::total [expr {[llength $todo] + [llength $finals]}]

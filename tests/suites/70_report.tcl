@@ -64,18 +64,18 @@ proc zr_unmet_damaged {name dmg fail} {
         tclsh tcl/report/check.tcl unmet reports/carry.md $ZC_RUN/UNMET.md > $ZC_RUN/out.log; rc=$?
         cat $ZC_RUN/out.log
         [ $rc = 1 ] || exit $rc
-        grep -Eq '^FAIL UNMET.md %s' $ZC_RUN/out.log || { echo "not caught: %s"; exit 2; }
+        grep -Eq '^FAIL [^ ]*UNMET\.md%s' $ZC_RUN/out.log || { echo 'not caught: %s'; exit 2; }
         [ $(grep -c '^FAIL' $ZC_RUN/out.log) = 1 ] || { echo "more than the planted fault fails"; exit 2; }
         exit 1
-    } $dmg [string map {$ZC_RUN/UNMET.md UNMET.md} $fail] $fail]
+    } $dmg $fail $fail]
 }
-zr_unmet_damaged measured_changed measured {figures \([^)]*\) measured: '0.999 = 1.0 / 1.0 ps'}
+zr_unmet_damaged measured_changed measured { figures \([^)]*\) measured: .0\.999 = 1\.0 / 1\.0 ps.}
 zr_unmet_damaged figures_table_missing {notable figures} {: no table figures}
 zr_unmet_damaged brief_table_missing {notable brief} {: no table brief}
-zr_unmet_damaged figure_row_missing {drop figures} {figures: missing row: }
-zr_unmet_damaged brief_row_missing {drop brief} {brief: missing row: }
-zr_unmet_damaged figure_row_extra add_figure {figures: extra row .*sky130_fd_sc_hd__maj3_1}
-zr_unmet_damaged built_cell_listed {add_brief zocarry__mfa_even_1} {brief: extra row .*zocarry__mfa_even_1}
+zr_unmet_damaged figure_row_missing {drop figures} { figures: missing row: }
+zr_unmet_damaged brief_row_missing {drop brief} { brief: missing row: }
+zr_unmet_damaged figure_row_extra add_figure { figures: extra row .*sky130_fd_sc_hd__maj3_1}
+zr_unmet_damaged built_cell_listed {add_brief zocarry__mfa_even_1} { brief: extra row .*zocarry__mfa_even_1}
 # a built cell whose gate failed in the run must be listed: a copy of a run's results
 # with one LVS failed
 zt::check report.unmet_gate_failed fault {
@@ -124,11 +124,11 @@ foreach {kind table match sides grep} {
     cell_ratio cell_ratio cell=zocarry__mfa_odd_1,corner=ss_100C_1v60,state=AB01 {hi lo}
         {carry output rise/fall \| zocarry__mfa_odd_1 \| ss_100C_1v60 \| AB01}
     delay_vs_fa1 carry_delay chain=zocarry,corner=tt_025C_1v80 {""}
-        {settled mean per-bit carry delay vs fa_1 \| zocarry pair \| tt_025C_1v80}
+        {settled mean per-bit carry delay vs fa_1 \| zocarry pair \| tt_025C_1v80 \| worst}
     delay_vs_fahc_pair carry_delay chain=zocarry,corner=tt_025C_1v80 {""}
-        {settled mean per-bit carry delay vs fahcon_1/fahcin_1 \| zocarry pair \| tt_025C_1v80}
+        {settled mean per-bit carry delay vs fahcon_1/fahcin_1 \| zocarry pair \| tt_025C_1v80 \| worst}
     area_vs_fa1 cells cell=zocarry__mfa_odd_1 {""}
-        {cell area \| zocarry__mfa_odd_1 \| all}
+        {cell area \| zocarry__mfa_odd_1 \| all \| -}
 } {
     foreach side $sides {
         foreach {at verdict} {in {met    } past {NOT MET}} {
