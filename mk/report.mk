@@ -21,7 +21,6 @@ report: $(REPORT_FIG) $(REPORT_VIEWS) tcl/report/write.tcl $(REPORT_LIB) $(REPOR
 	tclsh tcl/report/write.tcl $(REPORT_FIG) reports/carry.md UNMET.md
 	$(MAKE) --no-print-directory $(REPORT_XC)
 report-figures: $(REPORT_FIG) ## the ripple-chain bench alone: build/report/figures.tcl
-report-cache: $(REPORT_CACHE) ## the cross-check's simulations of the committed report (the report checks reuse them)
 report-check: $(REPORT_XC) ## cross-check reports/carry.md: single-stage benches, our Liberty, LEF, netlists
 unmet: ## print UNMET.md (figure targets missed, brief items not built)
 	@cat UNMET.md
@@ -34,6 +33,8 @@ $(REPORT_FIG): $(foreach c,$(CELLS),$(B)/cells/$(c).mag) tcl/report/bench.tcl $(
 # `make test` needs the cross-check's simulations of the committed report (the report
 # checks reuse them) but leaves the verdict to the check report.crosscheck
 REPORT_CACHE := $(B)/report/crosscheck.cache
+# (the phony target after the variable: a prerequisite list is expanded when it is read)
+report-cache: $(REPORT_CACHE) ## the cross-check's simulations of the committed report (the report checks reuse them)
 $(REPORT_CACHE): reports/carry.md $(REPORT_FIG) tcl/report/crosscheck.tcl $(REPORT_LIB) $(REPORT_VIEWS) \
 		tcl/liberty/liberty.tcl $(foreach c,$(CELLS),cells/$(c)/schematic.spice)
 	-tclsh tcl/report/crosscheck.tcl -j $(REPORT_JOBS) reports/carry.md > $(B)/report/crosscheck.log
