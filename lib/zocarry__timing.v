@@ -21,12 +21,21 @@ module zocarry__mfa_even_1 (
     assign COUT_N = ~((A & B) | (A & CI) | (B & CI));
     // specify delays: zocarry__tt_025C_1v80, slew 0.0531 ns, load 0.0034 pF
     specify
-        (A -=> COUT_N) = (0.194, 0.126);
-        (B -=> COUT_N) = (0.211, 0.126);
+        (A -=> COUT_N) = (0.192, 0.126);
+        (B -=> COUT_N) = (0.215, 0.126);
         (CI -=> COUT_N) = (0.189, 0.118);
-        (A => SUM) = (0.395, 0.388);
-        (B => SUM) = (0.416, 0.382);
-        (CI => SUM) = (0.395, 0.360);
+        if (B == 1'b0 && CI == 1'b0) (A +=> SUM) = (0.161, 0.316);
+        if (B == 1'b0 && CI == 1'b1) (A -=> SUM) = (0.406, 0.365);
+        if (B == 1'b1 && CI == 1'b0) (A -=> SUM) = (0.397, 0.388);
+        if (B == 1'b1 && CI == 1'b1) (A +=> SUM) = (0.205, 0.237);
+        if (A == 1'b0 && CI == 1'b0) (B +=> SUM) = (0.170, 0.342);
+        if (A == 1'b0 && CI == 1'b1) (B -=> SUM) = (0.417, 0.366);
+        if (A == 1'b1 && CI == 1'b0) (B -=> SUM) = (0.421, 0.382);
+        if (A == 1'b1 && CI == 1'b1) (B +=> SUM) = (0.207, 0.263);
+        if (A == 1'b0 && B == 1'b0) (CI +=> SUM) = (0.181, 0.368);
+        if (A == 1'b0 && B == 1'b1) (CI -=> SUM) = (0.382, 0.359);
+        if (A == 1'b1 && B == 1'b0) (CI -=> SUM) = (0.397, 0.360);
+        if (A == 1'b1 && B == 1'b1) (CI +=> SUM) = (0.213, 0.274);
     endspecify
 endmodule
 `endcelldefine
@@ -50,12 +59,21 @@ module zocarry__mfa_odd_1 (
     assign COUT = (A & B) | (A & ci) | (B & ci);
     // specify delays: zocarry__tt_025C_1v80, slew 0.0531 ns, load 0.0034 pF
     specify
-        (A +=> COUT) = (0.279, 0.271);
+        (A +=> COUT) = (0.279, 0.268);
         (B +=> COUT) = (0.297, 0.262);
         (CIN -=> COUT) = (0.202, 0.114);
-        (A => SUM) = (0.481, 0.422);
-        (B => SUM) = (0.473, 0.431);
-        (CIN => SUM) = (0.310, 0.331);
+        if (B == 1'b0 && CIN == 1'b0) (A -=> SUM) = (0.482, 0.406);
+        if (B == 1'b0 && CIN == 1'b1) (A +=> SUM) = (0.253, 0.267);
+        if (B == 1'b1 && CIN == 1'b0) (A +=> SUM) = (0.341, 0.222);
+        if (B == 1'b1 && CIN == 1'b1) (A -=> SUM) = (0.451, 0.422);
+        if (A == 1'b0 && CIN == 1'b0) (B -=> SUM) = (0.475, 0.425);
+        if (A == 1'b0 && CIN == 1'b1) (B +=> SUM) = (0.284, 0.269);
+        if (A == 1'b1 && CIN == 1'b0) (B +=> SUM) = (0.363, 0.242);
+        if (A == 1'b1 && CIN == 1'b1) (B -=> SUM) = (0.451, 0.431);
+        if (A == 1'b0 && B == 1'b0) (CIN -=> SUM) = (0.223, 0.129);
+        if (A == 1'b0 && B == 1'b1) (CIN +=> SUM) = (0.310, 0.331);
+        if (A == 1'b1 && B == 1'b0) (CIN +=> SUM) = (0.303, 0.323);
+        if (A == 1'b1 && B == 1'b1) (CIN -=> SUM) = (0.318, 0.105);
     endspecify
 endmodule
 `endcelldefine

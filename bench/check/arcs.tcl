@@ -1,12 +1,15 @@
 # bench/check/arcs.tcl -- what the independent view bench (gate 4.4, 4.5) simulates.
 # Chosen here, apart from the characterization, per cell:
-#   - arcs: the arcs re-simulated, each {related_pin pin}.  The non_unate SUM arc (its
-#     worst and best side-input states differ by far more than the tolerance: the SUM
-#     edge that also flips the carry goes through the carry stage) and the carry arc
-#     (negative_unate; its rise and fall differ by 40-60 %, so a swapped edge shows,
-#     which it does not on the SUM arc, where they differ by ~2.5 %);
-#   - minmax: the arc on which a min-for-max table must be visible (arccheck.tcl makes
-#     sure its worst and best side states differ by more than 3x the limit);
+#   - arcs: the arcs re-simulated, each {related_pin pin}.  The SUM arc (its sense depends
+#     on the side inputs: one conditional group per state, each checked in its own
+#     state; the states differ by far more than the tolerance, the SUM edge that also
+#     flips the carry going through the carry stage) and the carry arc (negative_unate,
+#     the worst of two states; its rise and fall differ by 40-60 %, so a swapped edge
+#     shows);
+#   - minmax {IN OUT TABLE}: the unconditional arc and table on which the min-for-max
+#     damaged copy is made (its recipe makes sure the worst and best side states differ by
+#     more than 3x the limit: the carry arcs' states are 13-16 % apart at the first point,
+#     2.7-3.1x the limit, the most of any unconditional arc of the pair);
 #   - points: two points inside the tables, off the grid (one mid-table, one fast/small
 #     where 2 ps governs), the same for every arc;
 #   - the input pins for the capacitance bench (all) and one leakage state.
@@ -14,13 +17,13 @@ namespace eval zck {
     variable bench {
         zocarry__mfa_even_1 {
             arcs {{A SUM} {CI COUT_N}}
-            minmax {A SUM}
+            minmax {CI COUT_N cell_fall}
             points {{0.080 0.0042} {0.012 0.0007}}
             leakage {A 1 B 0 CI 1}
         }
         zocarry__mfa_odd_1 {
             arcs {{A SUM} {CIN COUT}}
-            minmax {A SUM}
+            minmax {CIN COUT cell_fall}
             points {{0.080 0.0042} {0.012 0.0007}}
             leakage {A 1 B 0 CIN 1}
         }

@@ -129,21 +129,26 @@ proc zc::char::step_and_window {full load tm} {
     return [list [format %.4g $step] [format %.6g $w]]
 }
 
-# Control lines of one transient: the input of case CS ramps up then down with the
-# 20-80 % time SLEW (ns); the measured output carries LOAD (pF), the other output
-# the side load.  Measurement names start with TAG.  Returns {lines windows}.
+# Control lines of one point: two transients, each from the DC operating point of the
+# state before its edge (so no edge inherits the charge its predecessor left on inner
+# nodes): run 1 holds the input low and ramps it up, run 2 holds it high and ramps it
+# down, with the 20-80 % time SLEW (ns), at t0; each has a window [t0, t0 + w].  The
+# measured output carries LOAD (pF), the other output the side load.  Measurement
+# names start with TAG; edge r/f names the output's edge, window 1/2 the run.
 proc zc::char::tran_lines {cell cs slew load vdd tag what {tm {}}} {
     set side [setting side_load]
     set full [expr {$slew / 0.6}]
     lassign [step_and_window $full $load $tm] tstep w
     set t0 0.1
     set t1 [expr {$t0 + $w}]
-    set t2 [expr {$t1 + $w}]
     set in [string tolower [dict get $cs in]]
     set out [string tolower [dict get $cs out]]
+    set vh [expr {$vdd * [zc::char::lib delay_threshold] / 100.0}]
+    set vlo [expr {$vdd * [zc::char::lib slew_lower] / 100.0}]
+    set vhi [expr {$vdd * [zc::char::lib slew_upper] / 100.0}]
+    # run 1: the input rises; run 2: it falls.  Output edge of each run:
+    if {[dict get $cs sense] eq "pos"} { set oedge {1 r 2 f} } else { set oedge {1 f 2 r} }
     set L {}
-    lappend L [format "alter @v_%s\[pwl\] = \[ 0 0 %.6gn 0 %.6gn %g %.6gn %g %.6gn 0 \]" \
-                   $in $t0 [expr {$t0 + $full}] $vdd $t1 $vdd [expr {$t1 + $full}]]
     dict for {p v} [dict get $cs state] {
         set lv [expr {$v ? $vdd : 0}]
         lappend L [format "alter @v_%s\[pwl\] = \[ 0 %g 1 %g \]" [string tolower $p] $lv $lv]
@@ -152,59 +157,57 @@ proc zc::char::tran_lines {cell cs slew load vdd tag what {tm {}}} {
         set c [expr {[string tolower $o] eq $out ? $load : $side}]
         lappend L [format "alter @c_%s\[capacitance\] = %.7gp" [string tolower $o] $c]
     }
-    lappend L [format "tran %.4gn %.6gn 0 %.4gn" $tstep [expr {$t2 + 0.001}] $tstep]
-    set vh [expr {$vdd * [zc::char::lib delay_threshold] / 100.0}]
-    set vlo [expr {$vdd * [zc::char::lib slew_lower] / 100.0}]
-    set vhi [expr {$vdd * [zc::char::lib slew_upper] / 100.0}]
-    # input edge that makes the output rise / fall
-    if {[dict get $cs sense] eq "pos"} { set ein_r rise; set ein_f fall; set wr 1; set wf 2 } \
-    else { set ein_r fall; set ein_f rise; set wr 2; set wf 1 }
-    set win [list 1 [list $t0 $t1] 2 [list $t1 $t2]]
-    if {"delay" in $what} {
-        lappend L [format "meas tran %s_dr trig v(n_%s) val=%g %s=1 targ v(n_%s) val=%g rise=1" $tag $in $vh $ein_r $out $vh]
-        lappend L [format "meas tran %s_df trig v(n_%s) val=%g %s=1 targ v(n_%s) val=%g fall=1" $tag $in $vh $ein_f $out $vh]
-    }
-    lappend L [format "meas tran %s_tr trig v(n_%s) val=%g rise=1 targ v(n_%s) val=%g rise=1" $tag $out $vlo $out $vhi]
-    lappend L [format "meas tran %s_tf trig v(n_%s) val=%g fall=1 targ v(n_%s) val=%g fall=1" $tag $out $vhi $out $vlo]
-    foreach {k edge} [list $wr r $wf f] {
-        lassign [dict get $win $k] a b
-        lappend L [format "meas tran %s_y%s find v(n_%s) at=%.6gn" $tag $edge $out $b]
+    foreach k {1 2} {
+        set edge [dict get $oedge $k]
+        lassign [expr {$k == 1 ? [list 0 $vdd rise] : [list $vdd 0 fall]}] from to ein
+        lappend L [format "alter @v_%s\[pwl\] = \[ 0 %g %.6gn %g %.6gn %g \]" $in $from $t0 $from [expr {$t0 + $full}] $to]
+        lappend L [format "tran %.4gn %.6gn 0 %.4gn" $tstep [expr {$t1 + 0.001}] $tstep]
+        set oe [expr {$edge eq "r" ? "rise" : "fall"}]
+        if {"delay" in $what} {
+            lappend L [format "meas tran %s_d%s trig v(n_%s) val=%g %s=1 targ v(n_%s) val=%g %s=1" $tag $edge $in $vh $ein $out $vh $oe]
+        }
+        if {$edge eq "r"} {
+            lappend L [format "meas tran %s_tr trig v(n_%s) val=%g rise=1 targ v(n_%s) val=%g rise=1" $tag $out $vlo $out $vhi]
+        } else {
+            lappend L [format "meas tran %s_tf trig v(n_%s) val=%g fall=1 targ v(n_%s) val=%g fall=1" $tag $out $vhi $out $vlo]
+        }
+        lappend L [format "meas tran %s_y%s find v(n_%s) at=%.6gn" $tag $edge $out $t1]
         if {"energy" in $what} {
-            lappend L [format "meas tran %s_e%s integ i(v_pwr) from=%.6gn to=%.6gn" $tag $edge $a $b]
+            lappend L [format "meas tran %s_e%s integ i(v_pwr) from=%.6gn to=%.6gn" $tag $edge $t0 $t1]
             # supply current at the end of the window: the energy is complete only when
             # it is back near leakage (check_settled)
             # (averages over the last two settle_drift_ns: the trapezoidal rule rings by
             # +-0.1 uA at the large steps of large loads)
             set d [setting settle_drift_ns]
-            lappend L [format "meas tran %s_i%s avg i(v_pwr) from=%.6gn to=%.6gn" $tag $edge [expr {$b - $d}] $b]
-            lappend L [format "meas tran %s_j%s avg i(v_pwr) from=%.6gn to=%.6gn" $tag $edge [expr {$b - 2 * $d}] [expr {$b - $d}]]
+            lappend L [format "meas tran %s_i%s avg i(v_pwr) from=%.6gn to=%.6gn" $tag $edge [expr {$t1 - $d}] $t1]
+            lappend L [format "meas tran %s_j%s avg i(v_pwr) from=%.6gn to=%.6gn" $tag $edge [expr {$t1 - 2 * $d}] [expr {$t1 - $d}]]
         }
-    }
-    # every other output at the end of each window (window 1: the input has risen)
-    foreach o [expr {[dict exists $cs finals] ? [dict keys [dict get $cs finals]] : {}}] {
-        foreach k {1 2} {
-            lassign [dict get $win $k] a b
-            lappend L [format "meas tran %s_w%d_%s find v(n_%s) at=%.6gn" $tag $k [string tolower $o] [string tolower $o] $b]
+        # every other output at the end of the window
+        foreach o [expr {[dict exists $cs finals] ? [dict keys [dict get $cs finals]] : {}}] {
+            lappend L [format "meas tran %s_w%d_%s find v(n_%s) at=%.6gn" $tag $k [string tolower $o] [string tolower $o] $t1]
         }
-    }
-    if {"csettle" in $what} {
-        # last time in each window that the supply current is outside +-settle_current
-        # (missing when it never is: then the window start counts)
-        set ith [expr {[setting settle_current_ua] * 1e-6}]
-        foreach k {1 2} {
-            lassign [dict get $win $k] a b
-            lappend L [format "meas tran %s_c%dn when i(v_pwr)=%g rise=last from=%.6gn to=%.6gn" $tag $k [expr {-$ith}] $a $b]
-            lappend L [format "meas tran %s_c%dp when i(v_pwr)=%g fall=last from=%.6gn to=%.6gn" $tag $k $ith $a $b]
+        if {"csettle" in $what} {
+            # last time in the window that the supply current is outside +-settle_current
+            # (missing when it never is: then the window start counts)
+            set ith [expr {[setting settle_current_ua] * 1e-6}]
+            lappend L [format "meas tran %s_c%dn when i(v_pwr)=%g rise=last from=%.6gn to=%.6gn" $tag $k [expr {-$ith}] $t0 $t1]
+            lappend L [format "meas tran %s_c%dp when i(v_pwr)=%g fall=last from=%.6gn to=%.6gn" $tag $k $ith $t0 $t1]
         }
-    }
-    if {"charge" in $what} {
-        foreach {k edge} {1 r 2 f} {
-            lassign [dict get $win $k] a b
-            lappend L [format "meas tran %s_q%s integ i(v_%s) from=%.6gn to=%.6gn" $tag $edge $in $a $b]
+        if {"charge" in $what} {
+            lappend L [format "meas tran %s_q%s integ i(v_%s) from=%.6gn to=%.6gn" $tag [expr {$k == 1 ? "r" : "f"}] $in $t0 $t1]
         }
+        lappend L "destroy all"
     }
-    lappend L "destroy all"
     return $L
+}
+
+# A delay (s) measured from its own input edge: each run holds one input edge and ends
+# with its window, so the output's crossing lies within the window; it must also come
+# after the input's 50 % point (else the arc's sense or side state is wrong).
+proc zc::char::delay_of {vals tag edge what} {
+    set d [value $vals ${tag}_d$edge $what]
+    if {$d <= 0} { error "delay ${tag}_d$edge of [format %.4g $d] s: the output crossed before its input edge ($what)" }
+    return $d
 }
 
 # Value of measurement KEY, or an error naming the case.
@@ -365,10 +368,10 @@ proc zc::char::settle_times {cell netlist corner slopes dir} {
     foreach {tag cs} $tags {
         set what "settle probe [case_name $cs], $corner"
         check_settled $vals $tag $cs $vdd $what
-        set d [expr {[setting settle_delay_factor] * max([value $vals ${tag}_dr $what], [value $vals ${tag}_df $what]) * 1e9}]
+        set d [expr {[setting settle_delay_factor] * max([delay_of $vals $tag r $what], [delay_of $vals $tag f $what]) * 1e9}]
         # window starts as tran_lines places them
         lassign [step_and_window [expr {$slew / 0.6}] $load [dict get $tms [dict get $cs out]]] - w
-        foreach k {1 2} start [list 0.1 [expr {0.1 + $w}]] {
+        foreach k {1 2} start {0.1 0.1} {
             foreach s {n p} {
                 if {[dict exists $vals ${tag}_c$k$s]} {
                     set d [expr {max($d, [dict get $vals ${tag}_c$k$s] * 1e9 - $start)}]
@@ -443,6 +446,20 @@ proc zc::char::maxcap_main {argv} {
           [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s -> $out"
 }
 
+# A table as rows over index_1 (slew), and its states, from TABS (i -> j -> {value state}).
+proc zc::char::rows_of {tabs slews} {
+    set rows {}; set srows {}
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        set row {}; set srow {}
+        for {set j 0} {$j < [setting load_points]} {incr j} {
+            lassign [dict get $tabs $i $j] v st
+            lappend row [num $v]; lappend srow $st
+        }
+        lappend rows $row; lappend srows $srow
+    }
+    list $rows $srows
+}
+
 proc zc::char::main {argv} {
     if {[lindex $argv 0] eq "-maxcap" && [llength $argv] == 4} {
         maxcap_main [lrange $argv 1 end]
@@ -515,7 +532,7 @@ proc zc::char::main {argv} {
     lassign [run_points $cell $corner $simnet $points $tms $vdd [file join $dir table] $body] vals retried
 
     # per case and point: delays, transitions (ns), internal energy (pJ), input charge
-    set arcs {}; set caps {}; set faults {}
+    set recs {}; set arcs {}; set caps {}; set faults {}
     foreach t $tags {
         lassign $t tag cs i j
         set in [dict get $cs in]; set o [dict get $cs out]
@@ -524,8 +541,8 @@ proc zc::char::main {argv} {
         check_settled $vals $tag $cs $vdd $what
         set ns [expr {1e9}]
         set rec [dict create \
-            cell_rise [expr {[value $vals ${tag}_dr $what] * $ns}] \
-            cell_fall [expr {[value $vals ${tag}_df $what] * $ns}] \
+            cell_rise [expr {[delay_of $vals $tag r $what] * $ns}] \
+            cell_fall [expr {[delay_of $vals $tag f $what] * $ns}] \
             rise_transition [expr {[value $vals ${tag}_tr $what] * $ns}] \
             fall_transition [expr {[value $vals ${tag}_tf $what] * $ns}]]
         # internal energy: supply energy of the edge minus 1/2 C V^2 of every load that
@@ -537,26 +554,16 @@ proc zc::char::main {argv} {
             set e [expr {-[value $vals ${tag}_e$edge $what] * 1e12 * $vdd - $eload}]
             dict set rec $name $e
         }
-        foreach {key val} $rec {
-            set better [expr {[string match *power $key] ? "power" : "delay"}]
+        # timing tables: every state's own record, grouped into arcs below
+        dict set recs "$in $o" [when [dict get $cs state]] $i $j $rec
+        # internal energy per related pin (as hd: no conditions): the worst over the
+        # states, for SUM over the states in which the carry does not switch, if any
+        set pref [expr {[llength [dict get $cs others]] == 0 ? 1 : 0}]
+        foreach key {rise_power fall_power} {
+            set val [dict get $rec $key]
             set cur [expr {[dict exists $arcs "$in $o" $key $i $j] ? [dict get $arcs "$in $o" $key $i $j] : ""}]
-            # delays: worst over states; the transition of the same state follows below
-            # power: SUM energies from states where the carry does not switch, if any
-            if {$key in {rise_transition fall_transition}} continue
-            set pref [expr {$better eq "power" && [llength [dict get $cs others]] == 0 ? 1 : 0}]
-            set replace 0
-            if {$cur eq ""} { set replace 1 } \
-            elseif {$better eq "delay"} { set replace [expr {$val > [lindex $cur 0]}] } \
-            else {
-                set curpref [lindex $cur 2]
-                if {$pref > $curpref} { set replace 1 } \
-                elseif {$pref == $curpref && $val > [lindex $cur 0]} { set replace 1 }
-            }
-            if {$replace} {
-                dict set arcs "$in $o" $key $i $j [list $val [when [dict get $cs state]] $pref]
-                if {$key eq "cell_rise"} { dict set arcs "$in $o" rise_transition $i $j [list [dict get $rec rise_transition] [when [dict get $cs state]] 0] }
-                if {$key eq "cell_fall"} { dict set arcs "$in $o" fall_transition $i $j [list [dict get $rec fall_transition] [when [dict get $cs state]] 0] }
-            }
+            set replace [expr {$cur eq "" || $pref > [lindex $cur 2] || ($pref == [lindex $cur 2] && $val > [lindex $cur 0])}]
+            if {$replace} { dict set arcs "$in $o" $key $i $j [list $val [when [dict get $cs state]] $pref] }
         }
         if {$i == $ci && $j == $cj} {
             foreach edge {r f} name {rise_capacitance fall_capacitance} {
@@ -567,6 +574,34 @@ proc zc::char::main {argv} {
                 }
             }
         }
+    }
+    # timing arcs (charlib arc_groups): each table the worst over the states the arc
+    # covers, every quantity on its own (a transition is not taken from the state of
+    # the worst delay)
+    set groups {}
+    dict for {key bystate} $recs {
+        lassign $key in o
+        set gl {}
+        foreach g [arc_groups $cell $in $o] {
+            set gd [dict create when [dict get $g when] sense [dict get $g sense]]
+            foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    for {set j 0} {$j < [setting load_points]} {incr j} {
+                        set best ""
+                        foreach st [dict get $g states] {
+                            set w [when $st]
+                            if {![dict exists $bystate $w $i $j]} { error "no record of $in->$o at $w, point $i $j" }
+                            set v [dict get $bystate $w $i $j $tab]
+                            if {$best eq "" || $v > [lindex $best 0]} { set best [list $v $w] }
+                        }
+                        dict set gd $tab $i $j $best
+                    }
+                }
+            }
+            dict set gd sdf_cond [expr {[dict get $g when] eq "" ? "" : [sdf_cond [lindex [dict get $g states] 0]]}]
+            lappend gl $gd
+        }
+        dict set groups $key $gl
     }
 
     # leakage per input state (nW); the simulated outputs must match the functions
@@ -587,11 +622,13 @@ proc zc::char::main {argv} {
 
     # slow-corner limit: the transition at the largest slew and max_capacitance
     if {$corner eq [setting maxcap_corner]} {
-        dict for {key a} $arcs {
-            foreach tr {rise_transition fall_transition} {
-                set v [lindex [dict get $a $tr [expr {[llength $slews] - 1}] [expr {[setting load_points] - 1}]] 0]
-                if {$v > [lib default_max_transition]} {
-                    lappend faults "$key $tr [format %.4f $v] ns at max_capacitance exceeds [lib default_max_transition] ns"
+        dict for {key gl} $groups {
+            foreach g $gl {
+                foreach tr {rise_transition fall_transition} {
+                    set v [lindex [dict get $g $tr [expr {[llength $slews] - 1}] [expr {[setting load_points] - 1}]] 0]
+                    if {$v > [lib default_max_transition]} {
+                        lappend faults "$key [dict get $g when] $tr [format %.4f $v] ns at max_capacitance exceeds [lib default_max_transition] ns"
+                    }
                 }
             }
         }
@@ -607,20 +644,24 @@ proc zc::char::main {argv} {
     dict set res settle_ns $settle
     dict for {key a} $arcs {
         lassign $key in o
-        set arc [dict create related_pin $in pin $o timing_sense [timing_sense $cell $in $o]]
-        foreach tab {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            set rows {}; set srows {}
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                set row {}; set srow {}
-                for {set j 0} {$j < [setting load_points]} {incr j} {
-                    lassign [dict get $a $tab $i $j] v st
-                    lappend row [num $v]; lappend srow $st
-                }
-                lappend rows $row; lappend srows $srow
-            }
+        set arc [dict create related_pin $in pin $o]
+        foreach tab {rise_power fall_power} {
+            lassign [rows_of [dict get $a $tab] $slews] rows srows
             dict set arc $tab $rows
             dict set arc ${tab}_state $srows
         }
+        set tl {}
+        foreach g [dict get $groups $key] {
+            set td [dict create when [dict get $g when] sdf_cond [dict get $g sdf_cond] \
+                timing_sense [expr {[dict get $g sense] eq "pos" ? "positive_unate" : "negative_unate"}]]
+            foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                lassign [rows_of [dict get $g $tab] $slews] rows srows
+                dict set td $tab $rows
+                dict set td ${tab}_state $srows
+            }
+            lappend tl $td
+        }
+        dict set arc timing $tl
         dict set res arcs $key $arc
     }
     dict for {in cd} $caps {

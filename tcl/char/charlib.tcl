@@ -165,6 +165,32 @@ proc zc::char::sensitising {cell in out} {
     return $result
 }
 
+# SDF condition of a state, as sdf_cond and a Verilog specify `if` take it:
+# A == 1'b0 && CI == 1'b1
+proc zc::char::sdf_cond {state} {
+    set terms {}
+    dict for {p v} $state { lappend terms "$p == 1'b$v" }
+    join $terms " && "
+}
+
+# The timing arcs of IN -> OUT as the Liberty holds them: list of dicts
+#   {when WHEN sense pos|neg states {STATE ...}}.
+# An arc whose sense is the same in every side state that sensitises it is one unate
+# arc (when ""), its tables the worst over those states; an arc whose sense depends on
+# the side inputs (with them fixed every arc of a static cell is unate) is split into
+# one unate arc per sensitising state, conditioned on it (`when`, `sdf_cond`).
+proc zc::char::arc_groups {cell in out} {
+    set sc [sensitising $cell $in $out]
+    set senses [lsort -unique [lmap c $sc {lindex $c 1}]]
+    if {[llength $senses] == 1} {
+        return [list [dict create when "" sense $senses states [lmap c $sc {lindex $c 0}]]]
+    }
+    lmap c $sc {
+        lassign $c st sense
+        dict create when [when $st] sense $sense states [list $st]
+    }
+}
+
 proc zc::char::timing_sense {cell in out} {
     set senses [lsort -unique [lmap c [sensitising $cell $in $out] {lindex $c 1}]]
     switch -- $senses {

@@ -1,7 +1,8 @@
 # tcl/char/verilog.tcl -- the Verilog views of the library.
 #   tclsh tcl/char/verilog.tcl models OUT.v            functional models (cells/*/model.v)
 #   tclsh tcl/char/verilog.tcl timing OUT.v TT.lib     the same models with specify delays
-# The timing view takes cell_rise / cell_fall of every Liberty arc at one table point
+# The timing view takes cell_rise / cell_fall of every Liberty timing group (conditional
+# ones as state-dependent paths, `if (sdf_cond)`) at one table point
 # (timing_point below, an exact index point of every table), so a checker can
 # recompute each delay from the Liberty file.  Delays are printed in ns to the
 # models' timescale precision (1 ps).
@@ -49,19 +50,24 @@ proc zc::vlog::specify {lib cell} {
     foreach out [lsort [zc::char::outputs $cell]] {
         set pnode [liberty::pin $cnode $out]
         foreach in [zc::char::inputs $cell] {
-            set t [liberty::timings $pnode $in]
-            if {[llength $t] != 1} { error "$cell: [llength $t] timing groups for $in -> $out in the Liberty file" }
-            set t [lindex $t 0]
-            set d {}
-            foreach kind {cell_rise cell_fall} {
-                set tab [liberty::table [liberty::group $t $kind]]
-                if {![on_axis [dict get $tab index_1] $slew] || ![on_axis [dict get $tab index_2] $load]} {
-                    error "$cell $in -> $out $kind: slew $slew ns and load $load pF are not table points"
+            set ts [liberty::timings $pnode $in]
+            if {![llength $ts]} { error "$cell: no timing group for $in -> $out in the Liberty file" }
+            # one path per timing group; a conditional group's path under its sdf_cond
+            foreach t $ts {
+                set d {}
+                foreach kind {cell_rise cell_fall} {
+                    set tab [liberty::table [liberty::group $t $kind]]
+                    if {![on_axis [dict get $tab index_1] $slew] || ![on_axis [dict get $tab index_2] $load]} {
+                        error "$cell $in -> $out $kind: slew $slew ns and load $load pF are not table points"
+                    }
+                    lappend d [format %.3f [liberty::lookup_at $tab $slew $load]]
                 }
-                lappend d [format %.3f [liberty::lookup_at $tab $slew $load]]
+                set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [liberty::attr $t timing_sense]]
+                set cond [liberty::attr $t sdf_cond ""]
+                if {[liberty::attr $t when ""] ne "" && $cond eq ""} { error "$cell $in -> $out: a conditional group without sdf_cond" }
+                set pre [expr {$cond eq "" ? "" : "if ($cond) "}]
+                lappend lines [format "        %s(%s %s %s) = (%s, %s);" $pre $in $op $out {*}$d]
             }
-            set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [liberty::attr $t timing_sense]]
-            lappend lines [format "        (%s %s %s) = (%s, %s);" $in $op $out {*}$d]
         }
     }
     return $lines
@@ -81,7 +87,9 @@ proc zc::vlog::timing {out libfile} {
         set spec [list \
             "    // specify delays: $libname, slew [dict get $timing_point slew] ns, load [dict get $timing_point load] pF" \
             "    specify" {*}[specify $lib $cell] "    endspecify"]
-        if {![regsub {\n(endmodule)} $m "\n[join $spec \n]\n\\1" m]} { error "no endmodule in the model of $cell" }
+        # (& and \ in the text would be regsub's own: the conditions hold &&)
+        set spectext [string map {& \\& \\ \\\\} [join $spec \n]]
+        if {![regsub {\n(endmodule)} $m "\n$spectext\n\\1" m]} { error "no endmodule in the model of $cell" }
         append text "\n" $m
     }
     write_file $out $text

@@ -2,12 +2,16 @@
 #   tclsh tcl/check/arccheck.tcl LIBERTY RESULTS ?RESULTS ...?
 # RESULTS are arcsim.tcl files (one cell at the Liberty's corner each).  Checked, per cell
 # and per simulated arc (bench/check/arcs.tcl: the SUM arc and the carry arc):
-#   - timing_sense of the arc equals the one the bench sees over all side states;
+#   - its timing groups: one unate group, or (where the sense depends on the side inputs)
+#     exactly one conditional group (`when`) per side state that sensitises the arc, none
+#     for another state;
+#   - timing_sense of each group equals the one the bench sees in the states it covers;
 #   - cell_rise, cell_fall, rise_transition, fall_transition interpolated at each bench
-#     point lie within 5 % or 2 ps (whichever is larger) of the bench's worst side state
-#     (transition: of that same state);
-#   - on the minmax arc, the worst and best side states differ by more than 3x that limit
-#     at the first point (else the bench could not tell a min-for-max table: set-up error);
+#     point lie within 5 % or 2 ps (whichever is larger) of the bench's worst over the
+#     states the group covers (a conditional group: its own state), each on its own;
+#   - the spread of the worst and best side states of an unconditional arc at the first
+#     point is printed (what a min-for-max table would show; the recipe of that damaged
+#     copy requires more than 3x the limit);
 #     the spread of rise and fall (what a swapped edge would show) is printed per arc;
 #   - rise_power, fall_power at the first point within 5 % of the supply energy the
 #     bench's edge draws (bench/check/arcs.tcl);
@@ -37,52 +41,88 @@ proc report {what got ref rel abs unit {arc ""}} {
     if {$use > 1.0} { zck::fault $line } else { puts "  ok  $line" }
 }
 
-# one arc of one cell: sense, delay/transition tables at every point, energy at the first
-proc check_arc {res cnode arc} {
+# a state dict as a when string
+proc when_of {side} { join [lmap {p v} $side { expr {$v ? $p : "!$p"} }] & }
+
+# one timing group of an arc: its sense, its delay/transition tables at every point,
+# against the bench's runs of the states it covers (SIDE: a conditional group's state,
+# "" every state that sensitises the arc)
+proc check_group {res arc tg side} {
     set cell [dict get $res cell]
     lassign $arc ain aout
-    puts "$cell [dict get $res corner]: arc $ain -> $aout"
-    set tgs [liberty::timings [liberty::pin $cnode $aout] $ain]
-    if {[llength $tgs] != 1} { zck::fault "$cell: [llength $tgs] timing groups $ain -> $aout, expected 1"; return }
-    set tg [lindex $tgs 0]
+    set tag [expr {$side eq "" ? "$ain->$aout" : "$ain->$aout when [when_of $side]"}]
     set sense [liberty::attr $tg timing_sense ""]
-    set bsense [zck::arc_sense $res $arc]
-    if {$sense ne $bsense} { zck::fault "$cell $ain -> $aout: timing_sense $sense in the Liberty, $bsense in the bench" } \
-    else { puts "  ok  timing_sense $sense" }
-
+    set bsense [zck::arc_sense $res $arc $side]
+    if {$sense ne $bsense} { zck::fault "$cell $tag: timing_sense $sense in the Liberty, $bsense in the bench" } \
+    else { puts "  ok  $tag timing_sense $sense" }
     set pi 0
     foreach pt [dict get $res points] {
         lassign $pt slew load
         foreach t {cell_rise cell_fall rise_transition fall_transition} {
             set tab [liberty::table [liberty::group $tg $t]]
             set got [liberty::lookup_at $tab $slew $load]
-            set ref [zck::arc_ref $res $arc $t $pi max]
-            report [format "%s %s->%s @%g ns %g pF (%s)" $t $ain $aout $slew $load [zck::arc_ref_state $res $arc $t $pi max]] \
+            set ref [zck::arc_ref $res $arc $t $pi max $side]
+            report [format "%s %s @%g ns %g pF (%s)" $t $tag $slew $load [zck::arc_ref_state $res $arc $t $pi max $side]] \
                 $got $ref $zck::tol_rel $zck::tol_abs_ns ns "$cell $ain->$aout"
-            if {$pi == 0 && $t in {cell_rise cell_fall}} {
+            if {$pi == 0 && $t in {cell_rise cell_fall} && $side eq ""} {
                 set lo [zck::arc_ref $res $arc $t 0 min]
                 set lim [zck::delay_limit $ref]
                 puts [format "      worst state %.5f ns, best state %.5f ns (%s): spread %.1fx the limit" \
                     $ref $lo [zck::arc_ref_state $res $arc $t 0 min] [expr {($ref - $lo) / $lim}]]
-                if {$arc eq [dict get $res minmax] && $ref - $lo <= 3 * $lim} {
-                    zck::die "$cell $ain -> $aout $t: worst and best side states differ by too little to check min-for-max"
-                }
             }
         }
-        lassign [zck::edge_spread $res $arc $pi] d lim
+        lassign [zck::edge_spread $res $arc $pi $side] d lim
         puts [format "      rise and fall differ by %.5f ns: %.1fx the limit" $d [expr {$d / $lim}]]
-        if {$pi == 0} {
-            set ips [lmap g [liberty::groups [liberty::pin $cnode $aout] internal_power] {
-                if {[liberty::attr $g related_pin ""] ne $ain} continue; set g }]
-            if {[llength $ips] != 1} { zck::fault "$cell: [llength $ips] internal_power groups $ain -> $aout, expected 1" } else {
-                foreach t {rise_power fall_power} {
-                    set got [liberty::lookup_at [liberty::table [liberty::group [lindex $ips 0] $t]] $slew $load]
-                    report [format "%s %s->%s @%g ns %g pF" $t $ain $aout $slew $load] $got [zck::arc_ref $res $arc $t 0] \
-                        0 [zck::power_limit $res $arc $t 0] pJ "$cell $ain->$aout"
-                }
+        incr pi
+    }
+}
+
+# one arc of one cell: its timing groups (one unate group, or one conditional group per
+# sensitising state), then its internal energy at the first point
+proc check_arc {res cnode arc} {
+    set cell [dict get $res cell]
+    lassign $arc ain aout
+    puts "$cell [dict get $res corner]: arc $ain -> $aout"
+    set tgs [liberty::timings [liberty::pin $cnode $aout] $ain]
+    set conds [lmap tg $tgs { liberty::attr $tg when "" }]
+    if {![llength $tgs]} {
+        zck::fault "$cell: no timing group $ain -> $aout"
+    } elseif {"" in $conds} {
+        if {[llength $tgs] != 1} {
+            zck::fault "$cell: [llength $tgs] timing groups $ain -> $aout, one of them without a condition"
+        } else {
+            check_group $res $arc [lindex $tgs 0] ""
+        }
+    } else {
+        # conditional groups: exactly one per state that sensitises the arc
+        set states [zck::arc_states $res $arc]
+        foreach st $states {
+            lassign $st side sense
+            set hits [lmap tg $tgs { if {![zck::same_state [zck::when_state [liberty::attr $tg when]] $side]} continue; set tg }]
+            if {[llength $hits] != 1} {
+                zck::fault "$cell $ain -> $aout: [llength $hits] timing groups for the sensitising state [when_of $side]"
+                continue
+            }
+            check_group $res $arc [lindex $hits 0] $side
+        }
+        foreach tg $tgs {
+            set w [zck::when_state [liberty::attr $tg when]]
+            if {![llength [lmap st $states { if {![zck::same_state [lindex $st 0] $w]} continue; set st }]]} {
+                zck::fault "$cell $ain -> $aout: timing group when [liberty::attr $tg when] is no state that sensitises the arc"
             }
         }
-        incr pi
+        puts "      [llength $tgs] conditional timing groups, [llength $states] sensitising states"
+    }
+    # internal energy per related pin, at the first point, worst over the states
+    lassign [lindex [dict get $res points] 0] slew load
+    set ips [lmap g [liberty::groups [liberty::pin $cnode $aout] internal_power] {
+        if {[liberty::attr $g related_pin ""] ne $ain} continue; set g }]
+    if {[llength $ips] != 1} { zck::fault "$cell: [llength $ips] internal_power groups $ain -> $aout, expected 1" } else {
+        foreach t {rise_power fall_power} {
+            set got [liberty::lookup_at [liberty::table [liberty::group [lindex $ips 0] $t]] $slew $load]
+            report [format "%s %s->%s @%g ns %g pF" $t $ain $aout $slew $load] $got [zck::arc_ref $res $arc $t 0] \
+                0 [zck::power_limit $res $arc $t 0] pJ "$cell $ain->$aout"
+        }
     }
 }
 

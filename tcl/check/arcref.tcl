@@ -3,11 +3,12 @@
 #   zck::arcsim_load FILE                    the results dict
 #   zck::arc_list RES                        the simulated arcs, each {related_pin pin}
 #   zck::arc_sense RES ARC                   positive_unate | negative_unate | non_unate
-#   zck::arc_ref RES ARC TABLE POINT ?which? TABLE cell_rise|cell_fall|rise_transition|
+#   zck::arc_ref RES ARC TABLE POINT ?which? ?SIDE? TABLE cell_rise|cell_fall|rise_transition|
 #       fall_transition|rise_power|fall_power of ARC at point index POINT; which = max (the
-#       worst side-input state, what the Liberty must hold) or min (the best one).
-#       Transitions are those of the state that gives the worst (or best) delay of the
-#       same edge; energies are the max over the states where no other output switches
+#       worst side-input state, what the Liberty must hold) or min (the best one), over
+#       every state that sensitises the arc or only SIDE (a conditional arc's state).
+#       Every quantity is the worst (best) over the states on its own, as the Liberty
+#       holds it; energies are the max over the states where no other output switches
 #       (if any).
 #   zck::delay_limit REF                     the tolerance on a delay or transition REF (ns)
 #   zck::edge_spread RES ARC POINT           {|cell_rise - cell_fall| limit}: the bench's
@@ -26,28 +27,38 @@ proc zck::arcsim_load {file} {
 
 proc zck::arc_list {res} { dict get $res arcs }
 
-proc zck::arc_runs {res arc point} {
+# the runs of ARC at point index POINT ("" every point), in side state SIDE (a dict
+# pin -> 0/1; "" every state that sensitises the arc)
+proc zck::arc_runs {res arc point {side ""}} {
     if {$arc ni [dict get $res arcs]} { zck::die "arc $arc was not simulated (bench: [dict get $res arcs])" }
     lmap a [dict get $res runs] {
         if {[dict get $a arc] ne $arc || ($point ne "" && [dict get $a point] != $point)} continue
+        if {$side ne "" && ![zck::same_state [dict get $a side] $side]} continue
         set a
     }
 }
+proc zck::same_state {a b} {
+    expr {[lsort -stride 2 -index 0 $a] eq [lsort -stride 2 -index 0 $b]}
+}
+# the side states that sensitise ARC, each {state sense}
+proc zck::arc_states {res arc} {
+    set out {}
+    foreach a [zck::arc_runs $res $arc 0] { lappend out [list [dict get $a side] [dict get $a sense]] }
+    return $out
+}
 
-proc zck::arc_sense {res arc} {
-    set s [lsort -unique [lmap a [zck::arc_runs $res $arc ""] { dict get $a sense }]]
+proc zck::arc_sense {res arc {side ""}} {
+    set s [lsort -unique [lmap a [zck::arc_runs $res $arc "" $side] { dict get $a sense }]]
     if {[llength $s] > 1} { return non_unate }
     return [lindex $s 0]_unate
 }
 
 # the run behind a reference value: worst (max) or best (min) side state
-proc zck::arc_pick {res arc table point which} {
-    set runs [zck::arc_runs $res $arc $point]
+proc zck::arc_pick {res arc table point which {side ""}} {
+    set runs [zck::arc_runs $res $arc $point $side]
     if {![llength $runs]} { zck::die "no runs of arc $arc at point $point" }
     switch -- $table {
-        cell_rise - cell_fall { set by $table }
-        rise_transition { set by cell_rise }
-        fall_transition { set by cell_fall }
+        cell_rise - cell_fall - rise_transition - fall_transition { set by $table }
         rise_power - fall_power {
             set quiet [lmap a $runs { if {[llength [dict get $a others]]} continue; set a }]
             if {[llength $quiet]} { set runs $quiet }
@@ -59,14 +70,14 @@ proc zck::arc_pick {res arc table point which} {
     return [lindex [expr {$which eq "max" ? [lindex $order end] : [lindex $order 0]}] 1]
 }
 
-proc zck::arc_ref {res arc table point {which max}} {
-    dict get [zck::arc_pick $res $arc $table $point $which] $table
+proc zck::arc_ref {res arc table point {which max} {side ""}} {
+    dict get [zck::arc_pick $res $arc $table $point $which $side] $table
 }
 
 # the side state (as a when-like string) behind a reference value, for the printout
-proc zck::arc_ref_state {res arc table point {which max}} {
+proc zck::arc_ref_state {res arc table point {which max} {side ""}} {
     set terms {}
-    dict for {p v} [dict get [zck::arc_pick $res $arc $table $point $which] side] { lappend terms [expr {$v ? $p : "!$p"}] }
+    dict for {p v} [dict get [zck::arc_pick $res $arc $table $point $which $side] side] { lappend terms [expr {$v ? $p : "!$p"}] }
     return [join $terms &]
 }
 
@@ -83,9 +94,9 @@ proc zck::delay_limit {ref} {
     expr {max($zck::tol_rel * abs($ref), $zck::tol_abs_ns)}
 }
 
-proc zck::edge_spread {res arc point} {
-    set r [zck::arc_ref $res $arc cell_rise $point]
-    set f [zck::arc_ref $res $arc cell_fall $point]
+proc zck::edge_spread {res arc point {side ""}} {
+    set r [zck::arc_ref $res $arc cell_rise $point max $side]
+    set f [zck::arc_ref $res $arc cell_fall $point max $side]
     list [expr {abs($r - $f)}] [expr {max([zck::delay_limit $r], [zck::delay_limit $f])}]
 }
 

@@ -132,8 +132,9 @@ proc zck::model_includes {models} {
     return [join $out \n]
 }
 
-# run one ngspice deck in DIR (one thread); returns its stdout
-proc zck::ngspice {dir deck} {
+# run one ngspice deck in DIR (one thread); returns its stdout.  ALLOW: a regexp of error
+# lines that are an answer, not a failure (a measurement that found no crossing).
+proc zck::ngspice {dir deck {allow ""}} {
     zck::write_file [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
     zck::write_file [file join $dir deck.sp] $deck
     set ::env(OMP_NUM_THREADS) 1
@@ -142,9 +143,10 @@ proc zck::ngspice {dir deck} {
     set rc [catch {exec ngspice -b deck.sp > ngspice.log 2>@1} err]
     cd $here
     set log [zck::read_file [file join $dir ngspice.log]]
-    if {$rc || [regexp -line {^(Error|ERROR).*} $log m]} {
-        if {![info exists m]} { set m $err }
-        zck::die "ngspice failed in $dir: $m"
+    set errs [regexp -all -inline -line {^(?:Error|ERROR).*} $log]
+    if {$allow ne ""} { set errs [lsearch -all -inline -not -regexp $errs $allow] }
+    if {[llength $errs] || ($rc && $allow eq "")} {
+        zck::die "ngspice failed in $dir: [expr {[llength $errs] ? [lindex $errs 0] : $err}]"
     }
     return $log
 }
@@ -171,7 +173,8 @@ proc zck::all_states {n} {
 
 # Run the cell's Verilog model in Icarus for a list of input states; returns the list of
 # output states (each a list of 0/1/x in the order of the model's outputs).
-proc zck::run_model {cell states dir} {
+# MODEL: the model file (default cells/<cell>/model.v).
+proc zck::run_model {cell states dir {model ""}} {
     lassign [zck::model_ports $cell] ins outs
     set tb "`timescale 1ns / 1ps\nmodule tb;\n"
     append tb "  reg [join $ins {, }];\n  wire [join $outs {, }];\n"
@@ -183,7 +186,7 @@ proc zck::run_model {cell states dir} {
     }
     append tb "    \$finish;\n  end\nendmodule\n"
     zck::write_file [file join $dir tb.v] $tb
-    set model [file join $zc::root cells $cell model.v]
+    if {$model eq ""} { set model [file join $zc::root cells $cell model.v] }
     if {[catch {exec iverilog -g2012 -o [file join $dir tb.vvp] [file join $dir tb.v] $model 2>@1} err]} {
         zck::die "iverilog failed: $err"
     }

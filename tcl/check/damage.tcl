@@ -95,11 +95,49 @@ proc damage::cut_series_node {in out cell} {
 
 # ---- Liberty ----------------------------------------------------------------
 
-# the timing group of CELL/PIN from RELATED (and SENSE when given)
+# the timing group of CELL/PIN from RELATED (and SENSE when given); where the recipe
+# sets `when`, the conditional group of that state
 proc damage::timing {lib cell pin related {sense ""}} {
-    set ts [liberty::timings [liberty::pin [liberty::cell $lib $cell] $pin] $related $sense]
-    if {[llength $ts] != 1} { zck::die "[llength $ts] timing groups $cell/$pin from $related $sense" }
+    timing_of_pin [liberty::pin [liberty::cell $lib $cell] $pin] $related $sense
+}
+proc damage::timing_of_pin {pinnode related {sense ""}} {
+    variable when
+    set ts [liberty::timings $pinnode $related $sense]
+    if {[info exists when]} { set ts [lmap t $ts { if {[liberty::attr $t when ""] ne $when} continue; set t }] }
+    if {[llength $ts] != 1} {
+        zck::die "[llength $ts] timing groups [liberty::path $pinnode] from $related $sense[expr {[info exists when] ? " when $when" : ""}]"
+    }
     return [lindex $ts 0]
+}
+
+# a conditional timing group loses its condition (when and sdf_cond)
+proc damage::lib_drop_condition {in out cell pin related} {
+    set lib [liberty::read $in]
+    set tg [timing $lib $cell $pin $related]
+    set w [liberty::attr $tg when]
+    liberty::unset_attr $tg when
+    liberty::unset_attr $tg sdf_cond
+    liberty::write $lib $out
+    say "$cell/$pin from $related: the condition of the group when $w dropped"
+}
+
+# the delay and transition tables of the conditional group of state WHEN and of state
+# OTHER (the same arc) swapped; each keeps its sense and condition
+proc damage::lib_swap_condition_tables {in out cell pin related other} {
+    variable when
+    set lib [liberty::read $in]
+    set a [timing $lib $cell $pin $related]
+    set keep $when; set when $other
+    set b [timing $lib $cell $pin $related]
+    set when $keep
+    foreach t {cell_rise cell_fall rise_transition fall_transition} {
+        set ga [liberty::group $a $t]; set gb [liberty::group $b $t]
+        set va [dict get [liberty::table $ga] values]
+        liberty::set_values $ga [dict get [liberty::table $gb] values]
+        liberty::set_values $gb $va
+    }
+    liberty::write $lib $out
+    say "$cell/$pin from $related: the tables of when $when and when $other swapped"
 }
 
 # scale a whole table (or one entry ROW COL) by FACTOR, or add DELTA (ns) with -add
@@ -152,11 +190,6 @@ proc damage::lib_set_attr {in out path_cell pin related attr value} {
     say "[liberty::path $node] $attr: '$before' -> '$value'"
 }
 
-proc damage::timing_of_pin {pinnode related} {
-    set ts [liberty::timings $pinnode $related]
-    if {[llength $ts] != 1} { zck::die "[llength $ts] timing groups from $related" }
-    return [lindex $ts 0]
-}
 
 # flip a timing_sense: positive <-> negative; non_unate becomes positive_unate
 proc damage::lib_flip_sense {in out cell pin related} {

@@ -51,14 +51,20 @@ foreach {mname body} $modules {
     if {![regexp {specify(.*?)endspecify} $body -> spec]} { zck::fault "$mname: no specify block"; continue }
     regsub -all {//[^\n]*} $spec "" spec
     regsub -all {/\*.*?\*/} $spec "" spec
-    set paths [regexp -all -inline {\(\s*(?:posedge\s+|negedge\s+)?([A-Za-z_][A-Za-z0-9_]*)\s*[-+]?\s*[=*]>\s*\(?\s*([A-Za-z_][A-Za-z0-9_]*)[^)]*\)?\s*\)\s*=\s*\(?([^;]*?)\)?\s*;} $spec]
-    foreach {- in out delays} $paths {
+    # a path: optional `if (COND)`, then (IN => OUT) = (RISE, FALL);
+    set paths [regexp -all -inline {(?:\mif\s*\(([^()]*(?:\([^()]*\)[^()]*)*)\)\s*)?\(\s*(?:posedge\s+|negedge\s+)?([A-Za-z_][A-Za-z0-9_]*)\s*[-+]?\s*[=*]>\s*\(?\s*([A-Za-z_][A-Za-z0-9_]*)[^)]*\)?\s*\)\s*=\s*\(?([^;]*?)\)?\s*;} $spec]
+    foreach {- cond in out delays} $paths {
         incr npath
+        set cond [string map {" " ""} $cond]
         set ds [lmap d [split $delays ,] { string trim $d }]
-        if {[llength $ds] < 2} { zck::fault "$mname $in => $out: [llength $ds] delay value(s), want rise and fall"; continue }
-        set tgs [liberty::timings [liberty::pin $cnode $out] $in]
-        if {![llength $tgs]} { zck::fault "$mname: specify path $in => $out has no Liberty arc"; continue }
-        dict set seen "$mname $in $out" 1
+        set tag [expr {$cond eq "" ? "$in => $out" : "if ($cond) $in => $out"}]
+        if {[llength $ds] < 2} { zck::fault "$mname $tag: [llength $ds] delay value(s), want rise and fall"; continue }
+        # the Liberty groups of the path: those whose sdf_cond is the path's condition
+        set tgs [lmap tg [liberty::timings [liberty::pin $cnode $out] $in] {
+            if {[string map {" " ""} [liberty::attr $tg sdf_cond ""]] ne $cond} continue; set tg }]
+        if {![llength $tgs]} { zck::fault "$mname: specify path $tag has no Liberty arc under that condition"; continue }
+        if {[dict exists $seen "$mname $in $out $cond"]} { zck::fault "$mname: specify path $tag stated twice"; continue }
+        dict set seen "$mname $in $out $cond" 1
         foreach kind {cell_rise cell_fall} d [lrange $ds 0 1] {
             # the Liberty value of the arc: the largest over its timing groups (one for ours)
             set want [tcl::mathfunc::max {*}[lmap tg $tgs { liberty::lookup_at [liberty::table [liberty::group $tg $kind]] $slew $load }]]
@@ -70,16 +76,18 @@ foreach {mname body} $modules {
                 set got [expr {$member * $unit_ns}]
                 set use [expr {abs($got - $want) / $half}]
                 set worst [expr {max($worst, $use)}]
-                set line [format "%s %s => %s %s: specify %s (%.6f ns), Liberty %.6f ns at slew %s ns load %s pF (rounding limit %.2g ns)" \
-                    $mname $in $out $kind $member $got $want $slew $load $half]
+                set line [format "%s %s %s: specify %s (%.6f ns), Liberty %.6f ns at slew %s ns load %s pF (rounding limit %.2g ns)" \
+                    $mname $tag $kind $member $got $want $slew $load $half]
                 if {$use > 1} { zck::fault $line } else { puts "  ok  $line" }
             }
         }
     }
     foreach p [liberty::groups $cnode pin] {
         foreach tg [liberty::groups $p timing] {
-            set k "$mname [liberty::attr $tg related_pin] [liberty::name $p]"
-            if {![dict exists $seen $k]} { zck::fault "$mname: Liberty arc [liberty::attr $tg related_pin] -> [liberty::name $p] has no specify path"; dict set seen $k 1 }
+            set cond [string map {" " ""} [liberty::attr $tg sdf_cond ""]]
+            if {[liberty::attr $tg when ""] ne "" && $cond eq ""} { zck::fault "$mname: Liberty arc [liberty::attr $tg related_pin] -> [liberty::name $p] when [liberty::attr $tg when] has no sdf_cond" }
+            set k "$mname [liberty::attr $tg related_pin] [liberty::name $p] $cond"
+            if {![dict exists $seen $k]} { zck::fault "$mname: Liberty arc [liberty::attr $tg related_pin] -> [liberty::name $p][expr {$cond eq "" ? "" : " if ($cond)"}] has no specify path"; dict set seen $k 1 }
         }
     }
 }

@@ -2,7 +2,7 @@
 # design that instantiates both cells (even bit, then odd bit on its inverted carry).
 #   tclsh tcl/check/stacheck.tcl ?TT_LIB SS_LIB?     (default: lib/zocarry__<corner>.lib)
 # Exit: 0 both corners timed, 1 OpenSTA reported an error or warning, found no path or a
-# cell is missing, 2 set-up error.
+# cell is missing, or a Liberty file holds a non_unate timing group; 2 set-up error.
 source [file join [file dirname [info script]] common.tcl]
 
 set corners [dict keys $zc::corners]
@@ -12,6 +12,11 @@ if {[llength $argv] == 0} {
     set libs [lmap f $argv { file normalize $f }]
 } else { zck::die "usage: stacheck.tcl ?[join [lmap c $corners { string cat ${c}_LIB }]]?" }
 foreach f $libs { if {![file readable $f]} { zck::die "cannot read $f" } }
+# every arc unate: one whose sense depends on the side inputs is split by condition
+foreach f $libs {
+    set n [regexp -all {timing_sense\s*:\s*"?non_unate} [zck::read_file $f]]
+    if {$n} { zck::fault "[file tail $f]: $n non_unate timing group(s)" }
+}
 set work [zck::workdir sta]
 
 zck::write_file [file join $work tiny.v] {// two zocarry bits: even then odd on the even bit's inverted carry

@@ -20,6 +20,7 @@
 #   liberty::complex NODE NAME         arguments of a complex attribute, unquoted
 #   liberty::attrs NODE                list of {NAME KIND VALUE}: KIND simple|complex, VALUE raw text
 #   liberty::set_attr NODE NAME VALUE ?quote?   set (or add) a simple attribute
+#   liberty::unset_attr NODE NAME      remove a simple attribute (error if absent)
 # Convenience
 #   liberty::cell LIB NAME ; liberty::pin CELL NAME
 #   liberty::timings PIN ?RELATED? ?SENSE?     timing groups of an output pin
@@ -194,6 +195,13 @@ proc liberty::set_attr {node aname value {quote 0}} {
         } else { lappend out $a }
     }
     if {!$done} { lappend out [list $aname simple $raw] }
+    dict set N($node) attrs $out
+}
+
+proc liberty::unset_attr {node aname} {
+    variable N
+    set out [lmap a [dict get $N($node) attrs] { if {[lindex $a 0] eq $aname && [lindex $a 1] eq "simple"} continue; set a }]
+    if {[llength $out] == [llength [dict get $N($node) attrs]]} { error "liberty: no attribute $aname in [path $node]" }
     dict set N($node) attrs $out
 }
 

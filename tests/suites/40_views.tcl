@@ -50,21 +50,25 @@ foreach {name expect kind amount} {
         tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/bumped.lib"
 }
 # damaged copies of the arcs the bench checks, in the even cell: the SUM arc (A -> SUM,
-# non_unate; its side states differ a lot, so min-for-max shows there) and the carry arc
-# (CI -> COUT_N, negative_unate; its rise and fall differ by 40-60 %, so a swapped edge
-# shows there and not on the SUM arc, where they differ by ~2.5 %: the swap recipe exits 2
-# unless they differ by more than 3x the bench limit at every point, in the bench and in
-# the Liberty).  WHAT: the FAULT line the 4.4 check must print.
-set sum_arc "cell $zt::v::even pin SUM related A"
+# its sense depends on B and CI: one conditional group per state; B&!CI is a state in
+# which the carry switches too, !B&!CI one in which it does not, so their tables differ
+# by far more than the limit) and the carry arc (CI -> COUT_N, negative_unate over two
+# states, the bench's minmax arc; its rise and fall differ by 40-60 %, so a swapped edge
+# shows there: the swap recipe exits 2 unless they differ by more than 3x the bench limit
+# at every point, in the bench and in the Liberty).  WHAT: the FAULT line the 4.4 check
+# must print (the recipes' arguments are quoted for bash: & and ! are in the states).
+set sum_arc "cell $zt::v::even pin SUM related A when 'B&!CI'"
 set carry_arc "cell $zt::v::even pin COUT_N related CI"
 set ttres "results [zt::v::one $zt::v::even $zt::v::tt]"
 foreach {name recipe arc extra what} [list \
-    halved              lib_halve_delay    $sum_arc   ""     {cell_rise A->SUM } \
+    halved              lib_halve_delay    $sum_arc   ""     {cell_rise A->SUM when B&!CI } \
     carry_halved        lib_halve_delay    $carry_arc ""     {cell_rise CI->COUT_N } \
     rise_fall_swapped   lib_swap_rise_fall $carry_arc $ttres {cell_(rise|fall) CI->COUT_N } \
-    sense_flipped       lib_flip_sense     $sum_arc   ""     "$zt::v::even A -> SUM: timing_sense" \
-    carry_sense_flipped lib_flip_sense     $carry_arc ""     "$zt::v::even CI -> COUT_N: timing_sense" \
-    min_for_max         arc_minmax         ""         $ttres {cell_rise A->SUM @0.08 } \
+    sense_flipped       lib_flip_sense     $sum_arc   ""     "$zt::v::even A->SUM when B&!CI: timing_sense" \
+    carry_sense_flipped lib_flip_sense     $carry_arc ""     "$zt::v::even CI->COUT_N: timing_sense" \
+    min_for_max         arc_minmax         ""         $ttres {cell_fall CI->COUT_N @0.08 } \
+    condition_dropped   lib_drop_condition $sum_arc   ""     "$zt::v::even: 4 timing groups A -> SUM, one of them without a condition" \
+    condition_tables_swapped lib_swap_condition_tables $sum_arc "other '!B&!CI'" {cell_(rise|fall) A->SUM when !?B&!CI } \
 ] {
     set d [zt::v::dmg $recipe $ttlib damaged.lib {*}$arc {*}$extra]
     zt::check views.lib.$zt::v::even.$name fault "$d    tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/damaged.lib"
@@ -76,6 +80,14 @@ foreach {name recipe arc extra what} [list \
 zt::check views.specify pass "tclsh tcl/check/specifycheck.tcl lib/zocarry__timing.v $ttlib"
 zt::check views.specify.$zt::v::even.changed fault "[zt::v::dmg specify_change lib/zocarry__timing.v timing.v]
     tclsh tcl/check/specifycheck.tcl \$ZC_RUN/timing.v $ttlib"
+# a conditional path's condition dropped: it then names no Liberty group, and its group
+# has no path
+zt::check views.specify.$zt::v::even.condition_dropped fault "[zt::v::dmg specify_drop_condition lib/zocarry__timing.v timing.v]
+    tclsh tcl/check/specifycheck.tcl \$ZC_RUN/timing.v $ttlib > \$ZC_RUN/out.log; rc=\$?; cat \$ZC_RUN/out.log
+    \[ \$rc = 1 \] || exit \$rc
+    grep -q '^FAULT: $zt::v::even: specify path A => SUM has no Liberty arc under that condition' \$ZC_RUN/out.log || exit 2
+    grep -q '^FAULT: $zt::v::even: Liberty arc A -> SUM if (.*) has no specify path' \$ZC_RUN/out.log || exit 2
+    exit 1"
 
 # ---- 4.4, 4.5 Liberty against the independent bench (delays, transitions, energy, caps, leakage)
 foreach corner [list $zt::v::tt $zt::v::ss] {
@@ -96,11 +108,12 @@ foreach {name expect table point need factor add corners arcs} {
 } {
     foreach corner [lmap k $corners { set zt::v::$k }] {
         foreach which $arcs {
-            lassign [dict get {sum {A SUM "" } carry {CI COUT_N carry.}} $which] related pin tag
+            # the SUM arc in its conditional group of state !B&!CI
+            lassign [dict get {sum {A SUM "" {when '!B&!CI'} { when !B&!CI}} carry {CI COUT_N carry. {} {}}} $which] related pin tag cond ctag
             set d [zt::v::dmg arc_bound lib/zocarry__$corner.lib bound.lib results [zt::v::one $zt::v::even $corner] \
-                related $related pin $pin table $table point $point need $need factor $factor add $add]
+                related $related pin $pin table $table point $point need $need factor $factor add $add {*}$cond]
             set pt [lindex {@0.08 @0.012} $point]
-            set what [expr {$table eq "auto" ? "\[a-z_\]+ $related->$pin $pt " : "$table $related->$pin $pt "}]
+            set what [expr {$table eq "auto" ? "\[a-z_\]+ $related->$pin$ctag $pt " : "$table $related->$pin$ctag $pt "}]
             if {$expect eq "fault"} {
                 zt::check views.arc.$corner.bound.$tag$name fault "$d    [zt::v::arcfault \$ZC_RUN/bound.lib $corner $what]"
             } else {
@@ -129,3 +142,24 @@ foreach {name expect table limits} {
 }
 # ---- 4.6 OpenSTA reads both Liberty files and times a design with both cells
 zt::check views.sta pass "tclsh tcl/check/stacheck.tcl lib/zocarry__$zt::v::tt.lib lib/zocarry__$zt::v::ss.lib"
+# ... and fails on a Liberty with an arc left non_unate (one SUM group of the even cell)
+zt::check views.sta.non_unate fault "[zt::v::dmg lib_set_sense lib/zocarry__$zt::v::tt.lib tt.lib cell $zt::v::even pin SUM related A when 'B&!CI' sense non_unate]
+    tclsh tcl/check/stacheck.tcl \$ZC_RUN/tt.lib lib/zocarry__$zt::v::ss.lib > \$ZC_RUN/out.log; rc=\$?; cat \$ZC_RUN/out.log
+    \[ \$rc = 1 \] || exit \$rc
+    grep -q '^FAULT: tt.lib: 1 non_unate timing group' \$ZC_RUN/out.log || exit 2
+    exit 1"
+
+# ---- the bench itself: a delay is written only when the output crossed within the
+# window after the input edge it is timed from.  With a wrong model (SUM = XNOR) every
+# SUM delay would be timed from the other input edge: the bench must refuse.
+zt::check views.arcsim.wrong_model fault {
+    sed 's/assign SUM    = A ^ B ^ CI;/assign SUM    = ~(A ^ B ^ CI);/' cells/zocarry__mfa_even_1/model.v > $ZC_RUN/model.v
+    ! cmp -s cells/zocarry__mfa_even_1/model.v $ZC_RUN/model.v || exit 2
+    tclsh tcl/check/arcsim.tcl -model $ZC_RUN/model.v zocarry__mfa_even_1 tt_025C_1v80 $ZC_RUN/arcsim.tcl > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log
+    [ $rc = 1 ] || exit $rc
+    [ ! -e $ZC_RUN/arcsim.tcl ] || { echo "the bench wrote results"; exit 2; }
+    grep -q '^FAULT: delay A -> SUM ' $ZC_RUN/out.log || exit 2
+    ! grep -q '^FAULT: delay CI -> COUT_N ' $ZC_RUN/out.log || { echo "the carry arc, which the model has right, was refused too"; exit 2; }
+    exit 1
+}

@@ -68,10 +68,13 @@ extraction, DEF, SPEF, logs and waveforms stay in `build/`.
 3. Simulation: ngspice on the R+C extraction at tt and ss, every input vector and every
    single-input transition, against the outputs of the Verilog model run in Icarus.
 4. Views: the committed LEF equals the regenerated one; every Liberty figure within 1 %
-   or 0.5 ps of the regenerated one; the Verilog specify delays equal the Liberty values
-   they name; two arcs per cell (A->SUM and the carry arc) re-simulated by a separate
-   bench within 5 % or 2 ps, pin capacitance and leakage within 5 %, internal energy
-   within 5 % of the supply energy the edge draws; OpenSTA reads both Liberty files.
+   or 0.5 ps of the regenerated one (timing groups matched by their conditions); the
+   Verilog specify delays, conditional paths included, equal the Liberty values they
+   name; two arcs per cell (A->SUM, each of its conditional groups in its own state, and
+   the carry arc) re-simulated by a separate bench, every edge from its DC state, within
+   5 % or 2 ps, pin capacitance and leakage within 5 %, internal energy within 5 % of the
+   supply energy the edge draws; OpenSTA reads both Liberty files without a warning and
+   no timing group is `non_unate`.
 5. No cell equals a kit cell (KLayout XOR of diff, poly, li1, met1 against all of hd).
 6. Block `rca4` routed by OpenROAD-flow-scripts (sky130hd, `OR_SEED` fixed): zero router
    DRC, setup and hold met at tt (RC nom) and ss (RC max); the merged GDS is clean in
@@ -135,8 +138,27 @@ the brief not built yet. In short (settled stages, tt): 280.8 ps per bit against
 - Cell extraction with Magic has one set of parasitics (nominal); both Liberty corners and
   the report's ss figures use it. The routed block's timing uses OpenRCX's nom and max
   rules per corner, as the corner table pairs them.
-- The Liberty tables hold, for each arc and point, the worst delay over the side-input
-  states that sensitise the arc; the output not being timed carries 3.4 fF.
+- How the Liberty splits arcs (issue 6): with the other inputs fixed every arc of a static
+  cell is unate. An arc whose sense is the same in every side-input state that sensitises
+  it (the carry arcs) is one `positive_unate` or `negative_unate` timing group whose tables
+  hold the worst over those states, each quantity on its own (a transition is not taken
+  from the state of the worst delay). An arc whose sense depends on the side inputs (every
+  arc into SUM) is split into one unate group per sensitising state, with `when` and
+  `sdf_cond` naming it (`when : "!B&CI"`, `sdf_cond : "B == 1'b0 && CI == 1'b1"`), so an
+  STA pairs a carry-input rise only with the SUM edges a real state gives; no `non_unate`
+  group is left (`views.sta` fails on one). hd's `fa_1` splits SUM into a positive and a
+  negative group without conditions; ours go one step further, one group per state. The
+  timing view (`lib/zocarry__timing.v`) carries the same conditions as state-dependent
+  paths, `if (B == 1'b0 && CI == 1'b1) (A -=> SUM) = (...)`. Internal energy stays one
+  group per related pin, as hd's.
+- How states are prepared: every measured edge is its own transient that starts from the
+  DC operating point of the state before it (input low for a rising edge, high for a
+  falling one, side inputs at the state's levels), so no edge inherits charge that an
+  earlier edge left on inner nodes (a falling CIN with A = B = 1 measured 2-3 % fast when
+  it followed a rising edge held 2.5 ns). A delay counts only when the output crossed
+  after its own input edge; the independent bench (`arcsim`) likewise writes nothing when
+  an output crossed outside the window after the edge it is timed from.
+- The output not being timed carries 3.4 fF.
 - Internal energy follows hd's split (supply energy of the edge less 1/2 C V^2 of every
   load that switched), so on a falling output it is a small difference of two large
   numbers (about 0.3 fJ of 12 fJ drawn); the independent bench holds it to 5 % of the
