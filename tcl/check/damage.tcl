@@ -131,13 +131,17 @@ proc damage::lib_swap_condition_tables {in out cell pin related other} {
     set b [timing $lib $cell $pin $related]
     set when $keep
     foreach t {cell_rise cell_fall rise_transition fall_transition} {
-        set ga [liberty::group $a $t]; set gb [liberty::group $b $t]
-        set va [dict get [liberty::table $ga] values]
-        liberty::set_values $ga [dict get [liberty::table $gb] values]
-        liberty::set_values $gb $va
+        swap_values [liberty::group $a $t] [liberty::group $b $t]
     }
     liberty::write $lib $out
     say "$cell/$pin from $related: the tables of when $when and when $other swapped"
+}
+
+# the values of two table groups exchanged
+proc damage::swap_values {ga gb} {
+    set va [dict get [liberty::table $ga] values]
+    liberty::set_values $ga [dict get [liberty::table $gb] values]
+    liberty::set_values $gb $va
 }
 
 # scale a whole table (or one entry ROW COL) by FACTOR, or add DELTA (ns) with -add
@@ -171,10 +175,7 @@ proc damage::lib_edit_table {in out cell pin related table op amount {row ""} {c
 proc damage::lib_swap_tables {in out cell pin related t1 t2} {
     set lib [liberty::read $in]
     set tg [timing $lib $cell $pin $related]
-    set a [liberty::group $tg $t1]; set b [liberty::group $tg $t2]
-    set va [dict get [liberty::table $a] values]
-    liberty::set_values $a [dict get [liberty::table $b] values]
-    liberty::set_values $b $va
+    swap_values [liberty::group $tg $t1] [liberty::group $tg $t2]
     liberty::write $lib $out
     say "$cell/$pin from $related: $t1 and $t2 swapped"
 }
