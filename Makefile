@@ -10,7 +10,8 @@ export ZC_BUILD ?= $(CURDIR)/build
 export OMP_NUM_THREADS := 1
 JOBS  ?= $(shell nproc)
 B     := $(ZC_BUILD)
-CELLS := zocarry__mfa_even_1 zocarry__mfa_odd_1
+# the one cell list (tcl/env.tcl)
+CELLS := $(shell echo 'source tcl/env.tcl; puts $$zc::cells' | tclsh)
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all help kitcheck test clean

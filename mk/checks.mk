@@ -29,7 +29,7 @@ endef
 $(foreach c,$(CELLS),$(eval $(call ck_sim_rule,$(c))))
 
 define ck_arcsim_rule
-$(CK_OUT)/arcsim/$(1).$(2).tcl: $(B)/ext/$(1)/$(1).rc.spice cells/$(1)/model.v bench/check/arcs.tcl $(CK_DIR)/arcsim.tcl $(CK_COMMON)
+$(CK_OUT)/arcsim/$(1).$(2).tcl: $(B)/ext/$(1)/$(1).rc.spice cells/$(1)/model.v cells/$(1)/cell.tcl bench/check/arcs.tcl $(CK_DIR)/arcsim.tcl $(CK_COMMON)
 	@mkdir -p $$(@D)
 	ZC_RUN= tclsh $(CK_DIR)/arcsim.tcl $(1) $(2) $$@.tmp
 	mv $$@.tmp $$@

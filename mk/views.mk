@@ -28,21 +28,21 @@ lib: $(VIEWS_ALL) ## copy build/views/* to lib/ (the committed views)
 
 # max_capacitance search (slow corner) once per cell, shared by every corner's tables
 define maxcap_rule
-$(CHAR_DIR)/maxcap/$(1).tcl: $(call char_netlist,$(1)) tcl/char/characterize.tcl $(CHAR_COMMON) | kitcheck
+$(CHAR_DIR)/maxcap/$(1).tcl: $(call char_netlist,$(1)) cells/$(1)/cell.tcl tcl/char/characterize.tcl $(CHAR_COMMON) | kitcheck
 	@mkdir -p $$(@D)
 	tclsh tcl/char/characterize.tcl -maxcap $(1) $$< $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call maxcap_rule,$(c))))
 
 define char_rule
-$(CHAR_DIR)/$(1)/$(2).tcl: $(call char_netlist,$(2)) $(CHAR_DIR)/maxcap/$(2).tcl tcl/char/characterize.tcl $(CHAR_COMMON) | kitcheck
+$(CHAR_DIR)/$(1)/$(2).tcl: $(call char_netlist,$(2)) cells/$(2)/cell.tcl $(CHAR_DIR)/maxcap/$(2).tcl tcl/char/characterize.tcl $(CHAR_COMMON) | kitcheck
 	@mkdir -p $$(@D)
 	tclsh tcl/char/characterize.tcl $(2) $(1) $$< $$@ $(CHAR_DIR)/maxcap/$(2).tcl
 endef
 $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CELLS),$(eval $(call char_rule,$(k),$(c)))))
 
 # area comes from the LEF's SIZE, so the Liberty follows the layout
-$(VIEWS_DIR)/zocarry__%.lib: $(foreach c,$(CELLS),$(CHAR_DIR)/%/$(c).tcl) $(VIEWS_DIR)/zocarry.lef tcl/char/liberty.tcl $(CHAR_COMMON)
+$(VIEWS_DIR)/zocarry__%.lib: $(foreach c,$(CELLS),$(CHAR_DIR)/%/$(c).tcl cells/$(c)/cell.tcl) $(VIEWS_DIR)/zocarry.lef tcl/char/liberty.tcl $(CHAR_COMMON)
 	@mkdir -p $(@D)
 	tclsh tcl/char/liberty.tcl $* $(VIEWS_DIR)/zocarry.lef $@ $(foreach c,$(CELLS),$(CHAR_DIR)/$*/$(c).tcl)
 

@@ -8,6 +8,8 @@ namespace eval zc {
     variable build [expr {[info exists ::env(ZC_BUILD)] && $::env(ZC_BUILD) ne "" ? [file normalize $::env(ZC_BUILD)] : [file join $root build]}]
     # kits this library is drawn and characterized for
     variable known_kits {sky130A}
+    # the one cell list: every target, view, bench and suite reads it (a cell is its
+    # folder cells/<cell>/: layout.tcl, schematic.spice, model.v, cell.tcl)
     variable cells {zocarry__mfa_even_1 zocarry__mfa_odd_1}
     # exit codes shared by every check: 0 pass, 1 the check found a fault,
     # 2 the tool or set-up failed, 3 no usable kit
@@ -36,6 +38,22 @@ proc zc::require_kit {} {
         puts stderr "nokit: $why"
         exit $zc::EXIT_NOKIT
     }
+}
+
+# The description of CELL (cells/<cell>/cell.tcl, a Tcl dict read as data, comments
+# allowed): inputs, outputs (name -> Liberty function), footprint, bench.
+proc zc::cell {cell} {
+    variable cell_cache
+    if {[info exists cell_cache($cell)]} { return $cell_cache($cell) }
+    set file [file join $zc::root cells $cell cell.tcl]
+    if {![file readable $file]} { error "no description $file of cell '$cell'" }
+    set f [open $file]; set text [read $f]; close $f
+    regsub -all -line {^\s*#.*$} $text {} text
+    if {[catch {dict size $text}]} { error "$file is not a Tcl dict" }
+    foreach k {inputs outputs footprint bench} {
+        if {![dict exists $text $k]} { error "$file has no $k" }
+    }
+    set cell_cache($cell) $text
 }
 
 proc zc::kit {args} { file join $zc::pdk_root $zc::pdk {*}$args }

@@ -1,5 +1,6 @@
 # bench/check/arcs.tcl -- what the independent view bench (gate 4.4, 4.5) simulates.
-# Chosen here, apart from the characterization, per cell:
+# Chosen apart from the characterization, per cell in its cells/<cell>/cell.tcl
+# (`bench`):
 #   - arcs: the arcs re-simulated, each {related_pin pin}.  The SUM arc (its sense depends
 #     on the side inputs: one conditional group per state, each checked in its own
 #     state; the states differ by far more than the tolerance, the SUM edge that also
@@ -14,20 +15,9 @@
 #     where 2 ps governs), the same for every arc;
 #   - the input pins for the capacitance bench (all) and one leakage state.
 namespace eval zck {
-    variable bench {
-        zocarry__mfa_even_1 {
-            arcs {{A SUM} {CI COUT_N}}
-            minmax {CI COUT_N cell_fall}
-            points {{0.080 0.0042} {0.012 0.0007}}
-            leakage {A 1 B 0 CI 1}
-        }
-        zocarry__mfa_odd_1 {
-            arcs {{A SUM} {CIN COUT}}
-            minmax {CIN COUT cell_fall}
-            points {{0.080 0.0042} {0.012 0.0007}}
-            leakage {A 1 B 0 CIN 1}
-        }
-    }
+    # every cell of the list: its `bench` entry (cells/<cell>/cell.tcl)
+    variable bench {}
+    foreach c $zc::cells { dict set bench $c [dict get [zc::cell $c] bench] }
     # conditions the Liberty files state for every table (characterization settings):
     # the output not being measured carries 3.4 fF
     variable side_load 0.0034

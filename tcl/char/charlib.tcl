@@ -5,27 +5,6 @@ source [file join $zc::root spec corners.tcl]
 source [file join $zc::root spec liberty.tcl]
 
 namespace eval zc::char {
-    # Liberty functions of the outputs (hd's sum-of-products form), per cell.
-    # Inputs in pin order; the functions are also evaluated here to find the
-    # sensitising states and the unateness of every arc.
-    variable cells {
-        zocarry__mfa_even_1 {
-            inputs {A B CI}
-            outputs {
-                COUT_N {!((A&B) | (A&CI) | (B&CI))}
-                SUM    {(A&!B&!CI) | (!A&B&!CI) | (!A&!B&CI) | (A&B&CI)}
-            }
-            footprint zocarry__mfa_even
-        }
-        zocarry__mfa_odd_1 {
-            inputs {A B CIN}
-            outputs {
-                COUT {(A&B) | (A&!CIN) | (B&!CIN)}
-                SUM  {(!A&!B&!CIN) | (A&B&!CIN) | (A&!B&CIN) | (!A&B&CIN)}
-            }
-            footprint zocarry__mfa_odd
-        }
-    }
     variable power_pins {VGND VNB VPB VPWR}
 
     # Characterization settings (recorded in every results file and in the Liberty header).
@@ -108,10 +87,10 @@ namespace eval zc::char {
 }
 
 proc zc::char::setting {name} { variable settings; dict get $settings $name }
+# A cell's inputs, outputs (Liberty functions) and footprint: cells/<cell>/cell.tcl.
 proc zc::char::cell_info {cell} {
-    variable cells
-    if {![dict exists $cells $cell]} { error "unknown cell '$cell' (known: [dict keys $cells])" }
-    dict get $cells $cell
+    if {$cell ni $zc::cells} { error "unknown cell '$cell' (the cell list: $zc::cells)" }
+    zc::cell $cell
 }
 proc zc::char::inputs {cell} { dict get [cell_info $cell] inputs }
 proc zc::char::outputs {cell} { dict keys [dict get [cell_info $cell] outputs] }

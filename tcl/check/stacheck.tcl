@@ -1,5 +1,5 @@
 # tcl/check/stacheck.tcl -- gate 4.6: OpenSTA reads both Liberty files and times a tiny
-# design that instantiates both cells (even bit, then odd bit on its inverted carry).
+# design with one instance of every cell of the list (each pin on a port of its own).
 #   tclsh tcl/check/stacheck.tcl ?TT_LIB SS_LIB?     (default: lib/zocarry__<corner>.lib)
 # Exit: 0 both corners timed, 1 OpenSTA reported an error or warning, found no path or a
 # cell is missing, or a Liberty file holds a non_unate timing group; 2 set-up error.
@@ -19,15 +19,22 @@ foreach f $libs {
 }
 set work [zck::workdir sta]
 
-zck::write_file [file join $work tiny.v] {// two zocarry bits: even then odd on the even bit's inverted carry
-module zc_tiny (a0, b0, a1, b1, ci, s0, s1, co);
-  input a0, b0, a1, b1, ci;
-  output s0, s1, co;
-  wire c1_n;
-  zocarry__mfa_even_1 u0 (.A(a0), .B(b0), .CI(ci), .SUM(s0), .COUT_N(c1_n));
-  zocarry__mfa_odd_1  u1 (.A(a1), .B(b1), .CIN(c1_n), .SUM(s1), .COUT(co));
-endmodule
+# a tiny design of one instance of every cell of the list, each pin on a port of its own
+lassign {{} {} {}} ports decls insts
+foreach cell $zc::cells {
+    lassign [zck::model_ports $cell] ins outs
+    set u u_$cell
+    set conn {}
+    foreach p $ins { lappend ports ${u}_$p; lappend decls "  input ${u}_$p;"; lappend conn ".$p\(${u}_$p\)" }
+    foreach p $outs { lappend ports ${u}_$p; lappend decls "  output ${u}_$p;"; lappend conn ".$p\(${u}_$p\)" }
+    lappend insts "  $cell $u ([join $conn {, }]);"
 }
+zck::write_file [file join $work tiny.v] "// one instance of every zocarry cell
+module zc_tiny ([join $ports {, }]);
+[join $decls \n]
+[join $insts \n]
+endmodule
+"
 set script "define_corners [join $corners]\n"
 foreach c $corners f $libs { append script "read_liberty -corner $c {$f}\n" }
 append script {read_verilog tiny.v
@@ -39,9 +46,10 @@ set_input_transition 0.05 [all_inputs]
 set_load 0.0034 [all_outputs]
 }
 foreach c $corners {
-    append script "puts \"== corner $c\"\n"
-    append script "report_checks -corner $c -path_delay max -from \[get_ports ci\] -to \[get_ports co\] -format full\n"
-    append script "report_checks -corner $c -path_delay max -group_path_count 8 -endpoint_path_count 1 -format end\n"
+    foreach cell $zc::cells {
+        append script "puts \"== corner $c cell $cell\"\n"
+        append script "report_checks -corner $c -path_delay max -to \[get_ports u_${cell}_*\] -format full\n"
+    }
 }
 zck::write_file [file join $work tiny.tcl] $script
 set here [pwd]; cd $work
@@ -53,11 +61,12 @@ if {$rc && ![string length $log]} { zck::die "sta did not run" }
 foreach l [split $log \n] {
     if {[regexp {^(Error|Warning)} $l]} { zck::fault "sta: $l" }
 }
-set paths [regexp -all {data arrival time} $log]
-if {$paths < [llength $corners]} { zck::fault "sta timed $paths ci->co path(s) for [llength $corners] corners" }
+# every cell timed at every corner: its worst path to its outputs
 foreach c $corners {
-    if {![regexp "== corner $c\n.*?(\[0-9.\]+)\\s+data arrival time" $log -> arr]} {
-        zck::fault "no ci -> co arrival at $c"
-    } else { puts [format "stacheck: ci -> co arrival at %s: %s ns" $c $arr] }
+    foreach cell $zc::cells {
+        if {![regexp "== corner $c cell $cell\n(?:(?!== corner).)*?(\[0-9.\]+)\\s+data arrival time" $log -> arr]} {
+            zck::fault "no path through $cell at $c"
+        } else { puts [format "stacheck: worst arrival at the outputs of %s at %s: %s ns" $cell $c $arr] }
+    }
 }
 zck::finish "stacheck"

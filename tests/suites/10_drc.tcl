@@ -15,8 +15,9 @@ proc zso::caught {cmd rule} {
     exit 1"
 }
 
-zt::check drc.magic.cells pass "$zso::B; tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN \$B/$zso::E.mag \$B/$zso::O.mag"
-zt::check drc.klayout.cells pass "$zso::B; tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN \$B/$zso::E.gds \$B/$zso::O.gds"
+# every cell of the list, between taps and in the abutment array
+zt::check drc.magic.cells pass "$zso::B; tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN [join [lmap c $zc::cells {string cat {$B/} $c .mag}]]"
+zt::check drc.klayout.cells pass "$zso::B; tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN [join [lmap c $zc::cells {string cat {$B/} $c .gds}]]"
 # control: the copy + Magic GDS path the damaged copies take adds no finding by itself
 zt::check drc.klayout.copy_path_clean pass "$zso::B
     tclsh tests/cases/signoff/damage.tcl none \$B/$zso::E.mag \$ZC_RUN/dmg -gds || exit 2

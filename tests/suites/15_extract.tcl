@@ -15,7 +15,7 @@ namespace eval zx {
     }
 }
 
-foreach c {zocarry__mfa_even_1 zocarry__mfa_odd_1} {
+foreach c $zc::cells {
     zt::check extract.cap_agree.$c pass "[zx::pair $c]
         tclsh tcl/signoff/extract.tcl check \$C \$R"
 }

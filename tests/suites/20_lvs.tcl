@@ -9,14 +9,14 @@ namespace eval zso {
 }
 
 # rc extraction: the R+C netlist's total capacitance agrees with the C-only one
-foreach c [list $zso::E $zso::O] {
+foreach c $zc::cells {
     zt::check extract.$c.rc pass "$zso::B; tclsh tcl/signoff/extract.tcl rc \$B/$c.mag $c \$ZC_RUN"
 }
 # the ripple bench extracts kit cells with the same driver (from copies of their .mag)
 zt::check extract.kit_fa_1.rc pass "$zso::hd; tclsh tcl/signoff/extract.tcl rc \$H/sky130_fd_sc_hd__fa_1.mag sky130_fd_sc_hd__fa_1 \$ZC_RUN"
 zt::check extract.kit_fa_1.lvs pass "$zso::hd; tclsh tcl/signoff/lvs.tcl \$H/sky130_fd_sc_hd__fa_1.mag sky130_fd_sc_hd__fa_1 \$ZC_RUN"
 
-foreach c [list $zso::E $zso::O] {
+foreach c $zc::cells {
     zt::check lvs.$c pass "$zso::B; tclsh tcl/signoff/lvs.tcl \$B/$c.mag $c \$ZC_RUN"
 }
 # the pin labels A and CI swapped: the mirror core treats them differently

@@ -7,7 +7,7 @@ namespace eval zt::v {
     variable ss ss_100C_1v60
     variable even zocarry__mfa_even_1
     variable odd zocarry__mfa_odd_1
-    variable gds "build/cells/zocarry__mfa_even_1.gds build/cells/zocarry__mfa_odd_1.gds"
+    variable gds [join [lmap c $zc::cells {string cat build/cells/ $c .gds}]]
     # arcsim results of both cells at one corner
     proc res {corner} { join [lmap c $zc::cells { string cat build/check/arcsim/$c.$corner.tcl }] }
     # the bench results of one cell at one corner

@@ -1,0 +1,17 @@
+# cells/zocarry__mfa_even_1/cell.tcl -- the cell as the views and benches need it (a Tcl
+# dict, read as data by zc::cell, tcl/env.tcl): inputs in pin order; each output's
+# Liberty function in hd's sum-of-products form (characterization also finds the
+# sensitising states and the unateness of every arc from it); the footprint; and what
+# the independent view bench re-simulates (bench/check/arcs.tcl says why these).
+inputs {A B CI}
+outputs {
+    COUT_N {!((A&B) | (A&CI) | (B&CI))}
+    SUM    {(A&!B&!CI) | (!A&B&!CI) | (!A&!B&CI) | (A&B&CI)}
+}
+footprint zocarry__mfa_even
+bench {
+    arcs {{A SUM} {CI COUT_N}}
+    minmax {CI COUT_N cell_fall}
+    points {{0.080 0.0042} {0.012 0.0007}}
+    leakage {A 1 B 0 CI 1}
+}

@@ -1,0 +1,16 @@
+# cells/zocarry__mfa_odd_1/cell.tcl -- the cell as the views and benches need it (a Tcl
+# dict, read as data by zc::cell, tcl/env.tcl): inputs in pin order; each output's
+# Liberty function in hd's sum-of-products form; the footprint; and what the
+# independent view bench re-simulates (bench/check/arcs.tcl says why these).
+inputs {A B CIN}
+outputs {
+    COUT {(A&B) | (A&!CIN) | (B&!CIN)}
+    SUM  {(!A&!B&!CIN) | (A&B&!CIN) | (A&!B&CIN) | (!A&B&CIN)}
+}
+footprint zocarry__mfa_odd
+bench {
+    arcs {{A SUM} {CIN COUT}}
+    minmax {CIN COUT cell_fall}
+    points {{0.080 0.0042} {0.012 0.0007}}
+    leakage {A 1 B 0 CIN 1}
+}

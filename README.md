@@ -43,7 +43,7 @@ and ends with `N passed, N failed`.
 
 | folder | holds |
 |---|---|
-| `cells/<cell>/` | `layout.tcl` (Magic Tcl that paints and labels the cell from scratch), `schematic.spice` (hand schematic, the LVS reference), `model.v` (functional Verilog) |
+| `cells/<cell>/` | `layout.tcl` (Magic Tcl that paints and labels the cell from scratch), `schematic.spice` (hand schematic, the LVS reference), `model.v` (functional Verilog), `cell.tcl` (its pins, Liberty functions, footprint and what the independent bench re-simulates) |
 | `tcl/magic/stdcell.tcl` | shared layout procedures: frame, rails, hd implant bands, diffusion strips, contacts, wires, ports |
 | `tcl/signoff/` | extraction (lvs, c, rc), Magic and KLayout DRC on tap and abutment rows, netgen LVS, XOR against every kit cell |
 | `tcl/char/`, `tcl/liberty/` | characterization, Liberty/LEF/Verilog writers; a Liberty reader used by the checks |
@@ -57,6 +57,14 @@ and ends with `N passed, N failed`.
 
 Nothing the build makes is committed except `lib/`, `reports/` and `UNMET.md`; GDS,
 extraction, DEF, SPEF, logs and waveforms stay in `build/`.
+
+## Adding a cell
+
+A cell is its folder `cells/<cell>/` (the four files above) and one word in the one cell
+list, `zc::cells` in `tcl/env.tcl`: the Makefile, the views, the benches and every gate
+that holds for all cells read that list. Damaged copies name the cell they damage; the
+brief (`spec/brief.tcl`) says which damage kinds each cell must be shown to catch, and
+`UNMET.md` lists the ones it does not yet.
 
 ## Sign-off gates (`make test`, in this order)
 
