@@ -6,10 +6,11 @@
 # fail on the damaged figure itself (grep), not on something else.
 set ::zr_xc {tclsh tcl/report/crosscheck.tcl -cache ${ZC_BUILD:-build}/report/crosscheck -work $ZC_RUN/xc}
 
-# a fresh bench run (own extraction and decks in $ZC_RUN) reproduces the committed report
+# the bench run of this build (`make test` runs it before the checks, in build/report: a
+# fresh run in a fresh build, and on a warm one a deck is reused only when its text, and
+# so its simulation, is the same) reproduces the committed report and UNMET.md
 zt::check report.regenerated_equal pass {
-    tclsh tcl/report/bench.tcl -work $ZC_RUN/bench -o $ZC_RUN/figures.tcl || exit 2
-    tclsh tcl/report/write.tcl $ZC_RUN/figures.tcl $ZC_RUN/carry.md $ZC_RUN/UNMET.md || exit 2
+    tclsh tcl/report/write.tcl ${ZC_BUILD:-build}/report/figures.tcl $ZC_RUN/carry.md $ZC_RUN/UNMET.md || exit 2
     tclsh tcl/report/check.tcl compare reports/carry.md $ZC_RUN/carry.md || exit 1
     tclsh tcl/report/check.tcl compare UNMET.md $ZC_RUN/UNMET.md
 }
