@@ -1,16 +1,19 @@
 # tcl/check/simcheck.tcl -- gate 3: the extracted netlist computes what the Verilog model says.
-#   tclsh tcl/check/simcheck.tcl ?-netlist FILE? ?-corners {tt_025C_1v80 ss_100C_1v60}? CELL
+#   tclsh tcl/check/simcheck.tcl ?-netlist FILE? ?-model FILE? ?-corners {tt_025C_1v80 ss_100C_1v60}? CELL
 # ngspice runs the R+C netlist (default build/ext/CELL/CELL.rc.spice) through a sequence
 # of input states that holds every input vector and every single-input transition (an
 # Euler circuit of the input cube: 2^n*n transitions), with 50 ps (20-80 %) input ramps and
 # 2 fF on each output; each output is sampled at the end of each state and must sit within
 # 10 % of a rail.  The expected outputs come from running the cell's Verilog model
-# (cells/CELL/model.v) in Icarus Verilog over the same sequence, not from a retyped table.
+# (cells/CELL/model.v, or -model) in Icarus Verilog over the same sequence, not from a
+# retyped table.  Input states for which the model leaves an output undefined (x: a
+# state the cell is not meant to see, such as P = G = 1 of a half adder's bit) are not
+# driven: the circuit runs through every directed edge between the other states.
 # Exit: 0 all samples agree, 1 a mismatch or an output off the rails, 2 tool error, 3 nokit.
 source [file join [file dirname [info script]] common.tcl]
 
-lassign [zck::options $argv {netlist "" corners ""}] opt rest
-if {[llength $rest] != 1} { zck::die "usage: simcheck.tcl ?-netlist FILE? ?-corners LIST? CELL" }
+lassign [zck::options $argv {netlist "" model "" corners ""}] opt rest
+if {[llength $rest] != 1} { zck::die "usage: simcheck.tcl ?-netlist FILE? ?-model FILE? ?-corners LIST? CELL" }
 set cell [lindex $rest 0]
 zc::require_kit
 set netlist [dict get $opt netlist]
@@ -24,16 +27,18 @@ set load 2e-15      ;# F on each output
 set period 2.0      ;# ns per state: outputs settle within 1 ns at ss
 set rail_band 0.10  ;# output must be within this fraction of VDD of a rail
 
-# Euler circuit through all directed edges of the n-cube, from state 0 (Hierholzer)
-proc cube_circuit {n} {
+# Euler circuit through all directed edges of the n-cube between the states of VALID (a
+# dict state -> 1), from the smallest of them (Hierholzer); every state of the cube
+# valid: from state 0
+proc cube_circuit {n valid} {
     set used [dict create]
-    set stack {0}; set circuit {}
+    set stack [list [lindex [lsort -integer [dict keys $valid]] 0]]; set circuit {}
     while {[llength $stack]} {
         set v [lindex $stack end]
         set next ""
         for {set b [expr {$n - 1}]} {$b >= 0} {incr b -1} {
             set w [expr {$v ^ (1 << $b)}]
-            if {![dict exists $used $v,$w]} { set next $w; break }
+            if {[dict exists $valid $w] && ![dict exists $used $v,$w]} { set next $w; break }
         }
         if {$next eq ""} {
             lappend circuit $v
@@ -54,7 +59,21 @@ proc bits {v n} {
 
 lassign [zck::model_ports $cell] ins outs
 set n [llength $ins]
-set seq [lmap v [cube_circuit $n] { bits $v $n }]
+set work [zck::workdir sim/$cell]
+set model [dict get $opt model]
+# the states the model defines every output of
+set all {}
+for {set v 0} {$v < (1 << $n)} {incr v} { lappend all [bits $v $n] }
+set valid [dict create]
+foreach st $all out [zck::run_model $cell $all $work/states $model] {
+    if {![regexp {[xXzZ]} [join $out {}]]} { dict set valid [expr "0b[join $st {}]"] 1 }
+}
+if {![dict size $valid]} { zck::die "the model of $cell defines no output in any input state" }
+set seq [lmap v [cube_circuit $n $valid] { bits $v $n }]
+set reached [lsort -unique [lmap s $seq {expr "0b[join $s {}]"}]]
+if {[llength $reached] != [dict size $valid]} {
+    zck::die "the [dict size $valid] states the model defines are not joined by single-input transitions (reached [llength $reached])"
+}
 set ports [zck::subckt_ports $netlist $cell]
 foreach p [concat $ins $outs VPWR VGND VPB VNB] {
     if {$p ni $ports} { zck::fault "port $p of the model is not a port of $cell in $netlist" }
@@ -64,10 +83,10 @@ foreach p $ports {
 }
 if {$zck::faults} { zck::finish "simcheck $cell" }
 
-set work [zck::workdir sim/$cell]
-set expect [zck::run_model $cell $seq $work]
+set expect [zck::run_model $cell $seq $work $model]
 set ntrans [expr {[llength $seq] - 1}]
-puts "simcheck $cell: [llength $seq] states, $ntrans single-input transitions, model outputs from Icarus"
+puts "simcheck $cell: [dict size $valid] of [llength $all] input states defined by the model,\
+      [llength $seq] states in sequence, $ntrans single-input transitions, model outputs from Icarus"
 
 foreach cname $corners {
     set c [zck::corner $cname]

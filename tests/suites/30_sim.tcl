@@ -20,3 +20,24 @@ zt::check sim.zocarry__mfa_odd_1.swap_sum_cout fault {
     tclsh tcl/check/damage.tcl tests/cases/sim/swap_inputs.tcl build/ext/zocarry__mfa_odd_1/zocarry__mfa_odd_1.rc.spice $ZC_RUN/swap.spice cell zocarry__mfa_odd_1 p1 SUM p2 COUT || exit 2
     tclsh tcl/check/simcheck.tcl -corners tt_025C_1v80 -netlist $ZC_RUN/swap.spice zocarry__mfa_odd_1
 }
+# a model that leaves states undefined (x: states the cell is not meant to see, as P = G = 1
+# of a half adder's bit for a Manchester section): the sequence runs only through the
+# states it defines, every directed edge between them (the even cell's model with A = B = 1
+# undefined: 6 of 8 states, 7 edges, 14 transitions) ...
+zt::check sim.dont_care_states pass {
+    tclsh tests/cases/sim/model_dont_care.tcl cells/zocarry__mfa_even_1/model.v $ZC_RUN/model.v || exit 2
+    tclsh tcl/check/simcheck.tcl -model $ZC_RUN/model.v -corners tt_025C_1v80 zocarry__mfa_even_1 > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log; [ $rc = 0 ] || exit $rc
+    grep -q ': 6 of 8 input states defined by the model, 15 states in sequence, 14 single-input transitions' $ZC_RUN/out.log || exit 2
+}
+# ... and still catches a cut node on the states it drives (never on an undefined one)
+zt::check sim.dont_care_states.cut_node fault {
+    tclsh tests/cases/sim/model_dont_care.tcl cells/zocarry__mfa_even_1/model.v $ZC_RUN/model.v || exit 2
+    tclsh tcl/check/damage.tcl tests/cases/sim/cut_series_node.tcl build/ext/zocarry__mfa_even_1/zocarry__mfa_even_1.rc.spice $ZC_RUN/cut.spice cell zocarry__mfa_even_1 || exit 2
+    tclsh tcl/check/simcheck.tcl -model $ZC_RUN/model.v -netlist $ZC_RUN/cut.spice -corners tt_025C_1v80 zocarry__mfa_even_1 > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log; [ $rc = 1 ] || exit $rc
+    grep -q ': 6 of 8 input states defined by the model' $ZC_RUN/out.log || exit 2
+    grep -q '^FAULT: zocarry__mfa_even_1 tt_025C_1v80: .*to ABCI=' $ZC_RUN/out.log || exit 2
+    ! grep -q '^FAULT: .*to ABCI=11' $ZC_RUN/out.log || { echo "an undefined state was driven"; exit 2; }
+    exit 1
+}

@@ -74,7 +74,9 @@ brief (`spec/brief.tcl`) says which damage kinds each cell must be shown to catc
 2. LVS: netgen (`sky130A_setup.tcl`) of the Magic extraction against the hand schematic:
    unique match, no property errors.
 3. Simulation: ngspice on the R+C extraction at tt and ss, every input vector and every
-   single-input transition, against the outputs of the Verilog model run in Icarus.
+   single-input transition, against the outputs of the Verilog model run in Icarus (input
+   states the model leaves undefined, x, are never driven: the sequence runs through every
+   transition between the states it defines).
 4. Views: the committed LEF equals the regenerated one; every Liberty figure within 1 %
    or 0.5 ps of the regenerated one (timing groups matched by their conditions); the
    Verilog specify delays, conditional paths included, equal the Liberty values they
