@@ -30,10 +30,21 @@ namespace eval zt::v {
 # ---- 4.1 LEF: same text as regenerated; pins on the labelled GDS pin shapes
 zt::check views.lef.same pass {tclsh tcl/check/lefcompare.tcl build/views/zocarry.lef lib/zocarry.lef}
 zt::check views.lef.pins_on_shapes pass "\$PYTHON_EXE tcl/check/lefpins.py lib/zocarry.lef $zt::v::gds"
-zt::check views.lef.moved_pin.$zt::v::even.text fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $zt::v::even pin A dx 0.46 dy 0]
-    tclsh tcl/check/lefcompare.tcl build/views/zocarry.lef \$ZC_RUN/moved.lef"
-zt::check views.lef.moved_pin.$zt::v::even.shapes fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $zt::v::even pin A dx 0.46 dy 0]
-    \$PYTHON_EXE tcl/check/lefpins.py \$ZC_RUN/moved.lef $zt::v::gds"
+# pin A of each cell moved one site: the text compare and the shape check must each see it
+foreach c $zc::cells {
+    zt::check views.lef.moved_pin.$c.text fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $c pin A dx 0.46 dy 0]
+    tclsh tcl/check/lefcompare.tcl build/views/zocarry.lef \$ZC_RUN/moved.lef > \$ZC_RUN/out.log; rc=\$?; cat \$ZC_RUN/out.log
+    \[ \$rc = 1 \] || exit \$rc
+    # exactly the moved rectangle differs
+    grep -q '^lefcompare: 1 differing line' \$ZC_RUN/out.log && grep -q '^FAULT: line .*RECT' \$ZC_RUN/out.log || exit 2
+    exit 1"
+    zt::check views.lef.moved_pin.$c.shapes fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $c pin A dx 0.46 dy 0]
+    \$PYTHON_EXE tcl/check/lefpins.py \$ZC_RUN/moved.lef $zt::v::gds > \$ZC_RUN/out.log; rc=\$?; cat \$ZC_RUN/out.log
+    \[ \$rc = 1 \] || exit \$rc
+    grep -q '^FAULT: $c/A ' \$ZC_RUN/out.log || exit 2
+    ! grep '^FAULT: ' \$ZC_RUN/out.log | grep -vq '^FAULT: $c/A ' || { echo 'a fault other than the moved pin'; exit 2; }
+    exit 1"
+}
 
 # ---- 4.2 Liberty: committed = regenerated within 1 % or 0.5 ps
 foreach corner [list $zt::v::tt $zt::v::ss] {
@@ -49,37 +60,53 @@ foreach {name expect kind amount} {
     zt::check views.lib.bound.$name $expect "[zt::v::dmg lib_bump $ttlib bumped.lib kind $kind amount $amount]
         tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/bumped.lib"
 }
-# damaged copies of the arcs the bench checks, in the even cell: the SUM arc (A -> SUM,
-# its sense depends on B and CI: one conditional group per state; B&!CI is a state in
-# which the carry switches too, !B&!CI one in which it does not, so their tables differ
-# by far more than the limit) and the carry arc (CI -> COUT_N, negative_unate over two
-# states, the bench's minmax arc; its rise and fall differ by 40-60 %, so a swapped edge
-# shows there: the swap recipe exits 2 unless they differ by more than 3x the bench limit
-# at every point, in the bench and in the Liberty).  WHAT: the FAULT line the 4.4 check
-# must print (the recipes' arguments are quoted for bash: & and ! are in the states).
-set sum_arc "cell $zt::v::even pin SUM related A when 'B&!CI'"
-set carry_arc "cell $zt::v::even pin COUT_N related CI"
-set ttres "results [zt::v::one $zt::v::even $zt::v::tt]"
-foreach {name recipe arc extra what} [list \
-    halved              lib_halve_delay    $sum_arc   ""     {cell_rise A->SUM when B&!CI } \
-    carry_halved        lib_halve_delay    $carry_arc ""     {cell_rise CI->COUT_N } \
-    rise_fall_swapped   lib_swap_rise_fall $carry_arc $ttres {cell_(rise|fall) CI->COUT_N } \
-    sense_flipped       lib_flip_sense     $sum_arc   ""     "$zt::v::even A->SUM when B&!CI: timing_sense" \
-    carry_sense_flipped lib_flip_sense     $carry_arc ""     "$zt::v::even CI->COUT_N: timing_sense" \
-    min_for_max         arc_minmax         ""         $ttres {cell_fall CI->COUT_N @0.08 } \
-    condition_dropped   lib_drop_condition $sum_arc   ""     "$zt::v::even: 4 timing groups A -> SUM, one of them without a condition" \
-    condition_tables_swapped lib_swap_condition_tables $sum_arc "other '!B&!CI'" {cell_(rise|fall) A->SUM when !?B&!CI } \
-] {
-    set d [zt::v::dmg $recipe $ttlib damaged.lib {*}$arc {*}$extra]
-    zt::check views.lib.$zt::v::even.$name fault "$d    tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/damaged.lib"
-    # 4.4: the independent bench catches the same damage without the regenerated file
-    zt::check views.arc.$zt::v::even.$name fault "$d    [zt::v::arcfault \$ZC_RUN/damaged.lib $zt::v::tt $what]"
+# damaged copies of the arcs the bench checks, in every cell: the SUM arc (its sense
+# depends on the side inputs: one conditional group per state; CARRYSTATE is a state in
+# which the carry switches too, QUIETSTATE one in which it does not, so their tables
+# differ by far more than the limit) and the carry arc (negative_unate over two states,
+# the bench's minmax arc; its rise and fall differ by 40-60 %, so a swapped edge shows
+# there: the swap recipe exits 2 unless they differ by more than 3x the bench limit at
+# every point, in the bench and in the Liberty).  min_for_max runs at the corner where
+# the carry arc's two states are more than 3x the limit apart (its recipe exits 2
+# otherwise): tt for the even cell, ss for the odd one.  WHAT: the FAULT line the 4.4
+# check must print (the recipes' arguments are quoted for bash: & and ! are in the states).
+foreach {cell cin cout sumstate quietstate mmcorner} [list \
+    $zt::v::even CI COUT_N B&!CI !B&!CI $zt::v::tt \
+    $zt::v::odd CIN COUT B&CIN !B&CIN $zt::v::ss] {
+    set sum_arc "cell $cell pin SUM related A when '$sumstate'"
+    set carry_arc "cell $cell pin $cout related $cin"
+    set res_tt "results [zt::v::one $cell $zt::v::tt]"
+    set res_mm "results [zt::v::one $cell $mmcorner]"
+    set sumtag "A->SUM when $sumstate"
+    set qre [string map {! !?} $quietstate]
+    foreach {name recipe arc extra corner what} [list \
+        halved              lib_halve_delay    $sum_arc   ""      $zt::v::tt "cell_rise $sumtag " \
+        carry_halved        lib_halve_delay    $carry_arc ""      $zt::v::tt "cell_rise $cin->$cout " \
+        rise_fall_swapped   lib_swap_rise_fall $carry_arc $res_tt $zt::v::tt "cell_(rise|fall) $cin->$cout " \
+        sense_flipped       lib_flip_sense     $sum_arc   ""      $zt::v::tt "$cell $sumtag: timing_sense" \
+        carry_sense_flipped lib_flip_sense     $carry_arc ""      $zt::v::tt "$cell $cin->$cout: timing_sense" \
+        min_for_max         arc_minmax         ""         $res_mm $mmcorner  "cell_fall $cin->$cout @0.08 " \
+        condition_dropped   lib_drop_condition $sum_arc   ""      $zt::v::tt "$cell: 4 timing groups A -> SUM, one of them without a condition" \
+        condition_tables_swapped lib_swap_condition_tables $sum_arc "other '$quietstate'" $zt::v::tt "cell_(rise|fall) A->SUM when ($sumstate|$qre) " \
+    ] {
+        set lib lib/zocarry__$corner.lib
+        set d [zt::v::dmg $recipe $lib damaged.lib {*}$arc {*}$extra]
+        zt::check views.lib.$cell.$name fault "$d    tclsh tcl/check/libcompare.tcl build/views/zocarry__$corner.lib \$ZC_RUN/damaged.lib"
+        # 4.4: the independent bench catches the same damage without the regenerated file
+        zt::check views.arc.$cell.$name fault "$d    [zt::v::arcfault \$ZC_RUN/damaged.lib $corner $what]"
+    }
 }
 
 # ---- 4.3 specify delays = the Liberty values they claim
 zt::check views.specify pass "tclsh tcl/check/specifycheck.tcl lib/zocarry__timing.v $ttlib"
-zt::check views.specify.$zt::v::even.changed fault "[zt::v::dmg specify_change lib/zocarry__timing.v timing.v]
-    tclsh tcl/check/specifycheck.tcl \$ZC_RUN/timing.v $ttlib"
+# the first specify delay of each cell's module changed by 10 ps
+foreach c $zc::cells {
+    zt::check views.specify.$c.changed fault "[zt::v::dmg specify_change lib/zocarry__timing.v timing.v module $c]
+    tclsh tcl/check/specifycheck.tcl \$ZC_RUN/timing.v $ttlib > \$ZC_RUN/out.log; rc=\$?; cat \$ZC_RUN/out.log
+    \[ \$rc = 1 \] || exit \$rc
+    grep -q '^FAULT: $c ' \$ZC_RUN/out.log || exit 2
+    exit 1"
+}
 # a conditional path's condition dropped: it then names no Liberty group, and its group
 # has no path
 zt::check views.specify.$zt::v::even.condition_dropped fault "[zt::v::dmg specify_drop_condition lib/zocarry__timing.v timing.v]

@@ -6,7 +6,7 @@ spec/targets.tcl) and the brief (spec/brief.tcl): an item counts as built only w
 every gate that proves it exists and passes. Checked row by row by
 `tclsh tcl/report/check.tcl unmet` (CI: report.unmet_*).
 
-11 figure(s) and 21 brief item(s).
+11 figure(s) and 15 brief item(s).
 
 ### figures
 | figure | cell | corner | state | target | measured |
@@ -26,12 +26,6 @@ every gate that proves it exists and passes. Checked row by row by
 ### brief
 | kind | item | what | missing |
 |---|---|---|---|
-| damage | zocarry__mfa_odd_1 lef_pin | a LEF pin moved off its shape | views.lef.moved_pin.zocarry__mfa_odd_1.[a-z]+ |
-| damage | zocarry__mfa_odd_1 delay_halved | a Liberty delay halved, caught by the regeneration compare and the bench | views.lib.zocarry__mfa_odd_1.[a-z_]*halved, views.arc.zocarry__mfa_odd_1.[a-z_]*halved |
-| damage | zocarry__mfa_odd_1 rise_fall_swapped | a Liberty arc's rise and fall swapped | views.lib.zocarry__mfa_odd_1.[a-z_]*rise_fall_swapped, views.arc.zocarry__mfa_odd_1.[a-z_]*rise_fall_swapped |
-| damage | zocarry__mfa_odd_1 sense_flipped | a Liberty timing sense flipped | views.lib.zocarry__mfa_odd_1.[a-z_]*sense_flipped, views.arc.zocarry__mfa_odd_1.[a-z_]*sense_flipped |
-| damage | zocarry__mfa_odd_1 max_for_min | a Liberty table holding the best side state instead of the worst | views.lib.zocarry__mfa_odd_1.min_for_max, views.arc.zocarry__mfa_odd_1.min_for_max |
-| damage | zocarry__mfa_odd_1 specify | a specify delay different from the Liberty | views.specify.zocarry__mfa_odd_1.changed |
 | view | li1_pins | every signal pin of every cell has a LEF port on li1 where a router lands an mcon clear of the cell's own met1 | views.lef.li1_ports |
 | cell | zocarry__mcc4_1 | static 4-bit Manchester carry section with its buffer | in zc::cells, extract.zocarry__mcc4_1.rc, lvs.zocarry__mcc4_1, sim.zocarry__mcc4_1 |
 | proof | mcc4_exhaustive | exhaustive ngspice vectors on the static Manchester section against its model | sim.zocarry__mcc4_1.exhaustive |
