@@ -41,3 +41,24 @@ zt::check sim.dont_care_states.cut_node fault {
     ! grep -q '^FAULT: .*to ABCI=11' $ZC_RUN/out.log || { echo "an undefined state was driven"; exit 2; }
     exit 1
 }
+
+# ---- the Manchester section's hand schematic (issue 7, before its layout): the LVS
+# reference must compute what the model says over every vector a half adder can give
+# (each bit kill, propagate or generate, carry-in 0 and 1: 162 of 512; P = G = 1 is left
+# undefined by the model) and every single-input transition between them, at tt and ss,
+# every output within 10 % of a rail 2 ns after each change
+zt::check sim.zocarry__mcc4_1.schematic pass {
+    tclsh tcl/check/simcheck.tcl -netlist cells/zocarry__mcc4_1/schematic.spice zocarry__mcc4_1 > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log; [ $rc = 0 ] || exit $rc
+    grep -q ': 162 of 512 input states defined by the model, 1027 states in sequence, 1026 single-input transitions' $ZC_RUN/out.log || exit 2
+}
+# P and G of bit 1 swapped in a copy: caught on the carries bit 1 decides (C2_N, C3_N, CO)
+# and never on C1_N, which it does not
+zt::check sim.zocarry__mcc4_1.schematic_swap_pg fault {
+    tclsh tcl/check/damage.tcl tests/cases/sim/swap_inputs.tcl cells/zocarry__mcc4_1/schematic.spice $ZC_RUN/swap.spice cell zocarry__mcc4_1 p1 P1 p2 G1 || exit 2
+    tclsh tcl/check/simcheck.tcl -corners tt_025C_1v80 -netlist $ZC_RUN/swap.spice zocarry__mcc4_1 > $ZC_RUN/out.log; rc=$?
+    grep -v '^FAULT' $ZC_RUN/out.log; [ $rc = 1 ] || exit $rc
+    grep -q '^FAULT: zocarry__mcc4_1 .*: C2_N = ' $ZC_RUN/out.log || exit 2
+    ! grep -q '^FAULT: zocarry__mcc4_1 .*: C1_N = ' $ZC_RUN/out.log || { echo "C1_N, which bit 1 does not decide, failed"; exit 2; }
+    exit 1
+}

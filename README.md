@@ -123,6 +123,38 @@ the brief not built yet. In short (settled stages, tt): 280.8 ps per bit against
 - **Area (met).** The even cell is fa_1's width (16 sites), the odd cell 18 sites
   (1.12 x fa_1, inside the 1.25 x target).
 
+### The Manchester carry section (`zocarry__mcc4_1`, in progress: issue 7)
+
+Its function, hand schematic and model are in `cells/zocarry__mcc4_1/`; it is not in the
+cell list yet (no layout), so `UNMET.md` still lists it and every gate it lacks.
+
+- **Polarity.** The chain holds the inverted carries, the polarity the circuit gives
+  naturally: a bit that generates pulls its node low through one nFET on G, a bit that
+  kills pulls it high through two pFETs in series on G and P, with no inverter on G. So
+  the carry goes in inverted (`CI_N`), the taps for the sum XNORs come out inverted
+  (`C1_N`, `C2_N`, `C3_N`), and the one-inverter buffer gives the block carry-out true
+  (`CO`). A ripple of sections therefore alternates this cell with a twin of the other
+  polarity (carry in true, `CO_N` out), as the mirror pair's bits alternate, and the
+  16-bit adder must keep the bypass mux's two data inputs in one polarity (the block's
+  carry-in and a carry-out of that same polarity): both come with the bypass mux and the
+  adder (issues 9 and 10), so that no inverter stands on the carry path only to fix a
+  polarity.
+- **P = G = 1** in a bit is no half adder's output; the model leaves the carries from
+  that bit on undefined (x), and gate 3 drives only the other 162 of the 512 vectors.
+- **Sizing (pre-layout).** 3-finger transmission gates (n 3 x 0.65, p 3 x 1.0 um), a
+  2-finger generate nFET on bit 0 (one 0.65 um finger on bits 1-3), kill pFETs of two
+  1.0 um fingers each, a 3-finger buffer. Kill pFETs of 0.42 um, the first guess, were
+  caught by the exhaustive check: a bit that kills charges every node the run after it
+  joins, and 2 ns after the change its taps stood at 1.21 V (tt) and 0.69 V (ss). With
+  the sizes above the schematic computes every vector and transition at tt and ss with
+  every output within 1.3 % of its rail. In a chain of sections (each driven by the one
+  before, loaded by the one after, 2 fF per tap, 1 fF of wiring per node) a pre-layout
+  bench of these widths gave carry-in to carry-out 391 / 449 ps (carry rise / fall) at
+  tt and 648 / 802 ps at ss, before extraction (expect +25-40 %): against the targets
+  (mean at tt at most 0.40 x four fa_1 stages, 524 ps, and 0.80 x four fahcon_1/fahcin_1
+  stages, 511 ps; rise/fall 0.90-1.10 at both corners) the falling carry, which the
+  transmission gates' hvt pFETs pass, is the edge to speed up before the layout.
+
 ### How the figures are defined (issue 5)
 
 - **Settled stages.** Every chain, ours and the kit's, is 6 measured stages and a load
