@@ -369,12 +369,11 @@ proc zc::char::settle_times {cell netlist corner slopes dir} {
         set what "settle probe [case_name $cs], $corner"
         check_settled $vals $tag $cs $vdd $what
         set d [expr {[setting settle_delay_factor] * max([delay_of $vals $tag r $what], [delay_of $vals $tag f $what]) * 1e9}]
-        # window starts as tran_lines places them
-        lassign [step_and_window [expr {$slew / 0.6}] $load [dict get $tms [dict get $cs out]]] - w
-        foreach k {1 2} start {0.1 0.1} {
+        # each edge's run starts its window at t0 = 0.1 ns (tran_lines)
+        foreach k {1 2} {
             foreach s {n p} {
                 if {[dict exists $vals ${tag}_c$k$s]} {
-                    set d [expr {max($d, [dict get $vals ${tag}_c$k$s] * 1e9 - $start)}]
+                    set d [expr {max($d, [dict get $vals ${tag}_c$k$s] * 1e9 - 0.1)}]
                 }
             }
         }

@@ -33,10 +33,9 @@ make test     # rebuild everything in build/ and run every sign-off gate; ends "
 On two cores CI (`.ci/run`, which is `make test` stage by stage) takes about 35 minutes:
 characterization 10-11, the independent bench 4, the carry report's bench 4-5 and its
 cross-check 6-7, the routed block 1, the checks 7-9; `make` takes about 10 minutes on six
-cores. `make help` lists every
-target. `PDK=... PDK_ROOT=...` choose the kit; a kit that is not
-known or not installed stops every target with a line `nokit: ...` (exit 3 from the Tcl
-drivers). CI runs `bash .ci/run`, which installs the system packages it uses, prints
+cores. `make help` lists every target. `PDK=... PDK_ROOT=...` choose the kit; a kit that
+is not known or not installed stops every target with a line `nokit: ...` (exit 3 from
+the Tcl drivers). CI runs `bash .ci/run`, which installs the system packages it uses, prints
 `UNMET.md`, builds stage by stage (cells, extract, views, arcsim, report-figures,
 report-cache, block) printing each stage's wall time, then runs the checks (`make test`)
 and ends with `N passed, N failed`.
