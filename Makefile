@@ -10,8 +10,10 @@ export ZC_BUILD ?= $(CURDIR)/build
 export OMP_NUM_THREADS := 1
 JOBS  ?= $(shell nproc)
 B     := $(ZC_BUILD)
-# the one cell list (tcl/env.tcl)
-CELLS := $(shell echo 'source tcl/env.tcl; puts $$zc::cells' | tclsh)
+# the one cell list (tcl/env.tcl); LAYOUTS adds the cells drawn and signed off whose
+# views are not built yet (zc::drawn)
+CELLS   := $(shell echo 'source tcl/env.tcl; puts $$zc::cells' | tclsh)
+LAYOUTS := $(shell echo 'source tcl/env.tcl; puts [zc::layouts]' | tclsh)
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all help kitcheck test clean

@@ -3,7 +3,7 @@
 # The scripts end with "exit 1" on any Tcl error; a script that dies before that
 # (Magic then exits 0) leaves no layout, which the recipe turns into a failure.
 CELL_LIB := tcl/magic/stdcell.tcl tcl/env.tcl
-CELL_OUT := $(foreach c,$(CELLS),$(B)/cells/$(c).mag $(B)/cells/$(c).gds)
+CELL_OUT := $(foreach c,$(LAYOUTS),$(B)/cells/$(c).mag $(B)/cells/$(c).gds)
 
 .PHONY: cells
 cells: $(CELL_OUT) ## draw our cells in Magic: build/cells/<cell>.{mag,gds}

@@ -7,7 +7,7 @@ CK_CORNERS := tt_025C_1v80 ss_100C_1v60
 CK_OUT     := $(B)/check
 CK_VIEWS   := $(B)/views
 CK_LIBS    := $(foreach k,$(CK_CORNERS),zocarry__$(k).lib)
-CK_SIM     := $(foreach c,$(CELLS),$(CK_OUT)/sim/$(c).pass)
+CK_SIM     := $(foreach c,$(LAYOUTS),$(CK_OUT)/sim/$(c).pass)
 CK_ARCSIM  := $(foreach c,$(CELLS),$(foreach k,$(CK_CORNERS),$(CK_OUT)/arcsim/$(c).$(k).tcl))
 CK_GDS     := $(foreach c,$(CELLS),$(B)/cells/$(c).gds)
 
@@ -26,7 +26,7 @@ $(CK_OUT)/sim/$(1).pass: $(B)/ext/$(1)/$(1).rc.spice cells/$(1)/model.v $(CK_DIR
 	ZC_RUN= tclsh $(CK_DIR)/simcheck.tcl $(1) | tee $$@.tmp
 	mv $$@.tmp $$@
 endef
-$(foreach c,$(CELLS),$(eval $(call ck_sim_rule,$(c))))
+$(foreach c,$(LAYOUTS),$(eval $(call ck_sim_rule,$(c))))
 
 define ck_arcsim_rule
 $(CK_OUT)/arcsim/$(1).$(2).tcl: $(B)/ext/$(1)/$(1).rc.spice cells/$(1)/model.v cells/$(1)/cell.tcl bench/check/arcs.tcl $(CK_DIR)/arcsim.tcl $(CK_COMMON)

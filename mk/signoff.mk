@@ -4,10 +4,10 @@
 # then only when a cell or a driver changes.
 SO_DIR     := tcl/signoff
 SO_COMMON  := $(SO_DIR)/common.tcl tcl/env.tcl
-SO_MAGS    := $(foreach c,$(CELLS),$(B)/cells/$(c).mag)
-SO_GDSS    := $(foreach c,$(CELLS),$(B)/cells/$(c).gds)
-SO_EXT     := $(foreach c,$(CELLS),$(foreach m,lvs c rc,$(B)/ext/$(c)/$(c).$(m).spice))
-SO_LVS     := $(foreach c,$(CELLS),$(B)/signoff/lvs/$(c).pass)
+SO_MAGS    := $(foreach c,$(LAYOUTS),$(B)/cells/$(c).mag)
+SO_GDSS    := $(foreach c,$(LAYOUTS),$(B)/cells/$(c).gds)
+SO_EXT     := $(foreach c,$(LAYOUTS),$(foreach m,lvs c rc,$(B)/ext/$(c)/$(c).$(m).spice))
+SO_LVS     := $(foreach c,$(LAYOUTS),$(B)/signoff/lvs/$(c).pass)
 
 .PHONY: extract drc drc-magic drc-klayout lvs xor signoff
 
@@ -24,7 +24,7 @@ define so_extract_rule
 $(B)/ext/$(1)/$(1).$(2).spice: $(B)/cells/$(1).mag $(SO_DIR)/extract.tcl $(SO_COMMON)
 	tclsh $(SO_DIR)/extract.tcl $(2) $$< $(1) $(B)/ext/$(1)
 endef
-$(foreach c,$(CELLS),$(foreach m,lvs c rc,$(eval $(call so_extract_rule,$(c),$(m)))))
+$(foreach c,$(LAYOUTS),$(foreach m,lvs c rc,$(eval $(call so_extract_rule,$(c),$(m)))))
 
 define so_lvs_rule
 $(B)/signoff/lvs/$(1).pass: $(B)/ext/$(1)/$(1).lvs.spice cells/$(1)/schematic.spice $(SO_DIR)/lvs.tcl $(SO_COMMON)
@@ -32,7 +32,7 @@ $(B)/signoff/lvs/$(1).pass: $(B)/ext/$(1)/$(1).lvs.spice cells/$(1)/schematic.sp
 	tclsh $(SO_DIR)/lvs.tcl $$< $(1) $(B)/signoff/lvs/$(1) | tee $$@.tmp
 	mv $$@.tmp $$@
 endef
-$(foreach c,$(CELLS),$(eval $(call so_lvs_rule,$(c))))
+$(foreach c,$(LAYOUTS),$(eval $(call so_lvs_rule,$(c))))
 
 $(B)/signoff/drc_magic.pass: $(SO_MAGS) $(SO_DIR)/drc_magic.tcl $(SO_COMMON)
 	@mkdir -p $(@D)

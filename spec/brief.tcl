@@ -14,7 +14,7 @@ namespace eval zc {
     # regenerated and checked against the independent bench, no kit copy
     variable cell_gates {
         drc\.magic\.cells  drc\.klayout\.cells
-        extract\.CELL\.rc  lvs\.CELL  sim\.CELL
+        extract\.CELL\.rc  lvs\.CELL  sim\.CELL\.exhaustive
         views\.lef\.same  views\.lef\.pins_on_shapes
         views\.lib\.tt_025C_1v80\.same  views\.lib\.ss_100C_1v60\.same
         views\.arc\.tt_025C_1v80  views\.arc\.ss_100C_1v60

@@ -151,6 +151,36 @@ proc zck::ngspice {dir deck {allow ""}} {
     return $log
 }
 
+# A copy of NETLIST in DIR in which every capacitor of subckt CELL that joins two signal
+# nets and is below FLOOR fF becomes a capacitor of the same value from each of its
+# nodes to VGND.  Returns {path count}.
+proc zck::ground_small_couplings {netlist cell floor dir} {
+    set supplies {VGND VNB VPB VPWR}
+    set out {}; set toground [dict create]; set n 0; set inside 0
+    foreach l [split [zck::read_file $netlist] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} { set inside [expr {[lindex $w 1] eq $cell}] }
+        if {$inside && [string match c* $key] && [llength $w] == 4
+                && [lindex $w 1] ni $supplies && [lindex $w 2] ni $supplies
+                && [regexp -nocase {^([0-9.eE+-]+)f$} [lindex $w 3] -> v] && $v < $floor} {
+            incr n
+            foreach node [lrange $w 1 2] {
+                dict set toground $node [expr {([dict exists $toground $node] ? [dict get $toground $node] : 0.0) + $v}]
+            }
+            continue
+        }
+        if {$inside && $key eq ".ends"} {
+            set k 0
+            dict for {node v} $toground { lappend out [format "Cgnd%d %s VGND %.6gf" [incr k] $node $v] }
+            set inside 0
+        }
+        lappend out $l
+    }
+    set path [zck::write_file [file join $dir [file tail $netlist]] [join $out \n]]
+    return [list $path $n]
+}
+
 # "name = value" lines printed by ngspice's meas/print -> dict (names in lower case)
 proc zck::ngspice_values {log} {
     set d [dict create]

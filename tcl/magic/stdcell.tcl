@@ -59,6 +59,7 @@ namespace eval sc {
         P  {1.105 1.275 1.12 1.26}
         U  {1.43 1.60 1.445 1.585}
         U3 {2.14 2.31 2.155 2.295}
+        L  {1.795 1.965 1.81 1.95}
     }
     # li1 levels
     variable lane_y {1.795 1.965}
@@ -470,4 +471,103 @@ proc sc::run {body} {
         exit 1
     }
     exit 0
+}
+
+# --- single-row columns, contact bands and lanes (Manchester section, muxes) -------
+# A column may hold an nFET and a pFET on one poly line (sc::strip), or a device in
+# one row only: its poly then runs from that row's diffusion to the column's pad, and
+# the other row's diffusion passes under the column as one node.  Diffusion of a run
+# of columns is one rectangle per row (sc::run_diff); gates are painted over it.
+namespace eval sc {
+    # contact bands (bottom, top of the 0.17 contact; li enclosed 0.08 left and right):
+    # two in an n row of 0.65 um, three levels in a p row of 1.0 um
+    variable band
+    array set band {
+        n_lo {0.275 0.445}
+        n_hi {0.655 0.825}
+        p_lo {1.795 1.965}
+        p_hi {2.14 2.31}
+    }
+    # li lane between the pad row and the p row (0.17 from both)
+    variable mid_y {1.495 1.665}
+    # an end node's diffusion reaches 0.145 past its contact centre (licon.5c: 0.06)
+    variable end_ext 0.145
+}
+
+# Diffusion of width w on row n or p from x1 to x2.
+proc sc::run_diff {row x1 x2 w} { sc::diff_rect $row $x1 $x2 $w }
+
+# One transistor at column x in row n or p (width w), with its outer poly endcap.
+proc sc::fet {row x w} {
+    set hl [expr {$sc::gate_l / 2.0}]
+    set x1 [expr {$x - $hl}]; set x2 [expr {$x + $hl}]
+    if {$row eq "n"} {
+        lassign $sc::wn_range lo hi
+        if {$w < $lo || $w > $hi} { error "nFET width $w outside $lo..$hi" }
+        set y1 $sc::ndiff_lo; set y2 [expr {$y1 + $w}]
+        sc::paint scnfet $x1 $y1 $x2 $y2
+        sc::paint poly $x1 [expr {$y1 - $sc::endcap}] $x2 $y1
+    } else {
+        lassign $sc::wp_range lo hi
+        if {$w < $lo || $w > $hi} { error "pFET width $w outside $lo..$hi" }
+        set y2 $sc::pdiff_hi; set y1 [expr {$y2 - $w}]
+        sc::paint [sc::pfet_type] $x1 $y1 $x2 $y2
+        sc::paint poly $x1 $y2 $x2 [expr {$y2 + $sc::endcap}]
+    }
+}
+
+# Poly of column x between its devices and its pad: kind n (nFET of width wn up to the
+# pad), p (pFET of width wp down to the pad) or np (through).  The pad is sc::poly_pad.
+proc sc::col_poly {x kind wn wp} {
+    set hl [expr {$sc::gate_l / 2.0}]
+    lassign $sc::pad_y plo phi
+    set ntop [expr {$sc::ndiff_lo + $wn}]
+    set pbot [expr {$sc::pdiff_hi - $wp}]
+    switch -- $kind {
+        n  { sc::paint poly [expr {$x - $hl}] $ntop [expr {$x + $hl}] $plo }
+        p  { sc::paint poly [expr {$x - $hl}] $phi [expr {$x + $hl}] $pbot }
+        np { sc::paint poly [expr {$x - $hl}] $ntop [expr {$x + $hl}] $pbot }
+        default { error "unknown column kind $kind" }
+    }
+}
+
+# Diffusion contact in a named band at x with li enclosing it 0.08 left and right.
+proc sc::band_cont {bandname x} {
+    lassign $sc::band($bandname) lo hi
+    set row [string index $bandname 0]
+    sc::dcont $row $x $lo
+    sc::li [expr {$x - 0.165}] $lo [expr {$x + 0.165}] $hi
+}
+# Rail contact: n (to VGND, li up to the top of the n_lo band only, so that a lane
+# in n_hi can pass above it) or p (to VPWR, as sc::rail_node).
+proc sc::rail_cont {row x} {
+    if {$row eq "n"} {
+        sc::band_cont n_lo $x
+        sc::li_v $x -0.085 [lindex $sc::band(n_lo) 1]
+    } else {
+        sc::dcont p $x $sc::rcont_py
+        sc::li_v $x [expr {$sc::rcont_py - 0.08}] [expr {$sc::row_h + 0.085}]
+    }
+}
+# li from band b1 at x up (or down) to band b2 at x: a vertical through the pad row.
+proc sc::band_link {x b1 b2} {
+    set ys [concat $sc::band($b1) $sc::band($b2)]
+    sc::li_v $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+# Horizontal li lane in band b (or the mid lane) from x1 to x2 (centres of what it joins).
+proc sc::band_lane {bandname x1 x2} {
+    if {$bandname eq "mid"} { lassign $sc::mid_y lo hi } else { lassign $sc::band($bandname) lo hi }
+    sc::li [expr {min($x1, $x2) - 0.085}] $lo [expr {max($x1, $x2) + 0.085}] $hi
+}
+# li stub from the pad of column x up into the mid lane.
+proc sc::mid_stub {x} {
+    lassign $sc::pad_y plo
+    sc::li_v $x $plo [lindex $sc::mid_y 1]
+}
+# met1 between two mcons at x on tracks or bands (a vertical jumper); y ranges are the
+# mcon bottoms.  mcon pads are sc::mcon_at.
+proc sc::m1_vertical {x ylo yhi} {
+    sc::mcon_at $x $ylo
+    sc::mcon_at $x $yhi
+    sc::m1 [expr {$x - 0.07}] $ylo [expr {$x + 0.07}] [expr {$yhi + 0.17}]
 }

@@ -152,8 +152,11 @@ proc so::cap_agreement {tc trc {extra ""}} {
 
 namespace eval so {
     variable row_um 2.72
-    # longest stretch of cells between two taps (the flow's tapcell distance)
-    variable tap_um 14.0
+    # longest stretch of cells between two taps in one row: the flow's tapcell
+    # (-distance 14, sky130hd) puts a tap every 27.6 um in a row, the rows offset by
+    # half of that (a checkerboard), leaving 27.6 - 0.46 um between two taps; every
+    # diffusion of a stretch is then within 13.6 um of a tap of its own row (LU: 15 um)
+    variable tap_um 27.14
     variable tap sky130_fd_sc_hd__tapvpwrvgnd_1
     # kit neighbours known to be clean in mixed rows (tool-facts)
     variable kit_neighbours {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
@@ -202,7 +205,10 @@ proc so::all_pairs {items} {
 # every ordered pair of our cells in both orientations (N, FN = mirrored in x),
 # then each of them between kit neighbours.  Taps close the row and split it into
 # stretches of at most tap_um (as the flow places them); where a tap splits two
-# neighbours, the next stretch repeats the left one, so every pair still abuts.
+# neighbours, the next stretch repeats the left one, so every pair still abuts --
+# every pair that fits between two taps: two cells wider together than tap_um (a
+# Manchester section beside a full adder) never abut in a row the flow has tapped, so
+# the next stretch starts with the right one instead.
 proc so::array_row {ours width} {
     variable tap; variable kit_neighbours; variable tap_um
     set variants {}
@@ -227,13 +233,17 @@ proc so::array_row {ours width} {
         set w [dict get $width [lindex $seq $i 0]]
         while {$j + 1 < $n} {
             set wn [dict get $width [lindex $seq [expr {$j + 1}] 0]]
-            if {$j > $i && $w + $wn > $tap_um} break
+            if {$w + $wn > $tap_um} break
             set w [expr {$w + $wn}]
             incr j
         }
+        if {$w > $tap_um} { so::die "[lindex $seq $i 0] ($w um) is wider than the space between two taps ($tap_um um)" }
         lappend row {*}[lrange $seq $i $j] [list $tap N]
         if {$j + 1 >= $n} break
-        set i $j
+        # repeat the last cell so that it abuts the next one too, unless the stretch
+        # held it alone or the two cannot share a stretch
+        set wn [dict get $width [lindex $seq [expr {$j + 1}] 0]]
+        set i [expr {$j > $i && [dict get $width [lindex $seq $j 0]] + $wn <= $tap_um ? $j : $j + 1}]
     }
     return $row
 }

@@ -15,9 +15,9 @@ proc zso::caught {cmd rule} {
     exit 1"
 }
 
-# every cell of the list, between taps and in the abutment array
-zt::check drc.magic.cells pass "$zso::B; tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN [join [lmap c $zc::cells {string cat {$B/} $c .mag}]]"
-zt::check drc.klayout.cells pass "$zso::B; tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN [join [lmap c $zc::cells {string cat {$B/} $c .gds}]]"
+# every cell with a layout (zc::layouts), between taps and in the abutment array
+zt::check drc.magic.cells pass "$zso::B; tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN [join [lmap c [zc::layouts] {string cat {$B/} $c .mag}]]"
+zt::check drc.klayout.cells pass "$zso::B; tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN [join [lmap c [zc::layouts] {string cat {$B/} $c .gds}]]"
 # control: the copy + Magic GDS path the damaged copies take adds no finding by itself
 zt::check drc.klayout.copy_path_clean pass "$zso::B
     tclsh tests/cases/signoff/damage.tcl none \$B/$zso::E.mag \$ZC_RUN/dmg -gds || exit 2
@@ -44,6 +44,14 @@ zt::check drc.klayout.abutment_spacing.$zso::O fault "$zso::B
     tclsh tests/cases/signoff/damage.tcl edge_met1 \$B/$zso::O.mag \$ZC_RUN/dmg -gds || exit 2
     cp \$B/$zso::E.mag \$B/$zso::E.gds \$ZC_RUN/dmg/
     [zso::caught "tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN \$ZC_RUN/dmg/$zso::E.gds \$ZC_RUN/dmg/$zso::O.gds" {^  m1\.2 in drc_all \(drc_array\)}]"
+
+# the Manchester section: li1 painted 0.12 um from the li1 of CO (li.3), caught by each engine
+zt::check drc.magic.li_spacing.zocarry__mcc4_1 fault "$zso::B
+    tclsh tests/cases/signoff/damage.tcl li_near \$B/zocarry__mcc4_1.mag \$ZC_RUN/dmg CO || exit 2
+    [zso::caught "tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN \$ZC_RUN/dmg/zocarry__mcc4_1.mag" {\(li\.3\)}]"
+zt::check drc.klayout.li_spacing.zocarry__mcc4_1 fault "$zso::B
+    tclsh tests/cases/signoff/damage.tcl li_near \$B/zocarry__mcc4_1.mag \$ZC_RUN/dmg CO -gds || exit 2
+    [zso::caught "tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN \$ZC_RUN/dmg/zocarry__mcc4_1.gds" {^  li\.3 in }]"
 
 zt::check drc.magic.nokit nokit "PDK=nokit tclsh tcl/signoff/drc_magic.tcl \$ZC_RUN x.mag"
 zt::check drc.klayout.nokit nokit "PDK=nokit tclsh tcl/signoff/drc_klayout.tcl \$ZC_RUN x.gds"

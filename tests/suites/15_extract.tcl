@@ -15,7 +15,7 @@ namespace eval zx {
     }
 }
 
-foreach c $zc::cells {
+foreach c [zc::layouts] {
     zt::check extract.cap_agree.$c pass "[zx::pair $c]
         tclsh tcl/signoff/extract.tcl check \$C \$R"
 }

@@ -9,14 +9,14 @@ namespace eval zso {
 }
 
 # rc extraction: the R+C netlist's total capacitance agrees with the C-only one
-foreach c $zc::cells {
+foreach c [zc::layouts] {
     zt::check extract.$c.rc pass "$zso::B; tclsh tcl/signoff/extract.tcl rc \$B/$c.mag $c \$ZC_RUN"
 }
 # the ripple bench extracts kit cells with the same driver (from copies of their .mag)
 zt::check extract.kit_fa_1.rc pass "$zso::hd; tclsh tcl/signoff/extract.tcl rc \$H/sky130_fd_sc_hd__fa_1.mag sky130_fd_sc_hd__fa_1 \$ZC_RUN"
 zt::check extract.kit_fa_1.lvs pass "$zso::hd; tclsh tcl/signoff/lvs.tcl \$H/sky130_fd_sc_hd__fa_1.mag sky130_fd_sc_hd__fa_1 \$ZC_RUN"
 
-foreach c $zc::cells {
+foreach c [zc::layouts] {
     zt::check lvs.$c pass "$zso::B; tclsh tcl/signoff/lvs.tcl \$B/$c.mag $c \$ZC_RUN"
 }
 # the pin labels A and CI swapped: the mirror core treats them differently
@@ -24,8 +24,8 @@ zt::check lvs.$zso::E.swap_a_ci fault "$zso::B
     tclsh tests/cases/signoff/damage.tcl swap_labels \$B/$zso::E.mag \$ZC_RUN/dmg A CI -verify || exit 2
     tclsh tcl/signoff/lvs.tcl \$ZC_RUN/dmg/$zso::E.mag $zso::E \$ZC_RUN/lvs"
 # the only poly contact of a gate node removed: an input pin's gate in the even
-# cell, an inner gate node (no label on its li1) in the odd cell
-foreach {c which} [list $zso::E "" $zso::O inner] {
+# cell, an inner gate node (no label on its li1) in the odd cell and the Manchester section
+foreach {c which} [list $zso::E "" $zso::O inner zocarry__mcc4_1 inner] {
     zt::check lvs.$c.only_contact fault "$zso::B
         tclsh tests/cases/signoff/damage.tcl only_contact \$B/$c.mag \$ZC_RUN/dmg $which -verify || exit 2
         tclsh tcl/signoff/lvs.tcl \$ZC_RUN/dmg/$c.mag $c \$ZC_RUN/lvs"

@@ -1,9 +1,27 @@
 # 30_sim -- gate 3: the extracted R+C netlist (build/ext/<cell>/<cell>.rc.spice, from
 # `make extract`) simulated at tt and ss computes what the Verilog model, run in Icarus,
-# says for every input vector and every single-input transition; damaged copies fail
-# (they run at tt only: one corner is enough to show the fault).
+# says for every input vector the model defines and every single-input transition between
+# them (sim.<cell>.exhaustive, every cell with a layout); damaged copies fail (they run at
+# tt only: one corner is enough to show the fault).
+# The Manchester section (issue 7) must be driven through every vector a half adder can
+# give (each bit kill, propagate or generate, carry-in 0 and 1: 162 of 512; P = G = 1 is
+# left undefined by its model) and every single-input transition between them.
+set ::zt_sim_coverage {
+    zocarry__mcc4_1 {162 of 512 input states defined by the model, 1027 states in sequence, 1026 single-input transitions}
+}
+foreach cell [zc::layouts] {
+    if {![dict exists $::zt_sim_coverage $cell]} {
+        zt::check sim.$cell.exhaustive pass "tclsh tcl/check/simcheck.tcl $cell"
+        continue
+    }
+    set cover [dict get $::zt_sim_coverage $cell]
+    zt::check sim.$cell.exhaustive pass [format {
+        tclsh tcl/check/simcheck.tcl %s > $ZC_RUN/out.log; rc=$?
+        cat $ZC_RUN/out.log; [ $rc = 0 ] || exit $rc
+        grep -q ': %s' $ZC_RUN/out.log || { echo "not every vector and transition: %s"; exit 2; }
+    } $cell $cover $cover]
+}
 foreach cell $zc::cells {
-    zt::check sim.$cell pass "tclsh tcl/check/simcheck.tcl $cell"
     # an inner series node cut: one device terminal on a new floating node
     zt::check sim.$cell.cut_node fault [string map [list CELL $cell] {
         tclsh tcl/check/damage.tcl tests/cases/sim/cut_series_node.tcl build/ext/CELL/CELL.rc.spice $ZC_RUN/cut.spice cell CELL || exit 2
@@ -42,20 +60,11 @@ zt::check sim.dont_care_states.cut_node fault {
     exit 1
 }
 
-# ---- the Manchester section's hand schematic (issue 7, before its layout): the LVS
-# reference must compute what the model says over every vector a half adder can give
-# (each bit kill, propagate or generate, carry-in 0 and 1: 162 of 512; P = G = 1 is left
-# undefined by the model) and every single-input transition between them, at tt and ss,
-# every output within 10 % of a rail 2 ns after each change
-zt::check sim.zocarry__mcc4_1.schematic pass {
-    tclsh tcl/check/simcheck.tcl -netlist cells/zocarry__mcc4_1/schematic.spice zocarry__mcc4_1 > $ZC_RUN/out.log; rc=$?
-    cat $ZC_RUN/out.log; [ $rc = 0 ] || exit $rc
-    grep -q ': 162 of 512 input states defined by the model, 1027 states in sequence, 1026 single-input transitions' $ZC_RUN/out.log || exit 2
-}
-# P and G of bit 1 swapped in a copy: caught on the carries bit 1 decides (C2_N, C3_N, CO)
-# and never on C1_N, which it does not
-zt::check sim.zocarry__mcc4_1.schematic_swap_pg fault {
-    tclsh tcl/check/damage.tcl tests/cases/sim/swap_inputs.tcl cells/zocarry__mcc4_1/schematic.spice $ZC_RUN/swap.spice cell zocarry__mcc4_1 p1 P1 p2 G1 || exit 2
+# ---- the Manchester section (issue 7)
+# P and G of bit 1 swapped in a copy of the extracted netlist: caught on the carries bit 1
+# decides (C2_N, C3_N, CO) and never on C1_N, which it does not
+zt::check sim.zocarry__mcc4_1.swap_pg fault {
+    tclsh tcl/check/damage.tcl tests/cases/sim/swap_inputs.tcl build/ext/zocarry__mcc4_1/zocarry__mcc4_1.rc.spice $ZC_RUN/swap.spice cell zocarry__mcc4_1 p1 P1 p2 G1 || exit 2
     tclsh tcl/check/simcheck.tcl -corners tt_025C_1v80 -netlist $ZC_RUN/swap.spice zocarry__mcc4_1 > $ZC_RUN/out.log; rc=$?
     grep -v '^FAULT' $ZC_RUN/out.log; [ $rc = 1 ] || exit $rc
     grep -q '^FAULT: zocarry__mcc4_1 .*: C2_N = ' $ZC_RUN/out.log || exit 2

@@ -8,7 +8,7 @@ namespace eval zso {
     variable kitgds {K=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds}
     variable py {PY=${PYTHON_EXE:-python3}}
 }
-zt::check xor.cells pass "$zso::B; tclsh tcl/signoff/xor_kit.tcl \$ZC_RUN [join [lmap c $zc::cells {string cat {$B/} $c .gds}]]"
+zt::check xor.cells pass "$zso::B; tclsh tcl/signoff/xor_kit.tcl \$ZC_RUN [join [lmap c [zc::layouts] {string cat {$B/} $c .gds}]]"
 zt::check xor.kit_copy fault "$zso::B; $zso::kitgds; $zso::py
     \$PY tests/cases/signoff/kit_copy_gds.py \$K sky130_fd_sc_hd__fa_1 $zso::E \$ZC_RUN/$zso::E.gds || exit 2
     tclsh tcl/signoff/xor_kit.tcl \$ZC_RUN \$ZC_RUN/$zso::E.gds \$B/$zso::O.gds"

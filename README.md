@@ -63,7 +63,9 @@ extraction, DEF, SPEF, logs and waveforms stay in `build/`.
 
 A cell is its folder `cells/<cell>/` (the four files above) and one word in the one cell
 list, `zc::cells` in `tcl/env.tcl`: the Makefile, the views, the benches and every gate
-that holds for all cells read that list. Damaged copies name the cell they damage; the
+that holds for all cells read that list. A cell whose layout is signed off before its
+views exist is a word of `zc::drawn` instead: the layout gates (DRC, extraction, LVS,
+extracted simulation, XOR) run on `zc::layouts`, both lists together. Damaged copies name the cell they damage; the
 brief (`spec/brief.tcl`) says which damage kinds each cell must be shown to catch, and
 `UNMET.md` lists the ones it does not yet.
 
@@ -71,7 +73,8 @@ brief (`spec/brief.tcl`) says which damage kinds each cell must be shown to catc
 
 1. DRC: Magic full style and the kit's KLayout deck (`sky130A_mr.drc`, feol, beol, offgrid)
    on each cell between `sky130_fd_sc_hd__tapvpwrvgnd_1` cells and on an abutment array
-   (both cells, both orientations, flipped rows, kit cells beside them): zero errors.
+   (every pair of cells that fits between two of the flow's taps, both orientations,
+   flipped rows, kit cells beside them, a tap at most 27.14 um after the last): zero errors.
 2. LVS: netgen (`sky130A_setup.tcl`) of the Magic extraction against the hand schematic:
    unique match, no property errors.
 3. Simulation: ngspice on the R+C extraction at tt and ss, every input vector and every
@@ -122,14 +125,24 @@ the brief not built yet. In short (settled stages, tt): 280.8 ps per bit against
 - **Area (met).** The even cell is fa_1's width (16 sites), the odd cell 18 sites
   (1.12 x fa_1, inside the 1.25 x target).
 
-### The Manchester carry section (`zocarry__mcc4_1`, in progress: issue 7)
+### The Manchester carry section (`zocarry__mcc4_1`, drawn and signed off; views next: issue 7)
 
-Its function, hand schematic and model are in `cells/zocarry__mcc4_1/`; it is not in the
-cell list yet (no layout), so `UNMET.md` still lists it and every gate it lacks.
+`cells/zocarry__mcc4_1/` holds its layout script, hand schematic and model. It is a
+*drawn* cell (`zc::drawn` in `tcl/env.tcl`): every sign-off gate of a cell's layout runs on
+it (DRC in both engines between taps and in the abutment array, extraction, LVS, the
+exhaustive extracted simulation at tt and ss, the kit XOR, and damaged copies for each),
+but it has no characterization, LEF, Liberty or report figures yet, so it is not in the
+library's cell list and `UNMET.md` still lists it with the view gates it lacks.
+
+| | |
+|---|---|
+| function | C1_N = !c1, C2_N = !c2, C3_N = !c3, CO = c4; c0 = !CI_N, c(i+1) = P(i) ? c(i) : G(i) |
+| transistors | 66 (15 per bit, a buffer of three nFETs and three pFETs) |
+| width | 55 sites (25.30 um): it fits between two of the flow's taps (27.6 um apart in a row) |
 
 - **Polarity.** The chain holds the inverted carries, the polarity the circuit gives
-  naturally: a bit that generates pulls its node low through one nFET on G, a bit that
-  kills pulls it high through two pFETs in series on G and P, with no inverter on G. So
+  naturally: a bit that generates pulls its node low through nFETs on G, a bit that
+  kills pulls it high through two pFETs in series on P and G, with no inverter on G. So
   the carry goes in inverted (`CI_N`), the taps for the sum XNORs come out inverted
   (`C1_N`, `C2_N`, `C3_N`), and the one-inverter buffer gives the block carry-out true
   (`CO`). A ripple of sections therefore alternates this cell with a twin of the other
@@ -139,20 +152,43 @@ cell list yet (no layout), so `UNMET.md` still lists it and every gate it lacks.
   adder (issues 9 and 10), so that no inverter stands on the carry path only to fix a
   polarity.
 - **P = G = 1** in a bit is no half adder's output; the model leaves the carries from
-  that bit on undefined (x), and gate 3 drives only the other 162 of the 512 vectors.
-- **Sizing (pre-layout).** 3-finger transmission gates (n 3 x 0.65, p 3 x 1.0 um), a
-  2-finger generate nFET on bit 0 (one 0.65 um finger on bits 1-3), kill pFETs of two
-  1.0 um fingers each, a 3-finger buffer. Kill pFETs of 0.42 um, the first guess, were
-  caught by the exhaustive check: a bit that kills charges every node the run after it
-  joins, and 2 ns after the change its taps stood at 1.21 V (tt) and 0.69 V (ss). With
-  the sizes above the schematic computes every vector and transition at tt and ss with
-  every output within 1.3 % of its rail. In a chain of sections (each driven by the one
-  before, loaded by the one after, 2 fF per tap, 1 fF of wiring per node) a pre-layout
-  bench of these widths gave carry-in to carry-out 391 / 449 ps (carry rise / fall) at
-  tt and 648 / 802 ps at ss, before extraction (expect +25-40 %): against the targets
-  (mean at tt at most 0.40 x four fa_1 stages, 524 ps, and 0.80 x four fahcon_1/fahcin_1
-  stages, 511 ps; rise/fall 0.90-1.10 at both corners) the falling carry, which the
-  transmission gates' hvt pFETs pass, is the edge to speed up before the layout.
+  that bit on undefined (x), and gate 3 drives only the other 162 of the 512 vectors
+  (`sim.zocarry__mcc4_1.exhaustive` fails unless it drove exactly those and all 1026
+  single-input transitions between them). A copy of the extracted netlist with P1 and
+  G1 swapped fails on C2_N (`sim.zocarry__mcc4_1.swap_pg`) and never on C1_N.
+- **Sizing.** Per bit: a transmission gate of one 0.65 um nFET and three 1.0 um hvt
+  pFETs, three kill stacks of 1.0 um pFETs, three 0.65 um generate nFETs and a P inverter
+  (0.65 / 1.0 um); a 3-finger buffer (0.65 / 1.0 um). A pre-layout chain of sections (each
+  driven by the one before, loaded by the one after, 2 fF per tap) gave carry-in to
+  carry-out 401 / 420 ps (rise / fall, ratio 0.95) at tt and 668 / 710 ps (0.94) at ss with
+  this gate; three nFETs in it were 11 % faster at tt but 1.06 and 1.18 (the hvt pFETs
+  pass the rising node, the nFET the falling one, and the pFETs gain from tt to ss). The
+  kill stacks set the slowest settling: a bit that kills charges every node of the
+  propagating run after it, and gate 3 wants each within 10 % of VDD 2 ns after the
+  change. With two stacks the extracted layout left C3_N at 1.37 V (ss, the band asks
+  1.44 V) after P0 fell with P1-P3 high; three reach 1.50 V.
+- **Floor plan.** A transmission gate's n and p gates are different nets, and poly
+  contacts fit in one pad row only (0.19 um from the n diffusion, 0.11 um from the p
+  implant), so no column holds both: the gate's pFETs are pFET-only columns, its nFET
+  shares a column with a kill pFET (both on P), and one strip per bit runs
+  p: n_i -TP- n_i+1 -TP- n_i -TP- n_i+1 -KQ- k -KP- VPWR -KP- k -KQ- n_i+1 -KQ- k -KP- VPWR -IP- PN
+  over n: n_i -TN- n_i+1 -GN- VGND -GN- n_i+1 ... -GN- VGND -IN- PN, the last inverter being
+  the next bit's; `cells/zocarry__mcc4_1/layout.tcl` draws it with the single-row columns,
+  contact bands and lanes of `tcl/magic/stdcell.tcl`. The cell's own met1, per bit: P on
+  the pad-row track from the inverter to its pads, G on track U between its pads, and the
+  chain node on a jumper over the next inverter (track L, 1.5 um).
+- **Pins.** CI_N, C1_N, C2_N, C3_N and CO are li1 verticals a router can land an mcon on
+  clear of the cell's met1, P0-P3 the li1 pad of their last column; G0-G3 and P0-P3 also
+  carry the cell's met1, so they will not be li1-only ports until the li1-port LEF work (the
+  `li1_pins` row of UNMET.md, with the mirror pair's A, B and CI).
+- **Placement.** The flow taps a row every 27.6 um (tapcell `-distance 14`, rows offset by
+  half), so a section sits between two taps with at most 1.8 um of other cells beside
+  it; the abutment array (`so::array_row`) therefore splits a pair that cannot share the
+  space between two taps (a section beside a full adder) with a tap, as the flow would,
+  and checks the section beside taps, `inv_1`, `nand2_1` and flipped rows of every cell.
+- **Next (issue 7).** Characterization (9 inputs, 24 unate arcs, up to 54 side states per
+  arc), the views and the independent bench, the section chain in the carry report, and
+  the view damage kinds; then it moves from `zc::drawn` to `zc::cells`.
 
 ### How the figures are defined (issue 5)
 

@@ -6,7 +6,7 @@ spec/targets.tcl) and the brief (spec/brief.tcl): an item counts as built only w
 every gate that proves it exists and passes. Checked row by row by
 `tclsh tcl/report/check.tcl unmet` (CI: report.unmet_*).
 
-11 figure(s) and 15 brief item(s).
+11 figure(s) and 13 brief item(s).
 
 ### figures
 | figure | cell | corner | state | target | measured |
@@ -27,17 +27,15 @@ every gate that proves it exists and passes. Checked row by row by
 | kind | item | what | missing |
 |---|---|---|---|
 | view | li1_pins | every signal pin of every cell has a LEF port on li1 where a router lands an mcon clear of the cell's own met1 | views.lef.li1_ports |
-| cell | zocarry__mcc4_1 | static 4-bit Manchester carry section with its buffer | in zc::cells, extract.zocarry__mcc4_1.rc, lvs.zocarry__mcc4_1, sim.zocarry__mcc4_1 |
-| proof | mcc4_exhaustive | exhaustive ngspice vectors on the static Manchester section against its model | sim.zocarry__mcc4_1.exhaustive |
-| proof | mcc4_swap_pg | a Manchester section copy with P and G of one bit swapped must fail | sim.zocarry__mcc4_1.swap_pg |
-| cell | zocarry__cbyp4_1 | 4-bit carry-bypass mux, select P0P1P2P3 | in zc::cells, extract.zocarry__cbyp4_1.rc, lvs.zocarry__cbyp4_1, sim.zocarry__cbyp4_1 |
+| cell | zocarry__mcc4_1 | static 4-bit Manchester carry section with its buffer | in zc::cells |
+| cell | zocarry__cbyp4_1 | 4-bit carry-bypass mux, select P0P1P2P3 | in zc::cells, extract.zocarry__cbyp4_1.rc, lvs.zocarry__cbyp4_1, sim.zocarry__cbyp4_1.exhaustive |
 | proof | cbyp4_exhaustive | exhaustive ngspice vectors on the bypass mux against its model | sim.zocarry__cbyp4_1.exhaustive |
 | proof | cbyp4_select_tied | a bypass-mux copy with its select tied to a data input must fail | sim.zocarry__cbyp4_1.select_tied |
-| cell | zocarry__csel2_1 | carry-select 2:1 mux | in zc::cells, extract.zocarry__csel2_1.rc, lvs.zocarry__csel2_1, sim.zocarry__csel2_1 |
+| cell | zocarry__csel2_1 | carry-select 2:1 mux | in zc::cells, extract.zocarry__csel2_1.rc, lvs.zocarry__csel2_1, sim.zocarry__csel2_1.exhaustive |
 | block | cba16 | 16-bit carry-bypass adder of these cells, routed in OpenROAD and signed off | block.cba16.route, block.cba16.timing, block.cba16.drc_magic, block.cba16.drc_klayout, block.cba16.lvs |
 | block | every_row_cell | a routed block set that uses every row cell of the library | block.uses_every_cell |
 | block | csa32 | 32-bit square-root carry-select adder, stages 3,4,5,6,7,7, routed | block.csa32.route, block.csa32.timing, block.csa32.lvs |
-| cell | zocarry__inc4_1 | incrementer | in zc::cells, extract.zocarry__inc4_1.rc, lvs.zocarry__inc4_1, sim.zocarry__inc4_1 |
-| cell | zocarry__dmcc4_1 | dynamic Manchester carry chain (clocked, with keeper) with its sequential Liberty arcs | in zc::cells, extract.zocarry__dmcc4_1.rc, lvs.zocarry__dmcc4_1, sim.zocarry__dmcc4_1, views.lib.zocarry__dmcc4_1.sequential |
+| cell | zocarry__inc4_1 | incrementer | in zc::cells, extract.zocarry__inc4_1.rc, lvs.zocarry__inc4_1, sim.zocarry__inc4_1.exhaustive |
+| cell | zocarry__dmcc4_1 | dynamic Manchester carry chain (clocked, with keeper) with its sequential Liberty arcs | in zc::cells, extract.zocarry__dmcc4_1.rc, lvs.zocarry__dmcc4_1, sim.zocarry__dmcc4_1.exhaustive, views.lib.zocarry__dmcc4_1.sequential |
 | proof | dmcc4_exhaustive | exhaustive ngspice vectors on the dynamic Manchester chain against its model | sim.zocarry__dmcc4_1.exhaustive |
 | proof | dmcc4_keeper_margin | the dynamic chain's keeper-margin test | sim.zocarry__dmcc4_1.keeper_margin |
