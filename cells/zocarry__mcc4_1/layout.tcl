@@ -17,17 +17,20 @@
 # the next bit's P inverter, on the rails node the last kill stack ends in; bit 0's is a
 # short strip of its own at the left.
 # Nets (li unless said): n_i: a' (p, left end) -p_lo- c'; c' and the n-row node by
-#   vertical c.  n_i+1: b' -p_hi- d'; d' -p_lo- e' and on to the rails after c9, where a
-#   met1 jumper on track L carries it over the next inverter to the next bit's a';
+#   vertical c.  n_i+1: b' -p_hi- d'; d' -p_lo- e', where a met1 jumper on track U3
+#   carries it over the next inverter to the next bit's a';
 #   vertical f from the p_lo lane down to the n row, f -n_hi- g.
 #   PN_i: pads c1-c2 on li in the pad row, c2-c3 by a poly bar under vertical c; the
 #   inverter's output node (edge vertical) reaches c1 along the pad row.
-#   P_i: met1 track P from the inverter's pad to c4 and c7; c7-c8 on li.
-#   G_i: c5-c6 on li; met1 track U from c6 to c9.
+#   P_i: met1 track U from the inverter's pad to c4 and c7 (li stubs up from the pads);
+#   c7-c8 on li.  G_i: c5-c6 on li; met1 track P (on the pads) from c6 to c9.
+#   So each input has a pad no met1 of the cell comes near: P_i's c8 (a router lands an
+#   mcon on its stub, 0.19 um beside the c7 mcon, above the G track), G_i's c5 (on the
+#   pad, 0.19 um beside the c6 mcon, below the P track).
 # Buffer: CO = !n4 on the rails node after bit 3, three fingers on one poly bar (it passes
 # under the CO vertical), fed from the p_lo lane by a stub down to its pad.
-# Pins (li1): CI_N, C1_N, C2_N, C3_N on the chain verticals c, P_i on the c8 pad, G_i on
-# the c5 pad, CO on its vertical.
+# Pins (li1): CI_N, C1_N, C2_N, C3_N on the chain verticals c, P_i on the c8 pad and its
+# stub, G_i on the c5 pad, CO on its vertical.
 # Run: magic -dnull -noconsole -rcfile <kit magicrc> layout.tcl  (writes
 # $ZC_BUILD/cells/zocarry__mcc4_1.{mag,gds}; exit 1 on any error).
 
@@ -45,14 +48,13 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. tcl env.tcl]
 source [file join $zc::root tcl magic stdcell.tcl]
 
-# The P inverter whose gate is at xd: input pad on track P, output node PN on the
+# The P inverter whose gate is at xd: input pad up to track U, output node PN on the
 # right joined n to p by an edge vertical that runs on along the pad row to x1 (the
 # first PN pad).  Only its columns; the caller paints its diffusion.
 proc inverter {xd x1} {
     global wn_gen wp_kill
     sc::fet n $xd $wn_gen; sc::fet p $xd $wp_kill; sc::col_poly $xd np $wn_gen $wp_kill
-    sc::poly_pad $xd
-    sc::track_via $xd P
+    sc::column $xd U
     set xv [expr {$xd + 0.34}]
     sc::edge_node [expr {$xd + 0.21}] $xv
     lassign $sc::pad_y plo phi
@@ -60,7 +62,7 @@ proc inverter {xd x1} {
 }
 
 # One bit's strip from column c1 (its inverter's gate D gets the next bit's P).  Returns a
-# dict of x positions: c1..c9, D, the verticals c and f, the end node a' and the lane end j.
+# dict of x positions: c1..c9, D, the verticals c and f, the end nodes a' and e'.
 proc bit_strip {c1 last} {
     global wn_tg wp_tg wn_gen wp_kill
     set c2 [expr {$c1 + 0.48}]; set c3 [expr {$c2 + 0.68}]; set c4 [expr {$c3 + 0.48}]
@@ -69,7 +71,6 @@ proc bit_strip {c1 last} {
     set xa [expr {$c1 - 0.21}]; set xb [expr {$c1 + 0.24}]; set xc [expr {$c2 + 0.34}]
     set xd [expr {$c3 + 0.24}]; set xf [expr {$c4 + 0.34}]; set xr [expr {$c5 + 0.24}]
     set xg [expr {$c6 + 0.24}]; set xe [expr {$c7 + 0.24}]; set xr2 [expr {$c9 + 0.24}]
-    set xj [expr {$c9 + 0.43}]
     set e $sc::end_ext
     # the n row starts at the n_i contact of vertical c; the last bit ends at the rails
     # (the buffer continues the strip), the others after their inverter's output node
@@ -88,23 +89,31 @@ proc bit_strip {c1 last} {
     # PN: c1-c2 on li, c2-c3 by a poly bar (vertical c passes over it)
     sc::li $c1 $plo $c2 $phi
     sc::paint poly $c2 $plo $c3 $phi
-    # P: c4 and c7 on track P (the caller runs it from the inverter), c7-c8 on li
-    foreach x [list $c4 $c7] { sc::track_via $x P }
+    # P: c4 and c7 up to track U (the caller runs it from the inverter), c7-c8 on li,
+    # the pin stub above c8
+    foreach x [list $c4 $c7] { sc::li_v $x $plo [lindex $sc::trk(U) 1]; sc::track_via $x U }
+    sc::li_v $c8 $plo 1.625
     sc::li $c7 $plo $c8 $phi
-    # G: c5-c6 on li, c6 to c9 on track U
+    # G: c5-c6 on li, c6 to c9 on track P
     sc::li $c5 $plo $c6 $phi
-    foreach x [list $c6 $c9] { sc::column $x none; sc::li_v $x $plo [lindex $sc::trk(U) 1]; sc::track_via $x U }
-    sc::track_run $c6 $c9 U
+    foreach x [list $c6 $c9] { sc::track_via $x P }
+    sc::track_run $c6 $c9 P
     # n_i: a' -p_lo- c', vertical c down to the n-row node
     sc::band_cont p_lo $xa
     sc::band_cont p_lo $xc; sc::band_cont n_lo $xc; sc::band_link $xc n_lo p_lo
     sc::band_lane p_lo $xa $xc
-    # n_i+1: b' -p_hi- d', d' -p_lo- e' and on to the jumper, vertical f, f -n_hi- g
+    # n_i+1: b' -p_hi- d', d' -p_lo- e', vertical f, f -n_hi- g
     sc::band_cont p_hi $xb
     sc::band_cont p_hi $xd; sc::band_cont p_lo $xd; sc::band_link $xd p_lo p_hi
     sc::band_lane p_hi $xb $xd
     sc::band_cont p_lo $xe
-    sc::band_lane p_lo $xd $xj
+    sc::band_lane p_lo $xd $xe
+    # e' on p_hi too, where the jumper to the next bit (met1 track U3) starts; a' likewise
+    # (its li narrow: b''s p_hi lane starts 0.45 um away)
+    sc::band_cont p_hi $xe; sc::band_link $xe p_lo p_hi
+    lassign $sc::band(p_hi) hlo hhi
+    sc::dcont p $xa $hlo
+    sc::li_v $xa [lindex $sc::band(p_lo) 0] [expr {$hhi + 0.08}]
     sc::band_cont n_hi $xf; sc::band_link $xf n_hi p_lo
     sc::band_cont n_hi $xg
     sc::band_lane n_hi $xf $xg
@@ -112,7 +121,7 @@ proc bit_strip {c1 last} {
     sc::rail_cont n $xr; sc::rail_cont p $xr
     sc::rail_node $xr2
     return [dict create c1 $c1 c2 $c2 c3 $c3 c4 $c4 c5 $c5 c6 $c6 c7 $c7 c8 $c8 c9 $c9 D $D \
-                a $xa c $xc f $xf j $xj]
+                a $xa c $xc f $xf e $xe]
 }
 
 sc::run {
@@ -130,14 +139,14 @@ sc::run {
     for {set i 0} {$i < 4} {incr i} {
         inverter $xd $c1
         set bit [bit_strip $c1 [expr {$i == 3}]]
-        # P_i on track P from its inverter to c7
-        sc::track_run $xd [dict get $bit c7] P
-        # n_i from the previous bit's lane end on a met1 jumper (track L) to a'
+        # P_i on track U from its inverter to c7
+        sc::track_run $xd [dict get $bit c7] U
+        # n_i from the previous bit's e' on a met1 jumper (track U3) to a'
         if {$i > 0} {
-            set xj [dict get [lindex $bits end] j]
-            sc::track_via $xj L
-            sc::track_via [dict get $bit a] L
-            sc::track_run $xj [dict get $bit a] L
+            set xe [dict get [lindex $bits end] e]
+            sc::track_via $xe U3
+            sc::track_via [dict get $bit a] U3
+            sc::track_run $xe [dict get $bit a] U3
         }
         lappend bits $bit
         set xd [dict get $bit D]
@@ -155,7 +164,7 @@ sc::run {
     sc::poly_pad $x1
     lassign $sc::pad_y plo phi
     sc::paint poly $x1 $plo $x3 $phi
-    sc::band_lane p_lo [dict get $last j] $x1
+    sc::band_lane p_lo [dict get $last e] $x1
     sc::li_v $x1 $plo [lindex $sc::band(p_lo) 1]
     sc::rail_cont n [expr {$x2 + 0.24}]; sc::rail_cont p [expr {$x2 + 0.24}]
     foreach x [list $xo1 $xo2] { sc::band_cont n_hi $x; sc::band_cont p_hi $x; sc::band_link $x n_hi p_hi }

@@ -175,11 +175,13 @@ library's cell list and `UNMET.md` still lists it with the view gates it lacks.
   over n: n_i -TN- n_i+1 -GN- VGND -GN- n_i+1 ... -GN- VGND -IN- PN, the last inverter being
   the next bit's; `cells/zocarry__mcc4_1/layout.tcl` draws it with the single-row columns,
   contact bands and lanes of `tcl/magic/stdcell.tcl`. The cell's own met1, per bit: P on
-  the pad-row track from the inverter to its pads, G on track U between its pads, and the
-  chain node on a jumper over the next inverter (track L, 1.5 um).
-- **Pins.** CI_N, C1_N, C2_N, C3_N and CO are li1 verticals a router can land an mcon on
-  clear of the cell's met1, P0-P3 the li1 pad of their last column; G0-G3 and P0-P3 also
-  carry the cell's met1, so they will not be li1-only ports until the li1-port LEF work (the
+  track U from the inverter to its pads, G on the pad-row track between its pads, and the
+  chain node on a jumper over the next inverter (track U3, 1.9 um).
+- **Pins.** Every signal pin has li1 on which a router can land an mcon whose met1 stays
+  0.14 um clear of all the cell's met1 (checked on the GDS: CI_N, C1_N, C2_N, C3_N on their
+  verticals above track U, CO on its vertical, P_i on the stub above its last pad, G_i on
+  its first pad). P_i and G_i also carry the cell's met1 inside, so Magic's abstract would
+  give them met1 ports: they become li1-only ports with the li1-port LEF work (the
   `li1_pins` row of UNMET.md, with the mirror pair's A, B and CI).
 - **Placement.** The flow taps a row every 27.6 um (tapcell `-distance 14`, rows offset by
   half), so a section sits between two taps with at most 1.8 um of other cells beside
