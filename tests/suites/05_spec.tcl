@@ -30,3 +30,14 @@ zt::check spec.issue5_target_changed fault {
     grep -q '^DIFF pair_ratio_max' $ZC_RUN/out.log || exit 2
     exit 1
 }
+# the Manchester section's targets are issue 7's (tests/cases/issue7_targets.tcl); a copy
+# with one changed (the bound against the fahcon_1/fahcin_1 pair 0.80 -> 0.85) must differ
+zt::check spec.issue7_targets pass {tclsh tcl/report/targets_check.tcl -spec tests/cases/issue7_targets.tcl}
+zt::check spec.issue7_target_changed fault {
+    sed 's/section_vs_fahc_pair 0\.80$/section_vs_fahc_pair 0.85/' spec/targets.tcl > $ZC_RUN/targets.tcl
+    ! cmp -s spec/targets.tcl $ZC_RUN/targets.tcl || exit 2
+    tclsh tcl/report/targets_check.tcl -targets $ZC_RUN/targets.tcl -spec tests/cases/issue7_targets.tcl > $ZC_RUN/out.log; rc=$?
+    cat $ZC_RUN/out.log; [ $rc = 1 ] || exit $rc
+    grep -q '^DIFF section_vs_fahc_pair' $ZC_RUN/out.log || exit 2
+    exit 1
+}
