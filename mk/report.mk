@@ -25,8 +25,9 @@ report-check: $(REPORT_XC) ## cross-check reports/carry.md: single-stage benches
 unmet: ## print UNMET.md (figure targets missed, brief items not built)
 	@cat UNMET.md
 
-# extraction of the six cells (kit cells from copies of their .mag) and the chains
-$(REPORT_FIG): $(foreach c,$(CELLS),$(B)/cells/$(c).mag) tcl/report/bench.tcl $(REPORT_LIB) \
+# extraction of the chains' cells (kit cells from copies of their .mag) and of the
+# Manchester section (a drawn cell: its layout, no views yet), the chains and the sections
+$(REPORT_FIG): $(foreach c,$(LAYOUTS),$(B)/cells/$(c).mag) tcl/report/bench.tcl $(REPORT_LIB) \
 		tcl/signoff/extract.tcl tcl/signoff/common.tcl | kitcheck
 	tclsh tcl/report/bench.tcl -j $(REPORT_JOBS) -o $@
 
@@ -36,13 +37,13 @@ REPORT_CACHE := $(B)/report/crosscheck.cache
 # (the phony target after the variable: a prerequisite list is expanded when it is read)
 report-cache: $(REPORT_CACHE) ## the cross-check's simulations of the committed report (the report checks reuse them)
 $(REPORT_CACHE): reports/carry.md $(REPORT_FIG) tcl/report/crosscheck.tcl $(REPORT_LIB) $(REPORT_VIEWS) \
-		tcl/liberty/liberty.tcl $(foreach c,$(CELLS),cells/$(c)/schematic.spice)
+		tcl/liberty/liberty.tcl $(foreach c,$(LAYOUTS),cells/$(c)/schematic.spice $(B)/cells/$(c).gds)
 	-tclsh tcl/report/crosscheck.tcl -j $(REPORT_JOBS) reports/carry.md > $(B)/report/crosscheck.log
 	@touch $@
 
 # the pass file is written only when every figure is within tolerance
 $(REPORT_XC): reports/carry.md $(REPORT_FIG) tcl/report/crosscheck.tcl $(REPORT_LIB) $(REPORT_VIEWS) \
-		tcl/liberty/liberty.tcl $(foreach c,$(CELLS),cells/$(c)/schematic.spice)
+		tcl/liberty/liberty.tcl $(foreach c,$(LAYOUTS),cells/$(c)/schematic.spice $(B)/cells/$(c).gds)
 	@rm -f $@
 	tclsh tcl/report/crosscheck.tcl -j $(REPORT_JOBS) reports/carry.md > $(B)/report/crosscheck.log \
 		|| { grep -v '^ok' $(B)/report/crosscheck.log; exit 1; }

@@ -71,7 +71,95 @@ namespace eval zr {
 
 proc zr::die {code msg} { puts stderr $msg; exit $code }
 
+# ---- the Manchester carry section (issue 7) ------------------------------------
+# Its figures come from a chain of sections as a ripple of sections builds it (the
+# 16-bit adder): each section's CO drives the next section's CI_N.  CO is the true
+# carry and CI_N takes the inverted one, so the carry's polarity alternates from
+# section to section (with every P = 1 a rising CI_N gives a falling CO in every
+# section); for timing that is the real thing, since every section is driven by a
+# real section and loaded by one.  Stages, settled stages, the ramp and its slew are
+# the chains' (spec/targets.tcl).
+#   chain     levels of P and G in every section of the chain: the carry propagates
+#   taps      the sum taps C1_N..C3_N, each loaded by tap_fF to ground: the project's
+#             side load (every output not being timed carries 3.4 fF); a kit
+#             xnor2_1 input is 4.5 fF, a sum XNOR drawn for the section smaller
+#   g0        the G0 -> CO bench: the measured section with P0 = 0, P1..P3 = 1 (bit 0
+#             decides, bits 1-3 propagate), its CI_N held at ci_n by a driving section
+#             (its every P = 1), its CO loading a section loaded by a section
+#   floor_fF  coupling capacitors (between two signal nets) below it are simulated as
+#             the same capacitance from each node to ground, as the extracted
+#             simulation does (tcl/check/simcheck.tcl): 9329 of the R+C netlist's 11538
+#             capacitors; the chain runs 2.2x faster, its delays move 0.15 % (1.1 ps
+#             faster), a rising CO's energy 0.4 %, a falling CO's 2.6 % (a small
+#             difference of two large flows, see the report)
+#   half_ns   the bench's half period per corner (each edge's window): a carry
+#             crosses the chain's 7 sections in 5.5 ns at tt and 9 ns at ss, and a CO
+#             charges the next section's chain with a tail of about 0.65 ns at tt
+#   step_ps   ngspice's largest time step: every delay within 0.45 ps (0.22 ps on
+#             the settled sections) and every energy within 0.01 % of a run with 5 ps
+#             steps, at a fifth of its run time
+namespace eval zr {
+    variable section {
+        cell zocarry__mcc4_1
+        in CI_N out CO taps {C1_N C2_N C3_N}
+        tap_fF 3.4
+        chain {P0 1 P1 1 P2 1 P3 1 G0 0 G1 0 G2 0 G3 0}
+        g0 {pin G0 levels {P0 0 P1 1 P2 1 P3 1 G1 0 G2 0 G3 0} ci_n 1}
+        floor_fF 0.001
+        half_ns {tt_025C_1v80 10.0 ss_100C_1v60 16.0}
+        step_ps 20
+    }
+}
+proc zr::section_cell {} { dict get $zr::section cell }
+# half period (ns) of the section's benches at CORNER (the longest one for a corner
+# not listed)
+proc zr::section_half {corner} {
+    set h [dict get $zr::section half_ns]
+    expr {[dict exists $h $corner] ? [dict get $h $corner] : [tcl::mathfunc::max {*}[dict values $h]]}
+}
+
+# Copy of the R+C netlist NET of the section in DIR in which every capacitor between
+# two signal nets below floor_fF becomes one of the same value from each of its nodes
+# to VGND (each node keeps its total capacitance).  Returns the copy's path; rewritten
+# only when NET is newer.
+proc zr::sparse_netlist {net dir} {
+    set cell [zr::section_cell]
+    set floor [dict get $zr::section floor_fF]
+    set out [file join $dir [file tail $net]]
+    if {[file exists $out] && [file mtime $out] >= [file mtime $net]} { return $out }
+    set f [open $net]; set lines [split [read $f] \n]; close $f
+    set rails {VGND VNB VPB VPWR}
+    set keep {}; set cg {}; set in 0; set n 0
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} { set in [expr {[lindex $w 1] eq $cell}] }
+        if {$in && [string match c* $key] && [llength $w] == 4
+                && [lindex $w 1] ni $rails && [lindex $w 2] ni $rails
+                && [regexp -nocase {^([0-9.eE+-]+)f$} [lindex $w 3] -> v] && $v < $floor} {
+            foreach node [lrange $w 1 2] { dict set cg $node [expr {[dict exists $cg $node] ? [dict get $cg $node] + $v : $v}] }
+            incr n
+            continue
+        }
+        if {$in && $key eq ".ends"} {
+            set k 0
+            dict for {node v} $cg { lappend keep [format "Cfloor%d %s VGND %.6gf" [incr k] $node $v] }
+            set in 0
+        }
+        lappend keep $l
+    }
+    if {!$n} { error "$net: no coupling below $floor fF in subckt $cell" }
+    file mkdir $dir
+    set f [open $out.tmp w]; puts -nonewline $f [join $keep \n]; close $f
+    file rename -force $out.tmp $out
+    return $out
+}
+
 proc zr::is_ours {cell} { expr {[string match zocarry__* $cell]} }
+# the mirror pair, whose cells the per-cell targets (cell_ratio_*, area_vs_fa1) judge:
+# the cells of our ripple chain (not every cell of the library: the Manchester section
+# has targets of its own)
+proc zr::mirror_cells {} { zr::chain_cells zocarry }
 proc zr::short {cell} { regsub {^sky130_fd_sc_hd__} $cell {} }
 # the stages whose figures count (settled_from .. nstages)
 proc zr::settled {} {
