@@ -99,7 +99,7 @@ proc targets_of {report} {
     set cr {}
     foreach r [dict get $t cell_ratio] { dict set cr [dict get $r cell] [dict get $r corner] [dict get $r state] $r }
     set lo [dict get $tg cell_ratio_min]; set hi [dict get $tg cell_ratio_max]
-    foreach cell $zc::cells {
+    foreach cell [zr::mirror_cells] {
         foreach co $corners {
             foreach st [dict keys $zr::states] {
                 set row [list "carry output rise/fall" $cell $co $st "$lo .. $hi"]
@@ -120,12 +120,40 @@ proc targets_of {report} {
         set v [dict get $chain zocarry $tt mean_ps]
         lappend out [concat $row [list "$v ps" [expr {$v <= $lim}]]]
     }
+    # the Manchester section (issue 7): its mean at tt against four bits of two kit
+    # chains (the four_bit table), its rise/fall at every corner
+    foreach name {section_carry four_bit} {
+        if {![dict exists $t $name] || ![llength [dict get $t $name]]} { error "$report has no table $name (or it is empty)" }
+    }
+    set sec [zr::section_cell]
+    set secrow {}
+    foreach r [dict get $t section_carry] { dict set secrow [dict get $r corner] $r }
+    set four {}
+    foreach r [dict get $t four_bit] { dict set four [dict get $r chain] [dict get $r corner] $r }
+    foreach {ref key label} {fa_1 section_vs_fa1 "4 fa_1 stages" fahcon_fahcin section_vs_fahc_pair "4 fahcon_1/fahcin_1 stages"} {
+        if {![dict exists $four $ref $tt]} { error "$report has no four_bit row of $ref at $tt" }
+        set refv [dict get $four $ref $tt mean_ps]
+        set f [dict get $tg $key]
+        set lim [expr {$f * $refv}]
+        set row [list "section carry-in to carry-out mean vs $label" $sec $tt P1111 \
+            [format "<= %s x %s %s ps = %.1f ps" $f $label $refv $lim]]
+        if {![dict exists $secrow $tt]} { lappend out [concat $row [list "not measured" 0]]; continue }
+        set v [dict get $secrow $tt mean_ps]
+        lappend out [concat $row [list "$v ps" [expr {$v <= $lim}]]]
+    }
+    set lo [dict get $tg section_ratio_min]; set hi [dict get $tg section_ratio_max]
+    foreach co $corners {
+        set row [list "section carry-in to carry-out rise/fall" $sec $co P1111 "$lo .. $hi"]
+        if {![dict exists $secrow $co]} { lappend out [concat $row [list "not measured" 0]]; continue }
+        lassign [ratio_text [dict get $secrow $co] rise_ps fall_ps] v text
+        lappend out [concat $row [list $text [expr {$v >= $lo && $v <= $hi}]]]
+    }
     set area {}
     foreach r [dict get $t cells] { dict set area [dict get $r cell] [dict get $r area_um2] }
     if {![dict exists $area sky130_fd_sc_hd__fa_1]} { error "$report has no area of fa_1" }
     set fa [dict get $area sky130_fd_sc_hd__fa_1]
     set f [dict get $tg area_vs_fa1]
-    foreach cell $zc::cells {
+    foreach cell [zr::mirror_cells] {
         set lim [expr {$f * $fa}]
         set row [list "cell area" $cell all - [format "<= %s x fa_1 %s um2 = %.4f um2" $f $fa $lim]]
         if {![dict exists $area $cell]} { lappend out [concat $row [list "not measured" 0]]; continue }
@@ -135,15 +163,42 @@ proc targets_of {report} {
     return $out
 }
 
-# The ratio columns of the report are its printed rise over its printed fall.
+# The ratio columns of the report are its printed rise over its printed fall; the
+# four_bit table is 4 x the printed carry_delay figures of each chain and, for the
+# section, its section_carry row as printed.
 proc ratio_columns {report} {
     set t [zr::read_tables $report]
     set bad 0
-    foreach {name rcol fcol keys} {carry_delay rise_ps fall_ps {chain corner} cell_ratio out_rise_ps out_fall_ps {cell corner state}} {
+    foreach {name rcol fcol keys} {carry_delay rise_ps fall_ps {chain corner} cell_ratio out_rise_ps out_fall_ps {cell corner state}
+                                   section_carry rise_ps fall_ps {corner} section_g0 rise_ps fall_ps {corner}
+                                   four_bit rise_ps fall_ps {chain corner}} {
+        if {![dict exists $t $name]} { puts "FAIL $report: no table $name"; incr bad; continue }
         foreach r [dict get $t $name] {
             set want [format %.3f [expr {[dict get $r $rcol] / [dict get $r $fcol]}]]
             if {[dict get $r ratio] ne $want} {
                 puts "FAIL $report $name ([join [lmap k $keys {dict get $r $k}]]) ratio: [dict get $r ratio], its $rcol / $fcol give $want"
+                incr bad
+            }
+        }
+    }
+    if {![dict exists $t four_bit]} { return $bad }
+    set cd {}; set sc {}
+    foreach r [dict get $t carry_delay] { dict set cd [dict get $r chain] [dict get $r corner] $r }
+    if {[dict exists $t section_carry]} { foreach r [dict get $t section_carry] { dict set sc [dict get $r corner] $r } }
+    foreach r [dict get $t four_bit] {
+        set ch [dict get $r chain]; set co [dict get $r corner]
+        if {$ch eq "section"} {
+            if {![dict exists $sc $co]} { puts "FAIL $report four_bit (section $co): no section_carry row"; incr bad; continue }
+            set src [dict get $sc $co]; set mul 1
+        } else {
+            if {![dict exists $cd $ch $co]} { puts "FAIL $report four_bit ($ch $co): no carry_delay row"; incr bad; continue }
+            set src [dict get $cd $ch $co]; set mul 4
+        }
+        foreach col {rise_ps fall_ps mean_ps energy_rise_fJ energy_fall_fJ energy_mean_fJ} {
+            set v [dict get $src $col]
+            set want [format %.[expr {[string length $v] - [string first . $v] - 1}]f [expr {$mul * $v}]]
+            if {[dict get $r $col] ne $want} {
+                puts "FAIL $report four_bit ($ch $co) $col: [dict get $r $col], $mul x the printed $v gives $want"
                 incr bad
             }
         }

@@ -90,6 +90,57 @@ dict for {cell c} [dict get $fig cells] {
 }
 set t_cells [zr::table_lines {cell width_um height_um area_um2 transistors} $rows]
 
+# ---- the Manchester section (issue 7) ----------------------------------------
+# CI_N -> CO over the settled sections of the section chain, by the edge of CO; G0 -> CO
+# of one section; every stage of the chain; and 4 bits of every ripple chain (4 x its
+# printed per-bit figure) beside one section.
+set sec [zr::section_cell]
+set rows {}; set grows {}; set srows {}
+foreach co $corners {
+    if {![dict exists $fig section $co]} continue
+    set x [dict get $fig section $co chain]
+    set r [apply $ps [dict get $x delay_rise]]; set f [apply $ps [dict get $x delay_fall]]
+    lappend rows [list $co $r $f [apply $ps [dict get $x delay_mean]] [ratio_of $r $f] \
+        [apply $fj [dict get $x energy_rise]] [apply $fj [dict get $x energy_fall]] [apply $fj [dict get $x energy_mean]]]
+    dict set printed section $co [list rise $r fall $f mean [lindex $rows end 3] ratio [lindex $rows end 4] \
+        energy_rise [lindex $rows end 5] energy_fall [lindex $rows end 6] energy_mean [lindex $rows end 7]]
+    set g [dict get $fig section $co g0]
+    set r [apply $ps [dict get $g delay_rise]]; set f [apply $ps [dict get $g delay_fall]]
+    lappend grows [list $co $r $f [apply $ps [dict get $g delay_mean]] [ratio_of $r $f] \
+        [apply $ps [dict get $g slew_rise]] [apply $ps [dict get $g slew_fall]]]
+    foreach s [dict get $x stages] {
+        set k [dict get $s stage]
+        lappend srows [list $co $k [dict get $s in_edge] [dict get $s out_edge] [apply $ps [dict get $s delay]] \
+            [apply $ps [dict get $s slew_in]] [apply $ps [dict get $s slew_out]] [apply $ff [dict get $s load]] \
+            [if {[dict exists $s energy]} { apply $fj [dict get $s energy] } else { string cat - }] \
+            [expr {$k in $settled ? "yes" : "no"}]]
+    }
+}
+set t_sec [zr::table_lines {corner rise_ps fall_ps mean_ps ratio energy_rise_fJ energy_fall_fJ energy_mean_fJ} $rows]
+set t_secg0 [zr::table_lines {corner rise_ps fall_ps mean_ps ratio slew_rise_ps slew_fall_ps} $grows]
+set t_secst [zr::table_lines {corner stage ci_n co delay_ps slew_in_ps slew_out_ps load_fF energy_fJ settled} $srows]
+# four bits: the section as printed above, each chain 4 x its printed carry_delay figures
+# (exact: 4 x a figure of 0.1 ps or 0.01 fJ)
+proc times4 {v} { format %.[expr {[string length $v] - [string first . $v] - 1}]f [expr {4 * $v}] }
+set rows {}
+foreach co $corners {
+    if {[dict exists $printed section $co]} {
+        set p [dict get $printed section $co]
+        lappend rows [list section $co "1 x $sec" {*}[lmap k {rise fall mean ratio energy_rise energy_fall energy_mean} {dict get $p $k}]]
+    }
+    foreach ch $chains {
+        if {![dict exists $printed chain $ch $co]} continue
+        set x [dict get $fig chains $ch $co]
+        set v [list [times4 [dict get $printed chain $ch $co rise]] [times4 [dict get $printed chain $ch $co fall]] \
+            [times4 [dict get $printed chain $ch $co mean]]]
+        lappend v [ratio_of {*}[lrange $v 0 1]]
+        foreach k {energy_r energy_f energy_mean} { lappend v [times4 [apply $fj [dict get $x $k]]] }
+        lappend rows [list $ch $co "4 x [join [lmap c [dict get $zr::chains $ch stages] {zr::short $c}] /]" {*}$v]
+        dict set printed four $ch $co [list mean [lindex $v 2]]
+    }
+}
+set t_four [zr::table_lines {chain corner what rise_ps fall_ps mean_ps ratio energy_rise_fJ energy_fall_fJ energy_mean_fJ} $rows]
+
 # ---- targets (spec/targets.tcl) ---------------------------------------------
 # each: {figure cell corner state target measured met}
 set tg $zc::targets
@@ -108,7 +159,7 @@ foreach co $corners {
         "[dict get $p ratio] = [dict get $p rise] / [dict get $p fall] ps" \
         [in_window [dict get $p ratio] [dict get $tg pair_ratio_min] [dict get $tg pair_ratio_max]]]
 }
-foreach cell $zc::cells {
+foreach cell [zr::mirror_cells] {
     foreach co $corners {
         foreach st [dict keys $zr::states] {
             if {![dict exists $printed cell $cell $co $st]} {
@@ -135,12 +186,33 @@ foreach {ref key label} {fa_1 delay_vs_fa1 "fa_1" fahcon_fahcin delay_vs_fahc_pa
     lappend targets [list "settled mean per-bit carry delay vs $label" "zocarry pair" $tt worst $limtxt "$ours ps" [expr {$ours <= $lim}]]
 }
 set fa_area [dict get $printed area sky130_fd_sc_hd__fa_1]
-foreach cell $zc::cells {
+foreach cell [zr::mirror_cells] {
     set lim [expr {[dict get $tg area_vs_fa1] * $fa_area}]
     set limtxt "<= [dict get $tg area_vs_fa1] x fa_1 $fa_area um2 = [zr::fmt $lim 4] um2"
     if {![dict exists $printed area $cell]} { lappend targets [list "cell area" $cell all - $limtxt "not measured" 0]; continue }
     set a [dict get $printed area $cell]
     lappend targets [list "cell area" $cell all - $limtxt "$a um2" [expr {$a <= $lim + 1e-9}]]
+}
+# the section: carry-in to carry-out mean at tt against four bits of two kit chains,
+# its rise/fall at every corner
+set secst P1111
+foreach {ref key label} {fa_1 section_vs_fa1 "4 fa_1 stages" fahcon_fahcin section_vs_fahc_pair "4 fahcon_1/fahcin_1 stages"} {
+    if {![dict exists $printed four $ref $tt]} { zr::die 2 "write: reference chain $ref at $tt is missing from $figfile" }
+    set refv [dict get $printed four $ref $tt mean]
+    set lim [expr {[dict get $tg $key] * $refv}]
+    set limtxt "<= [dict get $tg $key] x $label [zr::fmt $refv 1] ps = [zr::fmt $lim 1] ps"
+    set what "section carry-in to carry-out mean vs $label"
+    if {![dict exists $printed section $tt]} { lappend targets [list $what $sec $tt $secst $limtxt "not measured" 0]; continue }
+    set v [dict get $printed section $tt mean]
+    lappend targets [list $what $sec $tt $secst $limtxt "$v ps" [expr {$v <= $lim}]]
+}
+set seclim [window [dict get $tg section_ratio_min] [dict get $tg section_ratio_max]]
+foreach co $corners {
+    set what "section carry-in to carry-out rise/fall"
+    if {![dict exists $printed section $co]} { lappend targets [list $what $sec $co $secst $seclim "not measured" 0]; continue }
+    set p [dict get $printed section $co]
+    lappend targets [list $what $sec $co $secst $seclim "[dict get $p ratio] = [dict get $p rise] / [dict get $p fall] ps" \
+        [in_window [dict get $p ratio] [dict get $tg section_ratio_min] [dict get $tg section_ratio_max]]]
 }
 set rows {}
 set unmet {}
@@ -170,7 +242,10 @@ set libtol "delays [tol_text liberty ps 1e-12], transitions [tol_text liberty_sl
 set s1 [lindex $settled 0]; set s2 [lindex $settled end]
 set text [string map [list @XCTOL@ $xctol @LIBTOL@ $libtol @AREATOL@ "[tol_text area um2 1]" @SLEW@ $slew_ps @CORNERS@ [join $cornertxt {; }] @N@ $zr::nstages \
     @S1@ $s1 @S2@ $s2 @NS@ [llength $settled] @DELAY@ $t_delay @RATIO@ $t_ratio @STAGES@ $t_stages @CELLS@ $t_cells @TARGETS@ $t_targets \
-    @NUNMET@ [llength $unmet] @HALF@ [zr::fmt [dict get $fig bench half] 0] @EDGE@ [zr::fmt [dict get $fig bench t_edge] 0]] {# Carry report: ripple-chain bench
+    @NUNMET@ [llength $unmet] @HALF@ [zr::fmt [dict get $fig bench half] 0] @EDGE@ [zr::fmt [dict get $fig bench t_edge] 0] \
+    @SEC@ $t_sec @SECG0@ $t_secg0 @SECST@ $t_secst @FOUR@ $t_four @SECCELL@ $sec @TAP@ [dict get $zr::section tap_fF] \
+    @FLOOR@ [dict get $zr::section floor_fF] \
+    @SECHALF@ [join [lmap co $corners {format "%s ns at %s" [zr::fmt [dict get $fig bench section_half $co] 0] $co}] {, }]] {# Carry report: ripple-chain bench
 
 Generated by `make report` (tcl/report/bench.tcl, tcl/report/write.tcl); checked by
 `tclsh tcl/report/crosscheck.tcl`. Do not edit: regenerate.
@@ -227,8 +302,9 @@ Generated by `make report` (tcl/report/bench.tcl, tcl/report/write.tcl); checked
 - Our cells' stage delays and output slews: our Liberty (build/views, else lib/) looked up at
   the stage's input slew and load as given here: @LIBTOL@ (an ideal-ramp table against a
   real waveform).
-- Areas: the LEF SIZE (kit LEF, our zocarry.lef), @AREATOL@; transistor counts: the kit CDL
-  and our hand schematics, exactly.
+- Areas: the LEF SIZE (kit LEF, our zocarry.lef; a drawn cell without views yet, the
+  prBoundary of its GDS), @AREATOL@; transistor counts: the kit CDL and our hand
+  schematics, exactly.
 
 ### carry_delay
 @DELAY@
@@ -241,6 +317,57 @@ Generated by `make report` (tcl/report/bench.tcl, tcl/report/write.tcl); checked
 
 ### cells
 @CELLS@
+
+## Manchester section (issue 7): @SECCELL@
+- Section chain: @N@ measured sections and one load section, each section's CO driving the
+  next section's CI_N pin to pin, the same R+C extraction at the same corners (coupling
+  capacitors under @FLOOR@ fF between two signal nets simulated from each node to ground, as
+  the extracted simulation does), one ngspice process per corner, the chains' ramp into CI_N
+  of section 1. Every P = 1 and every G = 0 (state P1111): the carry propagates through all
+  four bits of every section. CO is the true carry and CI_N takes the inverted one, so the
+  polarity alternates from section to section (a rising CI_N gives a falling CO in every
+  section); for timing that is a ripple of sections as the 16-bit adder builds it, every
+  section driven by a real section and loaded by one. Each sum tap C1_N..C3_N carries
+  @TAP@ fF to ground, the project's side load (a kit xnor2_1 input is 4.5 fF).
+- section_carry: CI_N -> CO delay of a section by the edge of its CO (rise: CO rises, CI_N
+  falls), the mean over the settled sections @S1@-@S2@ (each makes one CO rise and one CO
+  fall); mean_ps = (rise + fall) / 2; ratio = rise_ps / fall_ps as printed. Energy per carry
+  transition: the supply energy of each settled section (VPWR + VPB, a supply of its own)
+  over the window of the edge (@SECHALF@, from 0.2 ns before it), less its static
+  power (its DC supply current before the first edge), by the edge of its CO, the mean over
+  the settled sections. A section's supply charges its CO and what CO drives (the next
+  section's chain nodes and taps, through its transmission gates); its own chain nodes are
+  driven by the section before it, and as they rise (CO falling) they give back to its
+  supply the charge of their junctions to its n-well and of its kill stacks' inner nodes,
+  which their fall (CO rising) drew from it: energy_fall_fJ is negative, and the mean of
+  rise and fall is what a carry passing through a section costs per transition.
+- section_g0: G0 -> CO of one section with P0 = 0, P1..P3 = 1, G1..G3 = 0 (bit 0 decides,
+  bits 1-3 propagate), its CI_N held at 1 by a section that drives it, its CO loading a
+  section loaded by a section; G0 an ideal ramp of @SLEW@ ps (20-80 %); rise = G0 and CO
+  rising; slews of CO, 20-80 %.
+- section_stages: every stage of the section chain by the edges of its CI_N and CO; energy
+  for the settled ones.
+- four_bit: one section beside four bits of every ripple chain of this run (settled, same
+  bench, same ramp): 4 x the chain's printed carry_delay figures, and its ratio the printed
+  four-bit rise over fall.
+- Cross-check: every figure of these tables by independent benches of the same netlist
+  (tcl/report/crosscheck.tcl): each section stage driven through up to two sections from an
+  ideal ramp of the stage's printed input slew and loaded by two, as in the chain; G0 -> CO
+  in a bench of its own; four_bit against 4 x the chains' single-stage benches. Tolerances
+  as above; the section's area against its GDS boundary (no LEF view yet), its transistors
+  against its hand schematic.
+
+### section_carry
+@SEC@
+
+### section_g0
+@SECG0@
+
+### section_stages
+@SECST@
+
+### four_bit
+@FOUR@
 
 ### targets
 @TARGETS@
