@@ -8,12 +8,14 @@
 #       ratio becomes the bound, or the bound + / - 0.001, by moving the rise delay),
 #       delay_vs_fa1 or delay_vs_fahc_pair (TABLE carry_delay; mean_ps becomes the
 #       largest 0.1 ps at or under the limit, or 0.1 ps more), area_vs_fa1 (TABLE
-#       cells; area_um2 likewise on 0.0001 um2)
+#       cells; area_um2 likewise on 0.0001 um2); the section's (issue 7): section_ratio
+#       (TABLE section_carry, as pair_ratio), section_vs_fa1 and section_vs_fahc_pair
+#       (TABLE section_carry, as delay_vs_*, against the four_bit row of the chain)
 #   tclsh tcl/report/damage.tcl IN OUT unmet OP ?ARG?  (IN is UNMET.md)
-#       drop TABLE       the first row of TABLE removed
+#       drop TABLE ?PAT? the first row of TABLE (holding the text PAT) removed
 #       notable TABLE    the table and its heading removed
-#       measured         the first figure row's measured: "0.999 = 1.0 / 1.0 ps"
-#       add_figure       a figure row of a met target (the kit's maj3_1 area)
+#       measured ?PAT?   the first figure row's (holding PAT) measured: "0.999 = 1.0 / 1.0 ps"
+#       add_figure ?ROW? a figure row of a met target (the kit's maj3_1 area, or ROW)
 #       add_brief ITEM   a brief row for ITEM (a built cell)
 #   tclsh tcl/report/damage.tcl IN OUT TABLE MATCH limit GATE SIDE COLUMN ?XCLOG LABEL?
 #       moves one figure just past (SIDE up|down) or just inside (inup|indown) the
@@ -30,7 +32,7 @@
 #       against the gate's own test, allowing for the %.4g of XCLOG's check value.
 # TABLE is a "### TABLE" of the report, MATCH "col=value,col=value" picks the rows:
 # scale, target and limit act on the first, swap on the one whose two values differ most.
-# unmet drop removes the first row of UNMET.md; add appends a row of a met target.
+# unmet drop removes a row of UNMET.md; add appends a row of a met target.
 # Exit 0 written (the copy differs), 2 nothing to damage.
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -124,6 +126,13 @@ proc move_to_limit {gate side col v log label} {
 }
 set f [open $in]; set lines [split [read $f] \n]; close $f
 
+# Line index of the first of ROWS (line indexes) that holds PATTERN (a literal; "":
+# the first row).
+proc unmet_row {lines rows pattern} {
+    if {$pattern eq ""} { return [lindex $rows 0] }
+    foreach i $rows { if {[string first $pattern [lindex $lines $i]] >= 0} { return $i } }
+    zr::die 2 "no row holds '$pattern'"
+}
 if {$table eq "unmet"} {
     # line ranges of each table: heading line, rows
     set name ""; set heads {}; set rowsof {}
@@ -137,7 +146,7 @@ if {$table eq "unmet"} {
     switch -- $match {
         drop {
             if {![dict exists $rowsof $op] || ![llength [dict get $rowsof $op]]} { zr::die 2 "$in has no row in table $op to drop" }
-            set i [lindex [dict get $rowsof $op] 0]
+            set i [unmet_row $lines [dict get $rowsof $op] $x]
             puts "dropped from $op: [lindex $lines $i]"
             set lines [lreplace $lines $i $i]
         }
@@ -150,7 +159,7 @@ if {$table eq "unmet"} {
         }
         measured {
             if {![llength [dict get $rowsof figures]]} { zr::die 2 "$in has no figure row" }
-            set i [lindex [dict get $rowsof figures] 0]
+            set i [unmet_row $lines [dict get $rowsof figures] $op]
             set cells [lrange [split [lindex $lines $i] |] 1 end-1]
             lset cells end " 0.999 = 1.0 / 1.0 ps "
             lset lines $i "|[join $cells |]|"
@@ -160,7 +169,7 @@ if {$table eq "unmet"} {
             set t [expr {$match eq "add_figure" ? "figures" : "brief"}]
             set at [expr {[llength [dict get $rowsof $t]] ? [lindex [dict get $rowsof $t] end] + 1 : [dict get $heads $t] + 3}]
             set row [expr {$match eq "add_figure"
-                ? "| cell area | sky130_fd_sc_hd__maj3_1 | all | - | <= 1.25 x fa_1 20.0192 um2 = 25.0240 um2 | 10.0096 um2 |"
+                ? ($op ne "" ? $op : "| cell area | sky130_fd_sc_hd__maj3_1 | all | - | <= 1.25 x fa_1 20.0192 um2 = 25.0240 um2 | 10.0096 um2 |")
                 : "| cell | $op | a built cell listed as unbuilt | lvs.$op |"}]
             set lines [linsert $lines $at $row]
             puts "added to $t: $row"
@@ -220,8 +229,8 @@ if {$table eq "unmet"} {
             set kind $x; set side $y
             set t [zr::read_tables $in]
             switch -- $kind {
-                pair_ratio - cell_ratio {
-                    lassign [expr {$table eq "carry_delay" ? {rise_ps fall_ps} : {out_rise_ps out_fall_ps}}] rc fc
+                pair_ratio - cell_ratio - section_ratio {
+                    lassign [expr {$table in {carry_delay section_carry} ? {rise_ps fall_ps} : {out_rise_ps out_fall_ps}}] rc fc
                     set ir [lsearch -exact $head $rc]; set ifc [lsearch -exact $head $fc]; set iq [lsearch -exact $head ratio]
                     set bound [dict get $tg [expr {[string match hi* $side] ? "${kind}_max" : "${kind}_min"}]]
                     set want [switch -- $side { hi_in - lo_in {set bound} hi_past {expr {$bound + 0.001}} lo_past {expr {$bound - 0.001}} default {zr::die 2 "side $side"} }]
@@ -237,11 +246,13 @@ if {$table eq "unmet"} {
                     puts "damaged $table ([lrange $cells 0 3]): $rc [lindex $cells $ir] -> $rise, ratio [lindex $cells $iq] -> $want ($side of $kind)"
                     lset cells $ir $rise; lset cells $iq $want
                 }
-                delay_vs_fa1 - delay_vs_fahc_pair {
-                    set ref [expr {$kind eq "delay_vs_fa1" ? "fa_1" : "fahcon_fahcin"}]
+                delay_vs_fa1 - delay_vs_fahc_pair - section_vs_fa1 - section_vs_fahc_pair {
+                    set ref [expr {$kind in {delay_vs_fa1 section_vs_fa1} ? "fa_1" : "fahcon_fahcin"}]
                     set co [lindex $cells [lsearch -exact $head corner]]
                     set refv ""
-                    foreach r [dict get $t carry_delay] { if {[dict get $r chain] eq $ref && [dict get $r corner] eq $co} { set refv [dict get $r mean_ps] } }
+                    # the section's targets are against four bits of the kit chain
+                    set reftable [expr {[string match section_* $kind] ? "four_bit" : "carry_delay"}]
+                    foreach r [dict get $t $reftable] { if {[dict get $r chain] eq $ref && [dict get $r corner] eq $co} { set refv [dict get $r mean_ps] } }
                     if {$refv eq ""} { zr::die 2 "no $ref chain at $co" }
                     set lim [expr {[dict get $tg $kind] * $refv}]
                     set v [expr {floor($lim * 10 + 1e-9) / 10.0 + ($side eq "past" ? 0.1 : 0)}]

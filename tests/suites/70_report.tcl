@@ -45,6 +45,45 @@ zr_damaged ratio_inverted {{cell_ratio cell=zocarry__mfa_odd_1 swap out_rise_ps 
 zr_damaged pair_ratio_inverted {{carry_delay chain=zocarry,corner=ss_100C_1v60 scale 0.9 ratio}
     {{zocarry ss_100C_1v60 rise/fall ratio}}}
 
+# The Manchester section's figures (issue 7): each damaged copy must fail on the damaged
+# figure and on nothing else (every FAIL line is one of the expected ones, and each of
+# those is there).
+proc zr_damaged_only {name dmg expect} {
+    set greps [join [lmap e $expect {format {grep -q '^FAIL %s' $ZC_RUN/out.log || { echo "not caught: %s"; exit 2; }} $e $e}] "\n    "]
+    set others [join [lmap e $expect {format {-e '^FAIL %s'} $e}] " "]
+    zt::check report.damaged_$name fault [format {
+    tclsh tcl/report/damage.tcl reports/carry.md $ZC_RUN/carry.md %s || exit 2
+    %s $ZC_RUN/carry.md > $ZC_RUN/out.log; rc=$?
+    grep -v '^ok' $ZC_RUN/out.log
+    [ $rc = 1 ] || exit $rc
+    %s
+    if grep '^FAIL' $ZC_RUN/out.log | grep -v %s; then echo "more than the damaged figure fails"; exit 2; fi
+    exit 1
+    } $dmg $::zr_xc $greps $others]
+}
+zr_damaged_only section_delay_halved {section_carry corner=tt_025C_1v80 scale 0.5 rise_ps} \
+    {{section tt_025C_1v80 CI_N->CO rise: }}
+zr_damaged_only section_rise_fall_swapped {section_carry corner=tt_025C_1v80 swap rise_ps fall_ps} \
+    {{section tt_025C_1v80 CI_N->CO rise: } {section tt_025C_1v80 CI_N->CO fall: }}
+zr_damaged_only section_ss_rise_fall_swapped {section_carry corner=ss_100C_1v60 swap rise_ps fall_ps} \
+    {{section ss_100C_1v60 CI_N->CO rise: } {section ss_100C_1v60 CI_N->CO fall: }}
+zr_damaged_only section_energy_halved {section_carry corner=tt_025C_1v80 scale 0.5 energy_mean_fJ} \
+    {{section tt_025C_1v80 CI_N->CO energy per carry edge: }}
+zr_damaged_only section_g0_rise_fall_swapped {section_g0 corner=tt_025C_1v80 swap rise_ps fall_ps} \
+    {{section tt_025C_1v80 G0->CO rise: } {section tt_025C_1v80 G0->CO fall: }}
+zr_damaged_only section_g0_halved {section_g0 corner=ss_100C_1v60 scale 0.5 fall_ps} \
+    {{section ss_100C_1v60 G0->CO fall: }}
+zr_damaged_only section_stage_halved {section_stages corner=ss_100C_1v60,stage=4,co=rise scale 0.5 delay_ps} \
+    {{section ss_100C_1v60 stage 4 CO rise delay: }}
+zr_damaged_only section_stage_energy_halved {section_stages corner=tt_025C_1v80,stage=5,co=fall scale 0.5 energy_fJ} \
+    {{section tt_025C_1v80 stage 5 CO fall energy: }}
+zr_damaged_only four_bit_kit_halved {four_bit chain=fa_1,corner=tt_025C_1v80 scale 0.5 mean_ps} \
+    {{four_bit fa_1 tt_025C_1v80 mean: }}
+zr_damaged_only four_bit_section_swapped {four_bit chain=section,corner=tt_025C_1v80 swap rise_ps fall_ps} \
+    {{four_bit section tt_025C_1v80 rise: } {four_bit section tt_025C_1v80 fall: }}
+zr_damaged_only section_area_doubled {cells cell=zocarry__mcc4_1 scale 2 area_um2} \
+    {{area zocarry__mcc4_1 }}
+
 # ---- UNMET.md, row by row (check.tcl unmet) -------------------------------------
 # UNMET.md holds exactly the targets the committed report misses and the brief items
 # not built, every cell as the figures and the brief give it; the figures of this
@@ -77,6 +116,15 @@ zr_unmet_damaged figure_row_missing {drop figures} { figures: missing row: }
 zr_unmet_damaged brief_row_missing {drop brief} { brief: missing row: }
 zr_unmet_damaged figure_row_extra add_figure { figures: extra row .*sky130_fd_sc_hd__maj3_1}
 zr_unmet_damaged built_cell_listed {add_brief zocarry__mfa_even_1} { brief: extra row .*zocarry__mfa_even_1}
+# the Manchester section's rows (issue 7): one dropped, one's measured changed, a met
+# one (its rise/fall at ss) listed
+zr_unmet_damaged section_row_missing {drop figures 'section carry-in to carry-out mean vs 4 fa_1'} \
+    { figures: missing row: section carry-in to carry-out mean vs 4 fa_1 stages \| zocarry__mcc4_1 \| tt_025C_1v80 \| P1111}
+zr_unmet_damaged section_measured_changed {measured 'section carry-in to carry-out rise/fall'} \
+    { figures \(section carry-in to carry-out rise/fall \| zocarry__mcc4_1 \| tt_025C_1v80 \| P1111\) measured: }
+zr_unmet_damaged section_met_row_listed \
+    {add_figure '| section carry-in to carry-out rise/fall | zocarry__mcc4_1 | ss_100C_1v60 | P1111 | 0.90 .. 1.10 | 1.000 = 1.0 / 1.0 ps |'} \
+    { figures: extra row .*zocarry__mcc4_1 \| ss_100C_1v60}
 # a built cell whose gate failed in the run must be listed: a copy of a run's results
 # with one LVS failed
 zt::check report.unmet_gate_failed fault {
@@ -130,6 +178,14 @@ foreach {kind table match sides grep} {
         {settled mean per-bit carry delay vs fahcon_1/fahcin_1 \| zocarry pair \| tt_025C_1v80 \| worst}
     area_vs_fa1 cells cell=zocarry__mfa_odd_1 {""}
         {cell area \| zocarry__mfa_odd_1 \| all \| -}
+    section_ratio section_carry corner=tt_025C_1v80 {hi lo}
+        {section carry-in to carry-out rise/fall \| zocarry__mcc4_1 \| tt_025C_1v80 \| P1111}
+    section_ratio section_carry corner=ss_100C_1v60 {hi lo}
+        {section carry-in to carry-out rise/fall \| zocarry__mcc4_1 \| ss_100C_1v60 \| P1111}
+    section_vs_fa1 section_carry corner=tt_025C_1v80 {""}
+        {section carry-in to carry-out mean vs 4 fa_1 stages \| zocarry__mcc4_1 \| tt_025C_1v80 \| P1111}
+    section_vs_fahc_pair section_carry corner=tt_025C_1v80 {""}
+        {section carry-in to carry-out mean vs 4 fahcon_1/fahcin_1 stages \| zocarry__mcc4_1 \| tt_025C_1v80 \| P1111}
 } {
     foreach side $sides {
         foreach {at verdict} {in {met    } past {NOT MET}} {
@@ -189,17 +245,27 @@ set ::zr_xc_bounds {
     area abs cells cell=zocarry__mfa_even_1 area_um2
         {}
 }
+# the Manchester section's (issue 7; tests named xc_past_section_*): no tolerance kind of
+# its own, but a negative figure (the energy of a falling CO, relative to its magnitude)
+# and an area whose reference is the GDS prBoundary (no LEF view yet)
+set ::zr_xc_bounds_section {
+    energy rel section_carry corner=tt_025C_1v80 energy_fall_fJ
+        {section tt_025C_1v80 CI_N->CO energy per falling carry}
+    area abs cells cell=zocarry__mcc4_1 area_um2
+        {}
+}
 # the damage.tcl command moving one figure of IN to OUT
 proc zr_xc_move {in out side key kind table match col label} {
     set ref [expr {$label eq "" ? "" : [format {$ZC_RUN/ref.log '%s'} $label]}]
     format {tclsh tcl/report/damage.tcl %s %s %s %s limit xc:%s:%s %s %s %s || exit 2} $in $out $table $match $key $kind $side $col $ref
 }
 set ::zr_xc_refrun [format {%s reports/carry.md > $ZC_RUN/ref.log || { echo "the committed report fails the cross-check"; exit 2; }} $::zr_xc_ref]
-foreach {key kind table match col label} $::zr_xc_bounds {
+foreach {prefix bounds} [list "" $::zr_xc_bounds section_ $::zr_xc_bounds_section] {
+  foreach {key kind table match col label} $bounds {
     # area has no label of its own to grep without parentheses: its FAIL line starts so
     set grep [expr {$label eq "" ? "area [lindex [split $match =] 1] " : "$label: "}]
     foreach side {up down} {
-        zt::check report.xc_past_${key}_${kind}_$side fault [format {
+        zt::check report.xc_past_${prefix}${key}_${kind}_$side fault [format {
             %s
             %s
             %s $ZC_RUN/carry.md > $ZC_RUN/out.log; rc=$?
@@ -210,11 +276,12 @@ foreach {key kind table match col label} $::zr_xc_bounds {
         } $::zr_xc_refrun [zr_xc_move reports/carry.md {$ZC_RUN/carry.md} $side $key $kind $table $match $col $label] \
             $::zr_xc $grep $grep]
     }
+  }
 }
 foreach side {up down} {
     set moves {}
     set n 0
-    foreach {key kind table match col label} $::zr_xc_bounds {
+    foreach {key kind table match col label} [concat $::zr_xc_bounds $::zr_xc_bounds_section] {
         if {[string match liberty* $key]} continue
         lappend moves [zr_xc_move "\$ZC_RUN/c$n.md" "\$ZC_RUN/c[incr n].md" in$side $key $kind $table $match $col $label]
     }
