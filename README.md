@@ -33,7 +33,10 @@ make test     # rebuild everything in build/ and run every sign-off gate; ends "
 On two cores CI (`.ci/run`, which is `make test` stage by stage) takes about 35 minutes:
 characterization 10-11, the independent bench 4, the carry report's bench 4-5 and its
 cross-check 6-7, the routed block 1, the checks 7-9; `make` takes about 10 minutes on six
-cores. `make help` lists every target. `PDK=... PDK_ROOT=...` choose the kit; a kit that
+cores. The Manchester section's figures (issue 7) add about 2.5 minutes of it, measured
+with `taskset` on two cores against the same stages without them: the bench 2.0 -> 2.4-2.9
+minutes (its section runs alone 27 s), the cross-check 4.2 -> 5.6 (its section benches
+alone 48 s), the report and spec checks 0.8 -> 1.3. `make help` lists every target. `PDK=... PDK_ROOT=...` choose the kit; a kit that
 is not known or not installed stops every target with a line `nokit: ...` (exit 3 from
 the Tcl drivers). CI runs `bash .ci/run`, which installs the system packages it uses, prints
 `UNMET.md`, builds stage by stage (cells, extract, views, arcsim, report-figures,
@@ -49,7 +52,7 @@ and ends with `N passed, N failed`.
 | `tcl/signoff/` | extraction (lvs, c, rc), Magic and KLayout DRC on tap and abutment rows, netgen LVS, XOR against every kit cell |
 | `tcl/char/`, `tcl/liberty/` | characterization, Liberty/LEF/Verilog writers; a Liberty reader used by the checks |
 | `tcl/check/`, `bench/check/` | gate 3 (extracted simulation vs the Verilog model) and gate 4 (views vs regenerated views and an independent bench) |
-| `tcl/report/` | the ripple-chain bench, the carry report, `UNMET.md` (`brief.tcl` evaluates the brief), the report's cross-check and the row-by-row check of `UNMET.md` |
+| `tcl/report/` | the ripple-chain bench (and the Manchester section's chain of sections), the carry report, `UNMET.md` (`brief.tcl` evaluates the brief), the report's cross-check and the row-by-row check of `UNMET.md` |
 | `blocks/rca4/`, `tcl/block/` | the routed 4-bit block: Verilog, OpenROAD-flow-scripts config, SDC; timing at both corners, merged-GDS DRC and LVS |
 | `spec/` | the brief as data (`brief.tcl`: cells, blocks, proofs, damage kinds and the checks that prove each), corners and RC pairs, Liberty units and axes, report targets (`targets.tcl`) |
 | `lib/` | committed generated views: `zocarry.lef`, `zocarry__tt_025C_1v80.lib`, `zocarry__ss_100C_1v60.lib`, `zocarry.v`, `zocarry__timing.v` |
@@ -131,8 +134,10 @@ the brief not built yet. In short (settled stages, tt): 280.8 ps per bit against
 *drawn* cell (`zc::drawn` in `tcl/env.tcl`): every sign-off gate of a cell's layout runs on
 it (DRC in both engines between taps and in the abutment array, extraction, LVS, the
 exhaustive extracted simulation at tt and ss, the kit XOR, and damaged copies for each),
-but it has no characterization, LEF, Liberty or report figures yet, so it is not in the
-library's cell list and `UNMET.md` still lists it with the view gates it lacks.
+but it has no characterization, LEF or Liberty yet, so it is not in the library's cell
+list and `UNMET.md` still lists it with the view gates it lacks. Its figures (a chain of
+sections, next to the kit's and the mirror pair's four bits, issue 7) are in the carry
+report.
 
 | | |
 |---|---|
@@ -186,9 +191,18 @@ library's cell list and `UNMET.md` still lists it with the view gates it lacks.
   it; the abutment array (`so::array_row`) therefore splits a pair that cannot share the
   space between two taps (a section beside a full adder) with a tap, as the flow would,
   and checks the section beside taps, `inv_1`, `nand2_1` and flipped rows of every cell.
+- **Figures (issue 7; reports/carry.md).** Carry-in to carry-out of a settled section in
+  a chain of sections, every P = 1: 780.9 / 704.7 ps (CO rise / fall, ratio 1.108, over
+  the 1.10 bound) at tt, 1277.8 / 1171.1 ps (1.091, met) at ss; mean 742.8 ps at tt, not
+  meeting 0.40 x four fa_1 stages (524.2 ps) nor 0.80 x four fahcon_1/fahcin_1 stages
+  (511.0 ps).
+  CO drives the next section's whole propagating chain through its open transmission
+  gates (61.3 fF at tt, taps included). G0 to CO 590.5 / 722.4 ps at tt; 108.5 fJ per
+  carry transition at tt (four mirror bits 109.2, four fa_1 bits 139.5); 68.8 um2, 66
+  transistors.
 - **Next (issue 7).** Characterization (9 inputs, 24 unate arcs, up to 54 side states per
-  arc), the views and the independent bench, the section chain in the carry report, and
-  the view damage kinds; then it moves from `zc::drawn` to `zc::cells`.
+  arc), the views and the independent bench, and the view damage kinds; then it moves
+  from `zc::drawn` to `zc::cells`.
 
 ### How the figures are defined (issue 5)
 
@@ -206,6 +220,21 @@ library's cell list and `UNMET.md` still lists it with the view gates it lacks.
   per-bit carry delay at tt at most 0.40 x fa_1's and 0.85 x the fahcon_1/fahcin_1 pair's;
   each mirror cell's area at most 1.25 x fa_1's. Every target is judged on the figures as
   the report prints them, and a ratio is the printed rise over the printed fall.
+- **The Manchester section (issue 7).** The same rules in the same run: a chain of 6
+  measured sections and a load section, figures over sections 3-6, the same ramp. A
+  section's CO drives the next one's CI_N (CO is the true carry, CI_N takes the inverted
+  one), so the carry's polarity alternates from section to section; for timing that is a
+  ripple of sections as the 16-bit adder builds it, every section driven by a section and
+  loaded by one. Every P = 1, every G = 0; each sum tap (C1_N..C3_N) carries 3.4 fF, the
+  project's side load (a kit xnor2_1 input is 4.5 fF). Rise and fall are CO's edges;
+  energy is each settled section's own supply, by the edge of its CO (negative for a
+  falling CO: its chain nodes, driven by the section before it, give back their n-well
+  junction charge); G0 -> CO with P0 = 0, P1..P3 = 1 and CI_N held at 1 by a section.
+  Beside it, four bits of every chain (`four_bit`: 4 x its printed settled per-bit figures).
+  Targets: carry-in to carry-out mean at tt at most 0.40 x four fa_1 stages and 0.80 x four
+  fahcon_1/fahcin_1 stages; its rise/fall 0.90-1.10 at tt and ss
+  (`tests/cases/issue7_targets.tcl`, typed from the issue). The section's runs ground
+  couplings under 0.001 fF as the extracted simulation does and take 20 ps steps.
 
 ## Notes for users
 
