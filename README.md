@@ -194,14 +194,15 @@ report.
   space between two taps (a section beside a full adder) with a tap, as the flow would,
   and checks the section beside taps, `inv_1`, `nand2_1` and flipped rows of every cell.
 - **Figures (issue 7; reports/carry.md).** Carry-in to carry-out of a settled section in
-  a chain of sections, every P = 1: 780.9 / 704.7 ps (CO rise / fall, ratio 1.108, over
-  the 1.10 bound) at tt, 1277.8 / 1171.1 ps (1.091, met) at ss; mean 742.8 ps at tt, not
+  a chain of sections, every P = 1: 782.3 / 705.2 ps (CO rise / fall, ratio 1.109, over
+  the 1.10 bound) at tt, 1283.3 / 1173.1 ps (1.094, met) at ss; mean 743.8 ps at tt, not
   meeting 0.40 x four fa_1 stages (524.2 ps) nor 0.80 x four fahcon_1/fahcin_1 stages
-  (511.0 ps).
+  (511.0 ps), though ahead of four bits of the mirror pair (1123.2 ps), of fa_1 (1310.4 ps)
+  and of maj3_1 (1156.0 ps) in the same run.
   CO drives the next section's whole propagating chain through its open transmission
-  gates (61.3 fF at tt, taps included). G0 to CO 590.5 / 722.4 ps at tt; 108.5 fJ per
-  carry transition at tt (four mirror bits 109.2, four fa_1 bits 139.5); 68.8 um2, 66
-  transistors.
+  gates (62 fF at tt, taps included): in the 16-bit adder a bypass mux stands between
+  sections. G0 to CO 589.7 / 719.8 ps at tt; 109.7 fJ per carry transition at tt (four
+  mirror bits 109.2, four fa_1 bits 139.5); 68.8 um2, 66 transistors.
 - **Next (issue 7).** Characterization (9 inputs, 24 unate arcs, up to 54 side states per
   arc), the views and the independent bench, and the view damage kinds; then it moves
   from `zc::drawn` to `zc::cells`.

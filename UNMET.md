@@ -22,9 +22,9 @@ every gate that proves it exists and passes. Checked row by row by
 | carry output rise/fall | zocarry__mfa_odd_1 | ss_100C_1v60 | AB01 | 0.90 .. 1.10 | 1.351 = 494.3 / 365.9 ps |
 | settled mean per-bit carry delay vs fa_1 | zocarry pair | tt_025C_1v80 | worst | <= 0.40 x fa_1 327.6 ps = 131.0 ps | 280.8 ps |
 | settled mean per-bit carry delay vs fahcon_1/fahcin_1 | zocarry pair | tt_025C_1v80 | worst | <= 0.85 x fahcon_1/fahcin_1 159.7 ps = 135.7 ps | 280.8 ps |
-| section carry-in to carry-out mean vs 4 fa_1 stages | zocarry__mcc4_1 | tt_025C_1v80 | P1111 | <= 0.40 x 4 fa_1 stages 1310.4 ps = 524.2 ps | 742.8 ps |
-| section carry-in to carry-out mean vs 4 fahcon_1/fahcin_1 stages | zocarry__mcc4_1 | tt_025C_1v80 | P1111 | <= 0.80 x 4 fahcon_1/fahcin_1 stages 638.8 ps = 511.0 ps | 742.8 ps |
-| section carry-in to carry-out rise/fall | zocarry__mcc4_1 | tt_025C_1v80 | P1111 | 0.90 .. 1.10 | 1.108 = 780.9 / 704.7 ps |
+| section carry-in to carry-out mean vs 4 fa_1 stages | zocarry__mcc4_1 | tt_025C_1v80 | P1111 | <= 0.40 x 4 fa_1 stages 1310.4 ps = 524.2 ps | 743.8 ps |
+| section carry-in to carry-out mean vs 4 fahcon_1/fahcin_1 stages | zocarry__mcc4_1 | tt_025C_1v80 | P1111 | <= 0.80 x 4 fahcon_1/fahcin_1 stages 638.8 ps = 511.0 ps | 743.8 ps |
+| section carry-in to carry-out rise/fall | zocarry__mcc4_1 | tt_025C_1v80 | P1111 | 0.90 .. 1.10 | 1.109 = 782.3 / 705.2 ps |
 
 ### brief
 | kind | item | what | missing |
