@@ -8,7 +8,8 @@ export PDK      ?= sky130A
 export ZC_BUILD ?= $(CURDIR)/build
 # one thread per ngspice / OpenMP run: results do not depend on the machine
 export OMP_NUM_THREADS := 1
-JOBS  ?= $(shell nproc)
+# (nproc answers OMP_NUM_THREADS, exported as 1 above: ask it without)
+JOBS  ?= $(shell env -u OMP_NUM_THREADS nproc)
 B     := $(ZC_BUILD)
 # the one cell list (tcl/env.tcl); LAYOUTS adds the cells drawn and signed off whose
 # views are not built yet (zc::drawn)

@@ -78,6 +78,8 @@ brief (`spec/brief.tcl`) says which damage kinds each cell must be shown to catc
    on each cell between `sky130_fd_sc_hd__tapvpwrvgnd_1` cells and on an abutment array
    (every pair of cells that fits between two of the flow's taps, both orientations,
    flipped rows, kit cells beside them, a tap at most 27.14 um after the last): zero errors.
+   Pins (`pins.*`, the Manchester section so far): every signal pin's li1 holds a site
+   for an mcon whose met1 keeps 0.14 um from the cell's met1 (`tcl/check/li1access.py`).
 2. LVS: netgen (`sky130A_setup.tcl`) of the Magic extraction against the hand schematic:
    unique match, no property errors.
 3. Simulation: ngspice on the R+C extraction at tt and ss, every input vector and every
@@ -183,9 +185,10 @@ report.
   track U from the inverter to its pads, G on the pad-row track between its pads, and the
   chain node on a jumper over the next inverter (track U3, 1.9 um).
 - **Pins.** Every signal pin has li1 on which a router can land an mcon whose met1 stays
-  0.14 um clear of all the cell's met1 (checked on the GDS: CI_N, C1_N, C2_N, C3_N on their
-  verticals above track U, CO on its vertical, P_i on the stub above its last pad, G_i on
-  its first pad). P_i and G_i also carry the cell's met1 inside, so Magic's abstract would
+  0.14 um clear of all the cell's met1 (`pins.zocarry__mcc4_1.li1_access`,
+  `tcl/check/li1access.py` on the GDS: CI_N, C1_N, C2_N, C3_N on their verticals above
+  track U, CO on its vertical, P_i on the stub above its last pad, G_i on its first pad;
+  a copy with met1 over CO's li1 fails on CO alone). P_i and G_i also carry the cell's met1 inside, so Magic's abstract would
   give them met1 ports: they become li1-only ports with the li1-port LEF work (the
   `li1_pins` row of UNMET.md, with the mirror pair's A, B and CI).
 - **Placement.** The flow taps a row every 27.6 um (tapcell `-distance 14`, rows offset by
