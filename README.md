@@ -30,13 +30,14 @@ make          # draw the cells, extract, characterize, write lib/ and reports/ (
 make test     # rebuild everything in build/ and run every sign-off gate; ends "N passed, N failed"
 ```
 
-On two cores CI (`.ci/run`, which is `make test` stage by stage) takes about 35 minutes:
-characterization 10-11, the independent bench 4, the carry report's bench 4-5 and its
-cross-check 6-7, the routed block 1, the checks 7-9; `make` takes about 10 minutes on six
-cores. The Manchester section's figures (issue 7) add about 2.5 minutes of it, measured
-with `taskset` on two cores against the same stages without them: the bench 2.0 -> 2.4-2.9
-minutes (its section runs alone 27 s), the cross-check 4.2 -> 5.6 (its section benches
-alone 48 s), the report and spec checks 0.8 -> 1.3. `make help` lists every target. `PDK=... PDK_ROOT=...` choose the kit; a kit that
+On two cores CI (`.ci/run`, which is `make test` stage by stage) took 31.5 minutes
+(`taskset -c 0,1`, a fresh clone, before the section's figures and the pin check):
+characterization 11, the independent bench 2.5, the carry report's bench 2 and its
+cross-check 4.5, the routed block 0.6, the checks 10. The section's figures add about
+2.5 minutes; the checks, which `make test` had run one at a time, now run on every core.
+The host's load moves these times by up to 1.6x (one characterization run took 5.5 to 8.7
+minutes on different runs). `make` takes about 10 minutes on six cores.
+`make help` lists every target. `PDK=... PDK_ROOT=...` choose the kit; a kit that
 is not known or not installed stops every target with a line `nokit: ...` (exit 3 from
 the Tcl drivers). CI runs `bash .ci/run`, which installs the system packages it uses, prints
 `UNMET.md`, builds stage by stage (cells, extract, views, arcsim, report-figures,
@@ -206,9 +207,19 @@ report.
   gates (62 fF at tt, taps included): in the 16-bit adder a bypass mux stands between
   sections. G0 to CO 589.7 / 719.8 ps at tt; 109.7 fJ per carry transition at tt (four
   mirror bits 109.2, four fa_1 bits 139.5); 68.8 um2, 66 transistors.
-- **Next (issue 7).** Characterization (9 inputs, 24 unate arcs, up to 54 side states per
-  arc), the views and the independent bench, and the view damage kinds; then it moves
-  from `zc::drawn` to `zc::cells`.
+- **Next (issue 7).** Characterization, the views and the independent bench for every arc,
+  the view damage kinds; then the section moves from `zc::drawn` to `zc::cells`. What a
+  first attempt measured (on a branch, not merged): 9 inputs, 24 unate arcs, 464
+  sensitising cases; even with a pre-selection of the worst states at the tables' two
+  corner points (81-117 cases kept) one corner costs about 4 hours of one core on the
+  extracted netlist (1.1-1.4 s per transient, 3.5x the schematic's), against minutes for
+  the mirror cells, so it needs results reused by content hash or a cheaper method, not
+  a bigger CI. The cell also has to change: CI_N drives the propagating chain itself (41 fF
+  of input capacitance) and passes its input ramp to the taps, so at ss a 1.5 ns input
+  slew gives C1_N..C3_N transitions over the 1.5 ns limit at any load; an input buffer
+  on CI_N (or a max_transition on the pin) decides whether the cell has an ss Liberty.
+  The independent bench's capacitance deck must be split for a 9-input cell (its one deck
+  of 1026 copies of the cell grew to 23 GB).
 
 ### How the figures are defined (issue 5)
 
