@@ -72,6 +72,30 @@ proc zr::stage_line {chain k netlists state} {
     return $l
 }
 
+# Measurements of one edge E (r, f) of a chain deck whose carry nodes are NODE0 ..
+# NODE<nstages+1> (NODE "c": c0, c1 ...), appended to the deck lines and the result names
+# in the caller's DVAR and NVAR: each node's 50/20/80 % crossings in the direction DIRCMD
+# gives ({*}DIRCMD j E -> rise|fall) after W0, its level just before the window W1 closes
+# (settled to the far rail), and the charge each measured stage's output source Vs<k>
+# carries over the window.
+proc zr::edge_meas {dvar nvar node dircmd e w0 w1 vdd} {
+    upvar 1 $dvar d $nvar names
+    variable nstages
+    for {set j 0} {$j <= $nstages + 1} {incr j} {
+        set dir [{*}$dircmd $j $e]
+        foreach {nm lvl} [list t50 0.5 t20 0.2 t80 0.8] {
+            lappend d [format "meas tran %s_%d_%s when v(%s%d)=%g %s=1 td=%gn" $nm $j $e $node $j [expr {$lvl * $vdd}] $dir $w0]
+            lappend names ${nm}_${j}_$e
+        }
+        lappend d [format "meas tran vend_%d_%s find v(%s%d) at=%gn" $j $e $node $j [expr {$w1 - 0.05}]]
+        lappend names vend_${j}_$e
+    }
+    for {set k 1} {$k <= $nstages} {incr k} {
+        lappend d [format "meas tran q_%d_%s integ i(vs%d) from=%gn to=%gn" $k $e $k $w0 $w1]
+        lappend names q_${k}_$e
+    }
+}
+
 proc zr::chain_deck {chain corner netlists state} {
     variable t_edge; variable half; variable nstages; variable ramp_slew
     set c [zr::corner $corner]
@@ -98,20 +122,7 @@ proc zr::chain_deck {chain corner netlists state} {
     foreach e {r f} {
         set w0 [expr {($e eq "r" ? $t1 : $t2) - 0.2}]
         set w1 [expr {$w0 + $half}]
-        for {set j 0} {$j <= $nstages + 1} {incr j} {
-            set dir [zr::node_dir $chain $j $e]
-            foreach {nm lvl} [list t50 0.5 t20 0.2 t80 0.8] {
-                lappend d [format "meas tran %s_%d_%s when v(c%d)=%g %s=1 td=%gn" $nm $j $e $j [expr {$lvl * $vdd}] $dir $w0]
-                lappend names ${nm}_${j}_$e
-            }
-            # settled to the far rail before the window closes
-            lappend d [format "meas tran vend_%d_%s find v(c%d) at=%gn" $j $e $j [expr {$w1 - 0.05}]]
-            lappend names vend_${j}_$e
-        }
-        for {set k 1} {$k <= $nstages} {incr k} {
-            lappend d [format "meas tran q_%d_%s integ i(vs%d) from=%gn to=%gn" $k $e $k $w0 $w1]
-            lappend names q_${k}_$e
-        }
+        zr::edge_meas d names c [list zr::node_dir $chain] $e $w0 $w1 $vdd
         lappend d [format "meas tran qdd_%s integ i(vdd) from=%gn to=%gn" $e $w0 $w1]
         lappend d [format "meas tran idd_%s avg i(vdd) from=%gn to=%gn" $e [expr {$w1 - 1.0}] $w1]
         lappend names qdd_$e idd_$e
@@ -268,19 +279,7 @@ proc zr::section_chain_deck {corner netlist} {
     foreach e {r f} {
         set w0 [expr {($e eq "r" ? $t1 : $t2) - 0.2}]
         set w1 [expr {$w0 + $half}]
-        for {set j 0} {$j <= $nstages + 1} {incr j} {
-            set dir [zr::sec_dir $j $e]
-            foreach {nm lvl} [list t50 0.5 t20 0.2 t80 0.8] {
-                lappend d [format "meas tran %s_%d_%s when v(s%d)=%g %s=1 td=%gn" $nm $j $e $j [expr {$lvl * $vdd}] $dir $w0]
-                lappend names ${nm}_${j}_$e
-            }
-            lappend d [format "meas tran vend_%d_%s find v(s%d) at=%gn" $j $e $j [expr {$w1 - 0.05}]]
-            lappend names vend_${j}_$e
-        }
-        for {set k 1} {$k <= $nstages} {incr k} {
-            lappend d [format "meas tran q_%d_%s integ i(vs%d) from=%gn to=%gn" $k $e $k $w0 $w1]
-            lappend names q_${k}_$e
-        }
+        zr::edge_meas d names s zr::sec_dir $e $w0 $w1 $vdd
         foreach k $settled {
             lappend d [format "meas tran qdd_%d_%s integ i(vdd%d) from=%gn to=%gn" $k $e $k $w0 $w1]
             lappend names qdd_${k}_$e
