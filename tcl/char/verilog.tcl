@@ -51,7 +51,11 @@ proc zc::vlog::specify {lib cell} {
         set pnode [liberty::pin $cnode $out]
         foreach in [zc::char::inputs $cell] {
             set ts [liberty::timings $pnode $in]
-            if {![llength $ts]} { error "$cell: no timing group for $in -> $out in the Liberty file" }
+            # (an output that does not depend on the input has no arc: the taps of a
+            # carry chain on the bits after them)
+            set needed [llength [zc::char::sensitising $cell $in $out]]
+            if {$needed && ![llength $ts]} { error "$cell: no timing group for $in -> $out in the Liberty file" }
+            if {!$needed && [llength $ts]} { error "$cell: a timing group for $in -> $out, which the function does not depend on" }
             # one path per timing group; a conditional group's path under its sdf_cond
             foreach t $ts {
                 set d {}

@@ -30,19 +30,21 @@ namespace eval zt::v {
 # ---- 4.1 LEF: same text as regenerated; pins on the labelled GDS pin shapes
 zt::check views.lef.same pass {tclsh tcl/check/lefcompare.tcl build/views/zocarry.lef lib/zocarry.lef}
 zt::check views.lef.pins_on_shapes pass "\$PYTHON_EXE tcl/check/lefpins.py lib/zocarry.lef $zt::v::gds"
-# pin A of each cell moved one site: the text compare and the shape check must each see it
+# the first input pin of each cell moved one site: the text compare and the shape check
+# must each see it
 foreach c $zc::cells {
-    zt::check views.lef.moved_pin.$c.text fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $c pin A dx 0.46 dy 0]
+    set A [lindex [dict get [zc::cell $c] inputs] 0]
+    zt::check views.lef.moved_pin.$c.text fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $c pin $A dx 0.46 dy 0]
     tclsh tcl/check/lefcompare.tcl build/views/zocarry.lef \$ZC_RUN/moved.lef > \$ZC_RUN/out.log; rc=\$?; cat \$ZC_RUN/out.log
     \[ \$rc = 1 \] || exit \$rc
     # exactly the moved rectangle differs
     grep -q '^lefcompare: 1 differing line' \$ZC_RUN/out.log && grep -q '^FAULT: line .*RECT' \$ZC_RUN/out.log || exit 2
     exit 1"
-    zt::check views.lef.moved_pin.$c.shapes fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $c pin A dx 0.46 dy 0]
+    zt::check views.lef.moved_pin.$c.shapes fault "[zt::v::dmg lef_move_pin lib/zocarry.lef moved.lef macro $c pin $A dx 0.46 dy 0]
     \$PYTHON_EXE tcl/check/lefpins.py \$ZC_RUN/moved.lef $zt::v::gds > \$ZC_RUN/out.log; rc=\$?; cat \$ZC_RUN/out.log
     \[ \$rc = 1 \] || exit \$rc
-    grep -q '^FAULT: $c/A ' \$ZC_RUN/out.log || exit 2
-    ! grep '^FAULT: ' \$ZC_RUN/out.log | grep -vq '^FAULT: $c/A ' || { echo 'a fault other than the moved pin'; exit 2; }
+    grep -q '^FAULT: $c/$A ' \$ZC_RUN/out.log || exit 2
+    ! grep '^FAULT: ' \$ZC_RUN/out.log | grep -vq '^FAULT: $c/$A ' || { echo 'a fault other than the moved pin'; exit 2; }
     exit 1"
 }
 
@@ -93,6 +95,31 @@ foreach {cell cin cout sumstate quietstate mmcorner} [list \
         set d [zt::v::dmg $recipe $lib damaged.lib {*}$arc {*}$extra]
         zt::check views.lib.$cell.$name fault "$d    tclsh tcl/check/libcompare.tcl build/views/zocarry__$corner.lib \$ZC_RUN/damaged.lib"
         # 4.4: the independent bench catches the same damage without the regenerated file
+        zt::check views.arc.$cell.$name fault "$d    [zt::v::arcfault \$ZC_RUN/damaged.lib $corner $what]"
+    }
+}
+# The Manchester section: every arc is unate in one sense over all its side states (no
+# conditions).  halved and sense_flipped on the block carry arc CI_N -> CO; the swap on
+# G0 -> C1_N, whose fall (G0 rises: the generate nFETs) and rise (G0 falls: the kill
+# stack of two hvt pFETs) differ most (the recipe proves it at every point); min for
+# max on the bench's minmax arc CI_N -> C1_N, whose side states differ by what the
+# bits beyond it hang on C1_N (nothing when P1 = 0, the rest of the chain when all
+# propagate), at tt.
+foreach {cell carry_in carry_out swap_in swap_out mmcorner} [list \
+    zocarry__mcc4_1 CI_N CO G0 C1_N $zt::v::tt] {
+    if {$cell ni $zc::cells} continue
+    set carry_arc "cell $cell pin $carry_out related $carry_in"
+    set swap_arc "cell $cell pin $swap_out related $swap_in"
+    lassign [dict get [dict get [zc::cell $cell] bench] minmax] mm_in mm_out mm_table
+    foreach {name recipe arc extra corner what} [list \
+        halved            lib_halve_delay    $carry_arc ""  $zt::v::tt "cell_rise $carry_in->$carry_out " \
+        rise_fall_swapped lib_swap_rise_fall $swap_arc  "results [zt::v::one $cell $zt::v::tt]" $zt::v::tt "cell_(rise|fall) $swap_in->$swap_out " \
+        sense_flipped     lib_flip_sense     $carry_arc ""  $zt::v::tt "$cell $carry_in->$carry_out: timing_sense" \
+        min_for_max       arc_minmax         ""         "results [zt::v::one $cell $mmcorner]" $mmcorner "$mm_table $mm_in->$mm_out @0.08 " \
+    ] {
+        set lib lib/zocarry__$corner.lib
+        set d [zt::v::dmg $recipe $lib damaged.lib {*}$arc {*}$extra]
+        zt::check views.lib.$cell.$name fault "$d    tclsh tcl/check/libcompare.tcl build/views/zocarry__$corner.lib \$ZC_RUN/damaged.lib"
         zt::check views.arc.$cell.$name fault "$d    [zt::v::arcfault \$ZC_RUN/damaged.lib $corner $what]"
     }
 }
