@@ -6,10 +6,11 @@
 # shape (datatype 16) under it; the pin region is the drawn shape of that layer
 # (datatype 20, merged, flattened) under the pin box.  Every LEF shape, moved by -ORIGIN
 # into GDS coordinates, must lie inside the pin region, and the LEF shapes of the pin
-# together must cover the pin box.  A metal pin shape on a layer without the label must lie
-# on metal of that layer joined by a via to the labelled shape one layer below (lef write
-# -toplayer puts an input pin on the met1 strap over its li1 label).  A pin without label, a LEF shape off the labelled
-# shape, or a pin box the LEF pin misses, is a fault.
+# together must cover the pin box.  Shapes of the pin's net joined to the labelled shape
+# through vias (li1 islands of a signal joined over a met1 jumper, the met1 strap over an
+# li1 label) count as the pin's: every LEF shape must lie on drawn metal of its layer that
+# is joined to a label of the pin.  A pin without label, a LEF shape off that metal, or a
+# pin box the LEF pin misses, is a fault.
 # Exit: 0 all pins on their shapes, 1 a pin off its shape or unlabelled, 2 set-up error.
 import re
 import sys
@@ -118,6 +119,41 @@ def texts_named(layout, cell, layer, name):
     return boxes
 
 
+def pin_net(layout, cell, name):
+    """({layer: drawn region joined to the text NAME}, {layer: label boxes}): from the
+    drawn shapes under the pin boxes of every label (or the label point itself), grown
+    through the vias between adjacent routing layers until nothing more joins"""
+    labelled = {}
+    net = {}
+    for ln in LAYERS.values():
+        labels = texts_named(layout, cell, ln, name)
+        if labels.is_empty():
+            continue
+        labelled[ln] = labels
+        boxes = region_of(layout, cell, ln, PIN_DT).interacting(labels)
+        if boxes.is_empty():
+            boxes = labels
+        net[ln] = region_of(layout, cell, ln, DRAWN_DT).merged().interacting(boxes)
+    if not net:
+        return net, labelled
+    drawn = {ln: region_of(layout, cell, ln, DRAWN_DT).merged() for ln in LAYERS.values()}
+    vias = {ln: region_of(layout, cell, *VIA_BELOW[ln]) for ln in VIA_BELOW}
+    grown = True
+    while grown:
+        grown = False
+        for upper, via in vias.items():
+            lower = upper - 1
+            for a, b in ((lower, upper), (upper, lower)):
+                if a not in net:
+                    continue
+                joined = drawn[b].interacting(via.interacting(net[a]))
+                have = net.get(b, db.Region())
+                if not (joined - have).is_empty():
+                    net[b] = (have + joined).merged()
+                    grown = True
+    return net, labelled
+
+
 def main():
     if len(sys.argv) < 3:
         print("usage: lefpins.py LEF GDS ?GDS ...?", file=sys.stderr)
@@ -163,50 +199,41 @@ def main():
                     continue
                 poly = db.Polygon([db.Point(round((x - ox) / dbu), round((y - oy) / dbu)) for x, y in pts])
                 by_layer.setdefault(lname, []).append((pts, db.Region(poly)))
+            # the pin's conductor: the drawn shapes under its label(s) and every routing
+            # shape joined to them through vias (a signal pin may run on li1 and met1, with
+            # li1 islands joined over a met1 jumper; Magic's lef write puts all of it in the
+            # port)
+            net, labelled = pin_net(layout, cell, pname)
             for lname, lshapes in sorted(by_layer.items()):
                 ln = LAYERS[lname]
-                labels = texts_named(layout, cell, ln, pname)
-                hop = ""
-                if labels.is_empty() and ln in VIA_BELOW:
-                    # no label on this layer: the pin may lie on metal joined by a via to the
-                    # labelled shape one layer below (Magic's lef write -toplayer does that)
-                    below = ln - 1
-                    blabels = texts_named(layout, cell, below, pname)
-                    bboxes = region_of(layout, cell, below, PIN_DT).interacting(blabels)
-                    if bboxes.is_empty():
-                        bboxes = blabels
-                    bshape = region_of(layout, cell, below, DRAWN_DT).merged().interacting(bboxes)
-                    vias = region_of(layout, cell, *VIA_BELOW[ln]).interacting(bshape)
-                    mine = region_of(layout, cell, ln, DRAWN_DT).merged().interacting(vias)
-                    labels = blabels
-                    pin_boxes = db.Region()  # the label box lies on the layer below
-                    hop = " (joined by via to the %s label)" % [k for k, v in LAYERS.items() if v == below][0]
+                labels = labelled.get(ln, db.Region())
+                pin_boxes = region_of(layout, cell, ln, PIN_DT).interacting(labels) if not labels.is_empty() else db.Region()
+                mine = net.get(ln, db.Region())
+                hop = "" if not labels.is_empty() else " (joined by vias to the label)"
+                if not labelled:
+                    labels = db.Region()
                 else:
-                    pin_boxes = region_of(layout, cell, ln, PIN_DT).interacting(labels)
-                    if pin_boxes.is_empty():
-                        pin_boxes = labels
-                    # the drawn shape(s) of this layer under the label: where the pin may lie
-                    mine = region_of(layout, cell, ln, DRAWN_DT).merged().interacting(pin_boxes)
+                    labels = labels if not labels.is_empty() else list(labelled.values())[0]
                 lef_all = db.Region()
                 for pts, shape in lshapes:
                     lef_all += shape
                     checked += 1
                     where = "%s/%s %s %s" % (mname, pname, lname, " ".join("%.3f,%.3f" % p for p in pts[:1] + pts[2:3]))
                     if labels.is_empty():
-                        print("FAULT: %s: no text '%s' on %s (or the layer below) in the GDS" % (where, pname, lname))
+                        print("FAULT: %s: no text '%s' on a routing layer in the GDS" % (where, pname))
                         faults += 1
                         continue
                     if mine.is_empty():
-                        print("FAULT: %s: no drawn %s under the label %s" % (where, lname, pname))
+                        print("FAULT: %s: no drawn %s joined to the label %s" % (where, lname, pname))
                         faults += 1
                         continue
                     outside = shape - mine
                     if not outside.is_empty():
-                        print("FAULT: %s: %.4f um2 of %.4f um2 lies off the labelled %s shape"
+                        print("FAULT: %s: %.4f um2 of %.4f um2 lies off the %s of the labelled net"
                               % (where, outside.area() * dbu * dbu, shape.area() * dbu * dbu, lname))
                         faults += 1
                     else:
-                        print("  ok  %s on the labelled %s shape%s" % (where, lname, hop))
+                        print("  ok  %s on the %s of the labelled net%s" % (where, lname, hop))
                 # the LEF pin must reach the label's pin box too
                 if not labels.is_empty() and not pin_boxes.is_empty():
                     uncovered = pin_boxes - lef_all.merged()

@@ -21,11 +21,17 @@ foreach cell [zc::layouts] {
         grep -q ': %s' $ZC_RUN/out.log || { echo "not every vector and transition: %s"; exit 2; }
     } $cell $cover $cover]
 }
+# an inner series node cut: one device terminal on a new floating node, at tt; the
+# Manchester section's first series node is the inner node of one of bit 0's three kill
+# stacks, whose loss leaves the function to the other two: at tt every 1 still reaches
+# 1.726 V (1.768 V intact), at ss a kill at bit 0 with bits 1-3 propagating leaves C3_N at
+# 1.383 V, under the 1.44 V band (the reason the cell has three stacks), so it runs at ss
+set ::zt_cut_corner {zocarry__mcc4_1 ss_100C_1v60}
 foreach cell $zc::cells {
-    # an inner series node cut: one device terminal on a new floating node
-    zt::check sim.$cell.cut_node fault [string map [list CELL $cell] {
+    set corner [expr {[dict exists $::zt_cut_corner $cell] ? [dict get $::zt_cut_corner $cell] : "tt_025C_1v80"}]
+    zt::check sim.$cell.cut_node fault [string map [list CELL $cell CORNER $corner] {
         tclsh tcl/check/damage.tcl tests/cases/sim/cut_series_node.tcl build/ext/CELL/CELL.rc.spice $ZC_RUN/cut.spice cell CELL || exit 2
-        tclsh tcl/check/simcheck.tcl -corners tt_025C_1v80 -netlist $ZC_RUN/cut.spice CELL
+        tclsh tcl/check/simcheck.tcl -corners CORNER -netlist $ZC_RUN/cut.spice CELL
     }]
 }
 # two pins swapped where that changes the function: A and CIN of the odd cell (CIN is
