@@ -14,6 +14,8 @@ outputs {
 }
 undefined {(P0&G0) | (P1&G1) | (P2&G2) | (P3&G3)}
 footprint zocarry__mcc4
+pins {CI_N {max_transition 0.75}}
+char {preselect 1 batch_points 25 compact_states 1 probe_settle_ns 6.0 reuse 1}
 bench {
     arcs {{CI_N CO} {P0 C3_N}}
     minmax {CI_N C1_N cell_fall}

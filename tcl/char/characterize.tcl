@@ -1,12 +1,21 @@
 # tcl/char/characterize.tcl -- NLDM characterization of one zocarry cell at one corner.
-#   tclsh tcl/char/characterize.tcl -maxcap CELL NETLIST MAXCAP
-#   tclsh tcl/char/characterize.tcl CELL CORNER NETLIST ?RESULTS? ?MAXCAP?
+#   tclsh tcl/char/characterize.tcl ?-workers N? -maxcap CELL NETLIST MAXCAP
+#   tclsh tcl/char/characterize.tcl ?-workers N? CELL CORNER NETLIST ?RESULTS? ?MAXCAP?
 # NETLIST holds .subckt CELL (pins: inputs, VGND VNB VPB VPWR, outputs).  -maxcap
 # searches each output's max_capacitance at the slow corner (a Tcl dict shared by the
 # corners); the second form simulates every arc at every table point, the pin
 # capacitances and the leakage per state (searching max_capacitance itself without
 # MAXCAP).  RESULTS (default build/char/CORNER/CELL.tcl) is a Tcl dict read by liberty.tcl.
 # ngspice runs in a CELL.run/ folder beside the output, one process at a time, one thread.
+# A cell's own settings (cell.tcl char {...}, merged over zc::char::settings, recorded in
+# the results) may add: batch_points N (the points go in fixed batches of N, each an
+# ngspice process in its own folder; -workers N or ZC_CHAR_WORKERS run that many at
+# once, one thread each, and the results do not depend on it), preselect 1 (the tables
+# only from the states worst at the two extreme table points: proc preselect), and
+# compact_states 1 (the tables' states as indices into the results' state list).  Input
+# states the cell leaves undefined (cell.tcl undefined) are never simulated, and an
+# input with its own max_transition (cell.tcl pins) is probed at that slew in the
+# max_capacitance search and checked up to it at the slow corner.
 # Exit: 0 done, 1 a result is out of bounds (max transition at the slow corner, outputs
 # against the functions), 2 set-up or tool error (also: an output that never settles), 3 nokit.
 source [file join [file dirname [file normalize [info script]]] charlib.tcl]
@@ -256,12 +265,19 @@ proc zc::char::case_name {cs} {
 
 # Worst output transition (ns) per case at the largest input slew and LOAD, at CORNER:
 # {tag -> transition}; CASES a list of case dicts, all measured in one ngspice run.
+# The input slew (ns) of the transition probes of the cases related to input IN: the
+# largest table slew, or the pin's own max_transition (cell.tcl pins) where it has one.
+proc zc::char::probe_slew {cell in} {
+    set mt [pin_max_transition $cell $in]
+    expr {$mt ne "" ? $mt : [lindex [lib slew_index] end]}
+}
+
 proc zc::char::probe_transitions {cell netlist corner cases loads rundir} {
     set vdd [dict get [corner $corner] vdd]
-    set slew [lindex [lib slew_index] end]
     set points {}; set tags {}; set k 0
     foreach cs $cases load $loads {
         set tag m[incr k]
+        set slew [probe_slew $cell [dict get $cs in]]
         lappend points [list $tag $cs $slew $load {}]
         lappend tags $tag $cs $load
     }
@@ -364,6 +380,7 @@ proc zc::char::settle_times {cell netlist corner slopes dir} {
     set tms [dict map {o b} $slopes {dict create slope $b settle [setting probe_settle_ns]}]
     lassign [run_points $cell $corner $netlist $points $tms $vdd [file join $dir settle] {}] vals retried
     if {$retried} { error "settle probe at $corner: $retried cases needed longer windows than probe_settle_ns" }
+    variable settle_probe [list $tags $vals]
     set worst {}
     foreach {tag cs} $tags {
         set what "settle probe [case_name $cs], $corner"
@@ -388,6 +405,9 @@ proc zc::char::settle_times {cell netlist corner slopes dir} {
 # a fixed number of times (settle_retries); EXTRA control lines go into the first run.
 # Returns {values retried}: every measurement by name, and how many points were rerun.
 proc zc::char::run_points {cell corner netlist points tms vdd dir extra} {
+    if {[setting_or batch_points 0] > 0} {
+        return [run_points_batched $cell $corner $netlist $points $tms $vdd $dir $extra]
+    }
     set pending $points
     set vals {}; set retried 0
     for {set attempt 0} {$attempt <= [setting settle_retries]} {incr attempt} {
@@ -417,6 +437,123 @@ proc zc::char::run_points {cell corner netlist points tms vdd dir extra} {
     return [list $vals $retried]
 }
 
+# Worker processes: how many ngspice runs of a batched cell go at once (option -workers N
+# or ZC_CHAR_WORKERS, default 1); each has its own run folder and one thread.
+proc zc::char::workers {} {
+    variable workers
+    if {[info exists workers]} { return $workers }
+    if {[info exists ::env(ZC_CHAR_WORKERS)] && [string is integer -strict $::env(ZC_CHAR_WORKERS)] && $::env(ZC_CHAR_WORKERS) > 0} {
+        return $::env(ZC_CHAR_WORKERS)
+    }
+    return 1
+}
+
+# Run DECKS (list of {folder deck}) with at most [workers] ngspice processes at once,
+# each in its own folder with a one-thread .spiceinit; return their standard outputs in
+# the order of DECKS.
+proc zc::char::run_decks {decks} {
+    set n [workers]
+    set queue {}
+    foreach d $decks {
+        lassign $d dir deck
+        file mkdir $dir
+        set f [open [file join $dir .spiceinit] w]
+        puts $f "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+        close $f
+        set f [open [file join $dir deck.sp] w]; puts -nonewline $f $deck; close $f
+        file delete -force [file join $dir rc]
+        lappend queue $dir
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    set running {}
+    set todo $queue
+    while {[llength $todo] || [llength $running]} {
+        while {[llength $todo] && [llength $running] < $n} {
+            set todo [lassign $todo dir]
+            # (times: the shell's children's CPU time, summed into cpu_seconds for the log)
+            exec sh -c {cd "$1" && ngspice -b deck.sp > ngspice.out 2> ngspice.err; echo $? > rc.tmp; times > cpu; mv rc.tmp rc} sh $dir &
+            lappend running $dir
+        }
+        after 200
+        set still {}
+        foreach dir $running {
+            if {![file exists [file join $dir rc]]} { lappend still $dir }
+        }
+        set running $still
+    }
+    set outs {}
+    variable cpu_seconds
+    if {![info exists cpu_seconds]} { set cpu_seconds 0.0 }
+    foreach dir $queue {
+        set f [open [file join $dir rc]]; set rc [string trim [read $f]]; close $f
+        set f [open [file join $dir cpu]]; set t [split [string trim [read $f]] \n]; close $f
+        foreach x [lindex $t end] {
+            if {[regexp {^(\d+)m([\d.]+)s$} $x -> m sec]} { set cpu_seconds [expr {$cpu_seconds + 60 * $m + $sec}] }
+        }
+        set f [open [file join $dir ngspice.out]]; set out [read $f]; close $f
+        if {$rc ne "0"} {
+            set f [open [file join $dir ngspice.err]]; set err [read $f]; close $f
+            error "ngspice failed in $dir (exit $rc)\n[string range $err 0 2000]"
+        }
+        lappend outs $out
+    }
+    return $outs
+}
+
+# run_points for a cell whose settings give batch_points > 0: the points go in fixed
+# batches of batch_points (in the order given), each batch one ngspice process in its
+# own folder (DIR/runATTEMPT/bK); EXTRA is a batch of its own after them.  The batches
+# do not depend on the number of workers, so neither do the results: every point is
+# simulated in the same process history whatever the number of workers.
+proc zc::char::run_points_batched {cell corner netlist points tms vdd dir extra} {
+    set size [setting batch_points]
+    set pending $points
+    set vals {}; set retried 0
+    for {set attempt 0} {$attempt <= [setting settle_retries]} {incr attempt} {
+        set decks {}; set k 0
+        for {set b 0} {$b < [llength $pending]} {incr b $size} {
+            set body {}
+            foreach p [lrange $pending $b [expr {$b + $size - 1}]] {
+                lassign $p tag cs slew load what
+                set tm [dict get $tms [dict get $cs out]]
+                dict set tm wscale [expr {2 ** $attempt}]
+                lappend body {*}[tran_lines $cell $cs $slew $load $vdd $tag $what $tm]
+            }
+            lappend decks [list [file join $dir run$attempt b[incr k]] [deck $cell $corner $netlist $body]]
+        }
+        if {$attempt == 0 && [llength $extra]} {
+            lappend decks [list [file join $dir run$attempt b[incr k]] [deck $cell $corner $netlist $extra]]
+        }
+        # every transient run (two per point), retries included: tran_runs
+        variable tran_runs
+        if {![info exists tran_runs]} { set tran_runs 0 }
+        incr tran_runs [expr {2 * [llength $pending]}]
+        set v {}; set bytag {}
+        foreach out [run_decks $decks] {
+            dict for {key value} [parse_values $out] {
+                dict set v $key $value
+                dict lappend bytag [lindex [split $key _] 0] $key $value
+            }
+        }
+        if {$attempt == 0} { set vals $v }
+        set next {}
+        foreach p $pending {
+            lassign $p tag cs
+            if {$attempt < [setting settle_retries] && [catch {check_settled $v $tag $cs $vdd ""}]} {
+                lappend next $p
+                continue
+            }
+            if {$attempt > 0 && [dict exists $bytag $tag]} {
+                foreach {key value} [dict get $bytag $tag] { dict set vals $key $value }
+            }
+        }
+        set pending $next
+        incr retried [llength $next]
+        if {![llength $pending]} break
+    }
+    return [list $vals $retried]
+}
+
 proc zc::char::write_dict {file header d} {
     file mkdir [file dirname $file]
     set f [open $file.tmp w]
@@ -431,6 +568,8 @@ proc zc::char::write_dict {file header d} {
 proc zc::char::maxcap_main {argv} {
     lassign $argv cell netlist out
     zc::require_kit
+    apply_cell_settings $cell
+    set sources [expr {[dict exists [cell_info $cell] char] ? [sources_hash $cell] : ""}]
     check_ports $cell $netlist
     set start [clock milliseconds]
     set dir [file join [file dirname $out] $cell.run]
@@ -440,9 +579,146 @@ proc zc::char::maxcap_main {argv} {
     dict set mc coupling_floor [list count $nfloor total_fF $cfloor]
     dict set mc cell $cell
     dict set mc netlist [file tail $netlist]
+    if {[dict exists [cell_info $cell] char]} {
+        dict set mc settings [list {*}$zc::char::settings]
+        set pinmt {}
+        foreach in [inputs $cell] {
+            set mt [pin_max_transition $cell $in]
+            if {$mt ne ""} { dict set pinmt $in $mt }
+        }
+        if {[dict size $pinmt]} { dict set mc pin_max_transition $pinmt }
+        if {[info exists zc::char::tran_runs]} { dict set mc tran_count $zc::char::tran_runs }
+        dict set mc sources $sources
+    }
     file rename -force [write_dict $out "zocarry max_capacitance search: $cell (generated by tcl/char/characterize.tcl)" $mc] $out
     puts "$cell: max_capacitance [dict get $mc max_capacitance] pF at [setting maxcap_corner],\
           [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s -> $out"
+    variable cpu_seconds
+    if {[info exists cpu_seconds]} { puts "$cell maxcap: [workers] workers, ngspice CPU [format %.1f $cpu_seconds] s" }
+}
+
+# One case's record at one point: delays and transitions (ns), internal energy (pJ: the
+# supply energy of the edge minus 1/2 C V^2 of every load that switched).
+proc zc::char::record_of {vals tag cs load vdd what} {
+    set ns 1e9
+    set rec [dict create \
+        cell_rise [expr {[delay_of $vals $tag r $what] * $ns}] \
+        cell_fall [expr {[delay_of $vals $tag f $what] * $ns}] \
+        rise_transition [expr {[value $vals ${tag}_tr $what] * $ns}] \
+        fall_transition [expr {[value $vals ${tag}_tf $what] * $ns}]]
+    set eload [expr {0.5 * $load * $vdd * $vdd}]
+    foreach oo [dict get $cs others] { set eload [expr {$eload + 0.5 * [setting side_load] * $vdd * $vdd}] }
+    foreach edge {r f} name {rise_power fall_power} {
+        dict set rec $name [expr {-[value $vals ${tag}_e$edge $what] * 1e12 * $vdd - $eload}]
+    }
+    return $rec
+}
+
+# Worst-state pre-selection: every case at the table's two extreme points, A (smallest
+# slew and load: the settle probe's runs, settle_times, same slew, load and step, a
+# longer window) and B (largest slew and load, run here); per timing group and table
+# quantity the state worst at A and the one worst at B are kept, and per arc and energy
+# table the state the tables' own rule picks (a state in which no other output
+# switches first, then the largest) at A and at B.  The input capacitances are measured
+# here as well: every input and side state once at the capacitance point (cap_*: there
+# every output carries 3.4 fF = side_load, whatever output is timed).
+# Returns {kept caps pre}: kept case indices (ascending), caps as main's, pre the record.
+proc zc::char::preselect {cell netlist corner cases slews loads tms vdd dir} {
+    variable settle_probe
+    lassign $settle_probe stags svals
+    set ci [setting cap_slew_index]; set cj [setting cap_load_index]
+    set li [expr {[llength $slews] - 1}]
+    set points {}; set k 0
+    foreach cs $cases {
+        set o [dict get $cs out]
+        lappend points [list mp[incr k] $cs [lindex $slews $li] [lindex [dict get $loads $o] end] {delay energy}]
+    }
+    set capcases {}
+    foreach cs $cases {
+        set key "[dict get $cs in] [when [dict get $cs state]]"
+        if {![dict exists $capcases $key]} { dict set capcases $key $cs }
+    }
+    set k 0
+    dict for {key cs} $capcases {
+        set o [dict get $cs out]
+        if {[lindex [dict get $loads $o] $cj] != [setting side_load]} { error "capacitance point: load index $cj is not the side load" }
+        lappend points [list mq[incr k] $cs [lindex $slews $ci] [lindex [dict get $loads $o] $cj] {charge}]
+    }
+    lassign [run_points $cell $corner $netlist $points $tms $vdd [file join $dir preselect] {}] vals retried
+    # records at A and B
+    set quantities {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    set recs {}
+    set k 0
+    foreach cs $cases {
+        incr k
+        set o [dict get $cs out]
+        set stag [lindex $stags [expr {2 * ($k - 1)}]]
+        set what "pre-selection A [case_name $cs], $corner"
+        check_settled $svals $stag $cs $vdd $what
+        set ra [record_of $svals $stag $cs [lindex [dict get $loads $o] 0] $vdd $what]
+        set what "pre-selection B [case_name $cs], $corner"
+        check_settled $vals mp$k $cs $vdd $what
+        set rb [record_of $vals mp$k $cs [lindex [dict get $loads $o] end] $vdd $what]
+        lappend recs [list $ra $rb]
+    }
+    # input capacitances: the largest charge over the side states
+    set caps {}
+    set k 0
+    dict for {key cs} $capcases {
+        incr k
+        set in [dict get $cs in]
+        set what "capacitance [case_name $cs], $corner"
+        check_settled $vals mq$k $cs $vdd $what
+        foreach edge {r f} name {rise_capacitance fall_capacitance} {
+            set q [expr {abs([value $vals mq${k}_q$edge $what]) * 1e12 / $vdd}]
+            if {![dict exists $caps $in $name] || $q > [lindex [dict get $caps $in $name] 0]} {
+                dict set caps $in $name [list $q [when [dict get $cs state]]]
+            }
+        }
+    }
+    # the worst states
+    set kept {}
+    set byarc {}
+    set k 0
+    foreach cs $cases { dict lappend byarc "[dict get $cs in] [dict get $cs out]" $k; incr k }
+    dict for {key idx} $byarc {
+        lassign $key in o
+        foreach g [arc_groups $cell $in $o] {
+            set ws [lmap st [dict get $g states] {when $st}]
+            set gidx [lmap k $idx { if {[when [dict get [lindex $cases $k] state]] ni $ws} continue; set k }]
+            foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                foreach p {0 1} {
+                    set best ""
+                    foreach k $gidx {
+                        set v [dict get [lindex $recs $k $p] $tab]
+                        if {$best eq "" || $v > [lindex $best 0]} { set best [list $v $k] }
+                    }
+                    dict set kept [lindex $best 1] 1
+                }
+            }
+        }
+        foreach tab {rise_power fall_power} {
+            foreach p {0 1} {
+                set cur ""
+                foreach k $idx {
+                    set cs [lindex $cases $k]
+                    set v [dict get [lindex $recs $k $p] $tab]
+                    set pref [expr {[llength [dict get $cs others]] == 0 ? 1 : 0}]
+                    if {$cur eq "" || $pref > [lindex $cur 2] || ($pref == [lindex $cur 2] && $v > [lindex $cur 0])} {
+                        set cur [list $v $k $pref]
+                    }
+                }
+                dict set kept [lindex $cur 1] 1
+            }
+        }
+    }
+    set kept [lsort -integer [dict keys $kept]]
+    set pre [dict create points [list [list 0 0] [list $li [expr {[setting load_points] - 1}]]] \
+        quantities $quantities \
+        cases [lmap cs $cases {list [dict get $cs in] [dict get $cs out] [when [dict get $cs state]]}] \
+        values [lmap r $recs {lmap rec $r {lmap q $quantities {num [dict get $rec $q]}}}] \
+        kept $kept retried $retried points_run [llength $points]]
+    return [list $kept $caps $pre]
 }
 
 # A table as rows over index_1 (slew), and its states, from TABS (i -> j -> {value state}).
@@ -460,6 +736,11 @@ proc zc::char::rows_of {tabs slews} {
 }
 
 proc zc::char::main {argv} {
+    if {[lindex $argv 0] eq "-workers"} {
+        variable workers [lindex $argv 1]
+        if {![string is integer -strict $workers] || $workers < 1} { error "-workers wants a positive number, not '$workers'" }
+        set argv [lrange $argv 2 end]
+    }
     if {[lindex $argv 0] eq "-maxcap" && [llength $argv] == 4} {
         maxcap_main [lrange $argv 1 end]
         return
@@ -470,6 +751,10 @@ proc zc::char::main {argv} {
     }
     lassign $argv cell corner netlist resfile mcfile
     zc::require_kit
+    apply_cell_settings $cell
+    # a cell with its own settings records the hash of the files its results depend on
+    # (taken before the run: mk/views.mk compares it when it reuses committed results)
+    set sources [expr {[dict exists [cell_info $cell] char] ? [sources_hash $cell] : ""}]
     if {$resfile eq ""} { set resfile [results_file $corner $cell] }
     set start [clock milliseconds]
     set c [corner $corner]
@@ -495,22 +780,34 @@ proc zc::char::main {argv} {
     dict for {o m} $maxcap { dict set loads $o [load_index $m] }
     set cases [cases $cell]
     set ci [setting cap_slew_index]; set cj [setting cap_load_index]
+    set settle [settle_times $cell $simnet $corner $slope $dir]
+    set tms [dict map {o b} $slope {dict create slope $b settle [dict get $settle $o]}]
+    # pre-selection (settings: preselect 1): every case at the two extreme table points,
+    # the tables only from the states worst at either of them; the input capacitances
+    # from a run of their own (every input and side state)
+    set presel [setting_or preselect 0]
+    set tcases $cases
+    if {$presel} {
+        lassign [preselect $cell $simnet $corner $cases $slews $loads $tms $vdd $dir] kept caps pre
+        set tcases [lmap k $kept {lindex $cases $k}]
+        puts "$cell $corner: pre-selection keeps [llength $kept] of [llength $cases] cases"
+    }
 
     # every case at every table point, and the leakage operating points (first run only)
     set points {}; set k 0; set tags {}
-    foreach cs $cases {
+    foreach cs $tcases {
         set o [dict get $cs out]
         for {set i 0} {$i < [llength $slews]} {incr i} {
             for {set j 0} {$j < [llength [dict get $loads $o]]} {incr j} {
                 set what {delay energy}
-                if {$i == $ci && $j == $cj} { lappend what charge }
+                if {!$presel && $i == $ci && $j == $cj} { lappend what charge }
                 set tag m[incr k]
                 lappend points [list $tag $cs [lindex $slews $i] [lindex [dict get $loads $o] $j] $what]
                 lappend tags [list $tag $cs $i $j]
             }
         }
     }
-    set states [all_states [inputs $cell]]
+    set states [defined_states $cell]
     set body {}
     set s 0
     foreach st $states {
@@ -526,8 +823,6 @@ proc zc::char::main {argv} {
         lappend body "destroy all"
         incr s
     }
-    set settle [settle_times $cell $simnet $corner $slope $dir]
-    set tms [dict map {o b} $slope {dict create slope $b settle [dict get $settle $o]}]
     lassign [run_points $cell $corner $simnet $points $tms $vdd [file join $dir table] $body] vals retried
 
     # per case and point: delays, transitions (ns), internal energy (pJ), input charge
@@ -564,7 +859,7 @@ proc zc::char::main {argv} {
             set replace [expr {$cur eq "" || $pref > [lindex $cur 2] || ($pref == [lindex $cur 2] && $val > [lindex $cur 0])}]
             if {$replace} { dict set arcs "$in $o" $key $i $j [list $val [when [dict get $cs state]] $pref] }
         }
-        if {$i == $ci && $j == $cj} {
+        if {!$presel && $i == $ci && $j == $cj} {
             foreach edge {r f} name {rise_capacitance fall_capacitance} {
                 # charge the input source delivered on its own edge / swing: pF
                 set q [expr {abs([value $vals ${tag}_q$edge $what]) * 1e12 / $vdd}]
@@ -589,10 +884,13 @@ proc zc::char::main {argv} {
                         set best ""
                         foreach st [dict get $g states] {
                             set w [when $st]
+                            # pre-selection: only the kept states have records
+                            if {$presel && ![dict exists $bystate $w]} continue
                             if {![dict exists $bystate $w $i $j]} { error "no record of $in->$o at $w, point $i $j" }
                             set v [dict get $bystate $w $i $j $tab]
                             if {$best eq "" || $v > [lindex $best 0]} { set best [list $v $w] }
                         }
+                        if {$best eq ""} { error "no record of $in->$o in any state of its group, point $i $j" }
                         dict set gd $tab $i $j $best
                     }
                 }
@@ -620,13 +918,23 @@ proc zc::char::main {argv} {
     }
 
     # slow-corner limit: the transition at the largest slew and max_capacitance
+    # (an input with its own max_transition: every table slew up to it)
     if {$corner eq [setting maxcap_corner]} {
         dict for {key gl} $groups {
+            set mt [pin_max_transition $cell [lindex $key 0]]
+            if {$mt eq ""} {
+                set rows [list [expr {[llength $slews] - 1}]]
+            } else {
+                set rows {}
+                for {set i 0} {$i < [llength $slews]} {incr i} { if {[lindex $slews $i] <= $mt} { lappend rows $i } }
+            }
             foreach g $gl {
                 foreach tr {rise_transition fall_transition} {
-                    set v [lindex [dict get $g $tr [expr {[llength $slews] - 1}] [expr {[setting load_points] - 1}]] 0]
-                    if {$v > [lib default_max_transition]} {
-                        lappend faults "$key [dict get $g when] $tr [format %.4f $v] ns at max_capacitance exceeds [lib default_max_transition] ns"
+                    foreach i $rows {
+                        set v [lindex [dict get $g $tr $i [expr {[setting load_points] - 1}]] 0]
+                        if {$v > [lib default_max_transition]} {
+                            lappend faults "$key [dict get $g when] $tr [format %.4f $v] ns at max_capacitance[expr {$mt eq "" ? "" : " and slew [lindex $slews $i] ns"}] exceeds [lib default_max_transition] ns"
+                        }
                     }
                 }
             }
@@ -641,11 +949,28 @@ proc zc::char::main {argv} {
     dict set res coupling_floor [list count $nfloor total_fF $cfloor]
     dict set res slew_per_load $slope
     dict set res settle_ns $settle
+    # compact_states: the tables' states as indices into one list (res states)
+    set compact [setting_or compact_states 0]
+    set slist {}
+    if {$compact} {
+        foreach cs $cases {
+            set w [when [dict get $cs state]]
+            if {![dict exists $slist $w]} { dict set slist $w [dict size $slist] }
+        }
+        dict set res states [dict keys $slist]
+    }
+    set pinmt {}
+    foreach in [inputs $cell] {
+        set mt [pin_max_transition $cell $in]
+        if {$mt ne ""} { dict set pinmt $in $mt }
+    }
+    if {[dict size $pinmt]} { dict set res pin_max_transition $pinmt }
     dict for {key a} $arcs {
         lassign $key in o
         set arc [dict create related_pin $in pin $o]
         foreach tab {rise_power fall_power} {
             lassign [rows_of [dict get $a $tab] $slews] rows srows
+            if {$compact} { set srows [lmap r $srows {lmap w $r {dict get $slist $w}}] }
             dict set arc $tab $rows
             dict set arc ${tab}_state $srows
         }
@@ -655,6 +980,7 @@ proc zc::char::main {argv} {
                 timing_sense [expr {[dict get $g sense] eq "pos" ? "positive_unate" : "negative_unate"}]]
             foreach tab {cell_rise cell_fall rise_transition fall_transition} {
                 lassign [rows_of [dict get $g $tab] $slews] rows srows
+                if {$compact} { set srows [lmap r $srows {lmap w $r {dict get $slist $w}}] }
                 dict set td $tab $rows
                 dict set td ${tab}_state $srows
             }
@@ -676,6 +1002,18 @@ proc zc::char::main {argv} {
     dict set res faults $faults
     dict set res transients [llength $tags]
     dict set res retried $retried
+    if {$presel} {
+        # the pre-selection: every case (input, output, side state as an index into
+        # res states when compact) with its values at both points, and the kept cases
+        if {$compact} {
+            dict set pre cases [lmap c [dict get $pre cases] {lreplace $c 2 2 [dict get $slist [lindex $c 2]]}]
+        }
+        dict set res preselect $pre
+        # every transient this corner's run simulated (two per point: rising and falling
+        # input; retries included)
+        dict set res tran_count $zc::char::tran_runs
+    }
+    if {$sources ne ""} { dict set res sources $sources }
 
     write_dict $resfile "zocarry characterization results: $cell at $corner (generated by tcl/char/characterize.tcl)" $res
     # a faulty result is kept for inspection under another name, so make does not take it
@@ -684,6 +1022,10 @@ proc zc::char::main {argv} {
     file rename -force $resfile.tmp $final
     set secs [expr {([clock milliseconds] - $start) / 1000.0}]
     puts "$cell $corner: [llength $tags] transients, [format %.1f $secs] s -> $final"
+    variable cpu_seconds
+    if {[info exists cpu_seconds]} {
+        puts "$cell $corner: [expr {$presel ? "[dict get $res tran_count] transient runs, " : ""}][workers] workers, ngspice CPU [format %.1f $cpu_seconds] s (batched runs)"
+    }
     if {[llength $faults]} {
         foreach f $faults { puts "FAULT: $f" }
         exit 1

@@ -84,13 +84,59 @@ namespace eval zc::char {
     #   fast_divisor x load; 7 steps keep delays within 0.3 % and transitions within 1 % of
     #   a run with four times as many (measured on the even cell's R+C netlist).
     # cap_*: the input capacitances are measured at this slew and load index.
+    # A cell's cell.tcl may override any of these for that cell (char {name value ...},
+    # apply_cell_settings) and add batch_points, preselect and compact_states
+    # (characterize.tcl says what they do); its results record the merged settings.
 }
 
 proc zc::char::setting {name} { variable settings; dict get $settings $name }
+# A setting that only some cells' overrides give (cell.tcl char {...}), or DEFAULT.
+proc zc::char::setting_or {name default} {
+    variable settings
+    expr {[dict exists $settings $name] ? [dict get $settings $name] : $default}
+}
+# The keys of a cell's `char` dict (cell.tcl) that are no characterization setting:
+# reuse (mk/views.mk copies the committed results) is read by make, not here.
+namespace eval zc::char { variable char_nonsettings {reuse} }
+# Merge CELL's own settings (cell.tcl: char {name value ...}) over the settings, for the
+# one cell a characterization process runs; the merged settings are what the results
+# record.  A cell without `char` leaves the settings as they are.
+proc zc::char::apply_cell_settings {cell} {
+    variable settings; variable char_nonsettings
+    set info [cell_info $cell]
+    if {![dict exists $info char]} return
+    dict for {k v} [dict get $info char] {
+        if {$k in $char_nonsettings} continue
+        dict set settings $k $v
+    }
+}
 # A cell's inputs, outputs (Liberty functions) and footprint: cells/<cell>/cell.tcl.
+# The library's cells (zc::cells) and the drawn ones (zc::drawn), whose views are
+# being built.
 proc zc::char::cell_info {cell} {
-    if {$cell ni $zc::cells} { error "unknown cell '$cell' (the cell list: $zc::cells)" }
+    if {$cell ni $zc::cells && $cell ni $zc::drawn} { error "unknown cell '$cell' (the cell list: $zc::cells; drawn: $zc::drawn)" }
     zc::cell $cell
+}
+# Is STATE (dict pin -> 0/1 of every input) one the cell leaves undefined (cell.tcl:
+# undefined {FUNCTION})?  Such states are left out of every case, leakage state and
+# function check.  A cell without the key has none.
+proc zc::char::undefined {cell state} {
+    set info [cell_info $cell]
+    if {![dict exists $info undefined]} { return 0 }
+    eval_function [dict get $info undefined] $state
+}
+# Every input state of CELL that is defined, in binary order.
+proc zc::char::defined_states {cell} {
+    set info [cell_info $cell]
+    set all [all_states [inputs $cell]]
+    if {![dict exists $info undefined]} { return $all }
+    lmap st $all { if {[undefined $cell $st]} continue; set st }
+}
+# An input pin's own max_transition (cell.tcl: pins {PIN {max_transition NS}}), or "".
+proc zc::char::pin_max_transition {cell pin} {
+    set info [cell_info $cell]
+    if {[dict exists $info pins $pin max_transition]} { return [dict get $info pins $pin max_transition] }
+    return ""
 }
 proc zc::char::inputs {cell} { dict get [cell_info $cell] inputs }
 proc zc::char::outputs {cell} { dict keys [dict get [cell_info $cell] outputs] }
@@ -135,8 +181,11 @@ proc zc::char::when {state} {
 proc zc::char::sensitising {cell in out} {
     set side [lsearch -all -inline -not -exact [inputs $cell] $in]
     set fn [function $cell $out]
+    set hasundef [dict exists [cell_info $cell] undefined]
     set result {}
     foreach st [all_states $side] {
+        # a side state that is undefined with the input at 0 or at 1 sensitises nothing
+        if {$hasundef && ([undefined $cell [dict merge $st [list $in 0]]] || [undefined $cell [dict merge $st [list $in 1]]])} continue
         set y0 [eval_function $fn [dict merge $st [list $in 0]]]
         set y1 [eval_function $fn [dict merge $st [list $in 1]]]
         if {$y0 != $y1} { lappend result [list $st [expr {$y1 ? "pos" : "neg"}]] }
@@ -275,4 +324,40 @@ proc zc::char::read_results {file} {
         set entry ""
     }
     return $d
+}
+
+# The files a cell's characterization results depend on, relative to the project root
+# (sorted): its layout script and description, the layout library, the extraction
+# script and the script it sources, the characterizer and the corner and Liberty specs.
+# Not the extracted netlist: Magic's extraction order varies between fresh builds.
+proc zc::char::sources_files {cell} {
+    lsort [list cells/$cell/layout.tcl cells/$cell/cell.tcl tcl/magic/stdcell.tcl \
+        tcl/signoff/extract.tcl tcl/signoff/common.tcl tcl/char/characterize.tcl \
+        tcl/char/charlib.tcl spec/corners.tcl spec/liberty.tcl]
+}
+# sha1 over those files: the sha1 of `sha1sum FILES` (in the sorted order, paths
+# relative to the root), i.e. in a shell at the root:
+#   sha1sum cells/C/cell.tcl cells/C/layout.tcl spec/corners.tcl ... | sha1sum
+proc zc::char::sources_hash {cell} {
+    set here [pwd]
+    cd $zc::root
+    set rc [catch {
+        set list [exec sha1sum {*}[sources_files $cell]]
+        set h [lindex [exec sha1sum << "$list\n"] 0]
+    } err]
+    cd $here
+    if {$rc} { error "sources_hash $cell: $err" }
+    return $h
+}
+
+# Cells (of every cell with a layout) whose cell.tcl says char {... reuse 1}: their
+# characterization results are committed (cells/<cell>/<cell>__*.char.tcl) and copied
+# by mk/views.mk while their sources hash is current (tcl/char/reuse.tcl).
+proc zc::char::reuse_cells {} {
+    set out {}
+    foreach c [zc::layouts] {
+        set info [zc::cell $c]
+        if {[dict exists $info char reuse] && [dict get $info char reuse]} { lappend out $c }
+    }
+    return $out
 }

@@ -72,7 +72,9 @@ proc zc::lib::cell_lines {res area} {
         lappend L "            capacitance : [f [dict get $pd capacitance]];"
         lappend L "            direction : \"input\";"
         lappend L "            fall_capacitance : [f [dict get $pd fall_capacitance]];"
-        lappend L "            max_transition : [f [zc::char::lib default_max_transition]];"
+        # an input's own max_transition (cell.tcl pins), else the library's
+        set mt [zc::char::pin_max_transition $cell $in]
+        lappend L "            max_transition : [f [expr {$mt ne "" ? $mt : [zc::char::lib default_max_transition]}]];"
         lappend L {*}[lrange [split $related \n] 1 end]
         lappend L "            rise_capacitance : [f [dict get $pd rise_capacitance]];"
         lappend L "        \}"
@@ -155,6 +157,11 @@ proc zc::lib::main {argv} {
         set mc [lmap {o v} [dict get $res max_capacitance] {format "%s %s pF" $o [f $v]}]
         set cf [dict get $res coupling_floor]
         lappend L "   $cell: netlist [dict get $res netlist] ([dict get $cf count] couplings, [dict get $cf total_fF] fF, to ground), max_capacitance [join $mc {, }]."
+        # inputs with their own max_transition: probed at it (not the largest slew)
+        if {[dict exists $res pin_max_transition]} {
+            set pm [lmap {p v} [dict get $res pin_max_transition] {format "%s %s ns" $p [f $v]}]
+            lappend L "   $cell: max_transition of input [join $pm {, }] (its arcs probed at that slew for max_capacitance)."
+        }
     }
     lappend L "*/"
     lappend L "library (\"$name\") \{"
