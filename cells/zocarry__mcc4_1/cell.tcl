@@ -14,7 +14,33 @@ outputs {
 }
 undefined {(P0&G0) | (P1&G1) | (P2&G2) | (P3&G3)}
 footprint zocarry__mcc4
+# pins: CI_N's own max_transition.  CI_N drives the propagating chain through the open
+# transmission gates and its ramp passes on to the taps: at ss_100C_1v60 (all P = 1,
+# G = 0, extracted R+C) C3_N's transition at 0.02 pF is 1.32 / 1.39 / 1.45 / 1.63 /
+# 1.79 / 2.01 ns at a CI_N slew of 0.5 / 0.651 / 0.75 / 1.0 / 1.25 / 1.5 ns (C2_N at
+# 0.05 pF: 1.39 / 1.45 / 1.50 / 1.66 / 1.86 / 2.07 ns), while P0 at hd's largest slew
+# (1.5 ns) already gives C3_N 1.50 ns at 0.02 pF and C2_N 1.73 ns at 0.05 pF.  Up to
+# 0.75 ns CI_N therefore does not limit the taps' max_capacitance more than the other
+# inputs do at 1.5 ns; at 1.0 ns it would.  In the 16-bit adder CI_N is driven by the
+# previous section's CO buffer (0.17-0.47 ns at ss up to 0.05 pF) or a bypass mux.
 pins {CI_N {max_transition 0.75}}
+# char: this cell's characterization settings over zc::char::settings (recorded in the
+# results) and reuse 1: its results are committed (cells/<cell>/<cell>__*.char.tcl,
+# hours of ngspice on the R+C netlist) and copied while their sources hash is current
+# (make char-refresh CELL=zocarry__mcc4_1 CHAR_WORKERS=N regenerates them).
+#   preselect 1: the tables from the states worst at the two extreme table points
+#   (466 cases); batch_points 25: fixed batches of 25 points per ngspice process, so
+#   that workers run them in parallel with results independent of their number;
+#   compact_states 1: the tables' states as indices into one state list.
+#   probe_settle_ns 6.0: at ss the supply current of CI_N cases stays above
+#   settle_current_ua for up to 3.8 ns after the edge (2.0 ns windows failed the settle
+#   probe).
+#   The step policy is the default: a relaxed fast_fixed_ns measured against four times
+#   the steps (steps_per_edge 28) at tt on G3->CO, CI_N->CO, G0->C1_N and CI_N->C3_N
+#   (slews 0.01 / 0.1224 / 1.5 ns, loads 0.5-8 fF) missed the standard (0.3 % delays,
+#   1 % transitions): 0.03 ns 0.90 % / 1.69 %, 0.045 ns 1.17 % / 3.01 %, 0.06 ns
+#   1.31 % / 4.15 %, all on G0->C1_N's fast falling tap (0.015 ns: 0.71 % / 1.51 % in
+#   that run, whose assumed slope of 20 ns/pF gave larger steps than the runs' own).
 char {preselect 1 batch_points 25 compact_states 1 probe_settle_ns 6.0 reuse 1}
 bench {
     arcs {{CI_N CO} {P0 C3_N}}
