@@ -17,7 +17,7 @@ footprint zocarry__mcc4
 # pins: CI_N's own max_transition.  CI_N drives the propagating chain through the open
 # transmission gates and its ramp passes on to the taps: at ss_100C_1v60 (all P = 1,
 # G = 0, extracted R+C) C3_N's transition at 0.02 pF is 1.32 / 1.39 / 1.45 / 1.63 /
-# 1.79 / 2.01 ns at a CI_N slew of 0.5 / 0.651 / 0.75 / 1.0 / 1.25 / 1.5 ns (C2_N at
+# 1.84 / 2.06 ns at a CI_N slew of 0.5 / 0.651 / 0.75 / 1.0 / 1.25 / 1.5 ns (C2_N at
 # 0.05 pF: 1.39 / 1.45 / 1.50 / 1.66 / 1.86 / 2.07 ns), while P0 at hd's largest slew
 # (1.5 ns) already gives C3_N 1.50 ns at 0.02 pF and C2_N 1.73 ns at 0.05 pF.  Up to
 # 0.75 ns CI_N therefore does not limit the taps' max_capacitance more than the other
