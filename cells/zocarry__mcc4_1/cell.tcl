@@ -31,7 +31,9 @@ pins {CI_N {max_transition 0.75}}
 #   preselect 1: the tables from the states worst at the two extreme table points
 #   (466 cases); batch_points 25: fixed batches of 25 points per ngspice process, so
 #   that workers run them in parallel with results independent of their number;
-#   compact_states 1: the tables' states as indices into one state list.
+#   compact_states 1: the tables' states as indices into one state list;
+#   settle_per_arc 1: each arc's windows allow the settling of its own cases (the
+#   slowest, CI_N's, need about 4 ns at ss; most arcs far less).
 #   probe_settle_ns 6.0: at ss the supply current of CI_N cases stays above
 #   settle_current_ua for up to 3.8 ns after the edge (2.0 ns windows failed the settle
 #   probe).
@@ -41,7 +43,7 @@ pins {CI_N {max_transition 0.75}}
 #   1 % transitions): 0.03 ns 0.90 % / 1.69 %, 0.045 ns 1.17 % / 3.01 %, 0.06 ns
 #   1.31 % / 4.15 %, all on G0->C1_N's fast falling tap (0.015 ns: 0.71 % / 1.51 % in
 #   that run, whose assumed slope of 20 ns/pF gave larger steps than the runs' own).
-char {preselect 1 batch_points 25 compact_states 1 probe_settle_ns 6.0 reuse 1}
+char {preselect 1 batch_points 25 compact_states 1 settle_per_arc 1 probe_settle_ns 6.0 reuse 1}
 bench {
     arcs {{CI_N CO} {P0 C3_N}}
     minmax {CI_N C1_N cell_fall}

@@ -10,7 +10,9 @@
 # A cell's own settings (cell.tcl char {...}, merged over zc::char::settings, recorded in
 # the results) may add: batch_points N (the points go in fixed batches of N, each an
 # ngspice process in its own folder; -workers N or ZC_CHAR_WORKERS run that many at
-# once, one thread each, and the results do not depend on it), preselect 1 (the tables
+# once, one thread each, and the results do not depend on it), settle_per_arc 1 (with
+# batch_points: each arc's windows from the settle allowance of its own cases, not its
+# output's), preselect 1 (the tables
 # only from the states worst at the two extreme table points: proc preselect), and
 # compact_states 1 (the tables' states as indices into the results' state list).  Input
 # states the cell leaves undefined (cell.tcl undefined) are never simulated, and an
@@ -381,7 +383,7 @@ proc zc::char::settle_times {cell netlist corner slopes dir} {
     lassign [run_points $cell $corner $netlist $points $tms $vdd [file join $dir settle] {}] vals retried
     if {$retried} { error "settle probe at $corner: $retried cases needed longer windows than probe_settle_ns" }
     variable settle_probe [list $tags $vals]
-    set worst {}
+    set worst {}; set worst_arc {}
     foreach {tag cs} $tags {
         set what "settle probe [case_name $cs], $corner"
         check_settled $vals $tag $cs $vdd $what
@@ -396,7 +398,11 @@ proc zc::char::settle_times {cell netlist corner slopes dir} {
         }
         set o [dict get $cs out]
         if {![dict exists $worst $o] || $d > [dict get $worst $o]} { dict set worst $o $d }
+        # the same allowance per arc (settle_per_arc): the worst of the arc's own cases
+        set a "[dict get $cs in] $o"
+        if {![dict exists $worst_arc $a] || $d > [dict get $worst_arc $a]} { dict set worst_arc $a $d }
     }
+    variable settle_arc [dict map {a d} $worst_arc {format %.4g [expr {$d + [setting settle_fixed_ns]}]}]
     return [dict map {o d} $worst {format %.4g [expr {$d + [setting settle_fixed_ns]}]}]
 }
 
@@ -515,7 +521,9 @@ proc zc::char::run_points_batched {cell corner netlist points tms vdd dir extra}
             set body {}
             foreach p [lrange $pending $b [expr {$b + $size - 1}]] {
                 lassign $p tag cs slew load what
-                set tm [dict get $tms [dict get $cs out]]
+                # an arc's own allowance where TMS has one (settle_per_arc), else the output's
+                set akey "[dict get $cs in] [dict get $cs out]"
+                set tm [dict get $tms [expr {[dict exists $tms $akey] ? $akey : [dict get $cs out]}]]
                 dict set tm wscale [expr {2 ** $attempt}]
                 lappend body {*}[tran_lines $cell $cs $slew $load $vdd $tag $what $tm]
             }
@@ -782,6 +790,16 @@ proc zc::char::main {argv} {
     set ci [setting cap_slew_index]; set cj [setting cap_load_index]
     set settle [settle_times $cell $simnet $corner $slope $dir]
     set tms [dict map {o b} $slope {dict create slope $b settle [dict get $settle $o]}]
+    # settle_per_arc 1 (batched cells): each arc's windows from the worst of its own
+    # cases in the settle probe, not of every case of its output (every window is still
+    # checked and retried, check_settled)
+    set perarc [setting_or settle_per_arc 0]
+    if {$perarc} {
+        if {[setting_or batch_points 0] <= 0} { error "settle_per_arc needs batch_points" }
+        dict for {a d} $zc::char::settle_arc {
+            dict set tms $a [dict create slope [dict get $slope [lindex $a 1]] settle $d]
+        }
+    }
     # pre-selection (settings: preselect 1): every case at the two extreme table points,
     # the tables only from the states worst at either of them; the input capacitances
     # from a run of their own (every input and side state)
@@ -949,6 +967,7 @@ proc zc::char::main {argv} {
     dict set res coupling_floor [list count $nfloor total_fF $cfloor]
     dict set res slew_per_load $slope
     dict set res settle_ns $settle
+    if {$perarc} { dict set res settle_arc_ns $zc::char::settle_arc }
     # compact_states: the tables' states as indices into one list (res states)
     set compact [setting_or compact_states 0]
     set slist {}
