@@ -12,7 +12,8 @@ proc zc::char::reuse_main {argv} {
     set res [read_results $committed]
     if {![dict exists $res cell] || [dict get $res cell] ne $cell} { error "$committed holds no results of $cell" }
     set now [sources_hash $cell]
-    set was [expr {[dict exists $res sources] ? [dict get $res sources] : "none"}]
+    set was none
+    if {[dict exists $res sources]} { set was [dict get $res sources] }
     if {$was ne $now} {
         puts stderr "char: committed results $committed are stale (sources $was, now $now): refresh them with make char-refresh CELL=$cell CHAR_WORKERS=N"
         exit 1
