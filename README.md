@@ -221,6 +221,36 @@ report.
   The independent bench's capacitance deck must be split for a 9-input cell (its one deck
   of 1026 copies of the cell grew to 23 GB).
 
+- **Characterization (issue 7, branch `char-mcc4`).** `tcl/char/characterize.tcl` takes the
+  section as it is (`zc::char::cell_info` accepts the cells of `zc::drawn`; the section
+  stays there until its views exist). What its `cell.tcl` adds: `undefined` (the P = G = 1
+  states: no case, leakage state or function check uses them; 466 cases of 24 unate arcs
+  remain), CI_N's own `max_transition` of 0.75 ns (its cases are probed at that slew in the
+  max_capacitance search, the ss fault check looks at table slews up to it, the Liberty pin
+  says it; `cell.tcl` gives the measurement behind the value), and `char {...}`: settings
+  merged over `zc::char::settings` for this cell only (recorded in the results):
+  `batch_points` (fixed batches of points, each one ngspice process in its own folder, run by
+  `-workers N` / `ZC_CHAR_WORKERS` at once; the batches do not depend on N, so neither do the
+  results), `preselect` (every case at the two extreme table points, A = the settle probe's
+  runs at the smallest slew and load, B = the largest slew and load; per arc and table the
+  states worst at A or B are kept and only those tabulated; the input capacitances come
+  from one run per input and side state at the capacitance point; the results record every
+  case's values at A and B and the kept ones), `settle_per_arc` (each arc's windows allow
+  the settling of its own cases), `compact_states` (the tables' states as indices into
+  the results' `states` list), `probe_settle_ns 6.0` (at ss the supply current of CI_N's
+  cases stays above 0.1 uA for up to 3.8 ns) and `reuse 1`. The step policy is the default:
+  relaxed steps missed the settings' own standard against four times the steps
+  (`cell.tcl` has the figures). The results are committed
+  (`cells/zocarry__mcc4_1/zocarry__mcc4_1__{maxcap,<corner>}.char.tcl`) with a `sources`
+  entry, `zc::char::sources_hash` (sha1 of `sha1sum` over the sorted files they depend on:
+  the cell's `layout.tcl` and `cell.tcl`, `tcl/magic/stdcell.tcl`, `tcl/signoff/extract.tcl`
+  and `common.tcl`, `tcl/char/characterize.tcl` and `charlib.tcl`, `spec/corners.tcl` and
+  `spec/liberty.tcl`; not the extracted netlist, whose order varies between fresh builds).
+  `mk/views.mk` copies them into `build/char/` while the hash is current
+  (`tcl/char/reuse.tcl`) and otherwise stops with one line naming
+  `make char-refresh CELL=zocarry__mcc4_1 CHAR_WORKERS=N`, which reruns the search and
+  both corners and rewrites the committed files.
+
 ### How the figures are defined (issue 5)
 
 - **Settled stages.** Every chain, ours and the kit's, is 6 measured stages and a load
