@@ -17,7 +17,7 @@
 namespace eval zck {
     # every cell of the list: its `bench` entry (cells/<cell>/cell.tcl)
     variable bench {}
-    foreach c $zc::cells { dict set bench $c [dict get [zc::cell $c] bench] }
+    foreach c [zc::layouts] { dict set bench $c [dict get [zc::cell $c] bench] }
     # conditions the Liberty files state for every table (characterization settings):
     # the output not being measured carries 3.4 fF
     variable side_load 0.0034
@@ -28,4 +28,34 @@ namespace eval zck {
     # to 5 % of the supply energy the edge draws, the quantity both benches measure.
     variable tol_rel 0.05
     variable tol_abs_ns 0.002
+    # how the bench runs (tcl/check/arcsim.tcl); a cell's `bench` entry overrides any of
+    # them.  window (ns from the input edge to the end of a copy's transient), maxstep,
+    # solver and coupling_floor (fF: couplings below it between signal nets simulated as
+    # capacitance to ground at both ends, 0 none) may be given per deck group (arc, cap)
+    # and per corner; engine copies puts every copy of a deck side by side in one
+    # transient, engine runs simulates one instance per deck, copy after copy (alter),
+    # each from its own DC state (the same stimulus and measurements, no per-copy set-up:
+    # a 66-transistor R+C netlist costs about 0.25 s and 45 MB per copy to set up, and a
+    # time step of one instance alone about 1.5 ms, of an instance among 20 about 3.9
+    # ms); cap_pins: the inputs whose capacitance is simulated (all, or a
+    # list, for experiments); search "" runs every sensitising state at every point; batch 0 puts
+    # every copy of a group in one deck; settle_band (of VDD) and settle_ua (uA of supply
+    # current drift over the last 0.2 ns) are the settling check at the end of every
+    # arc copy's window (retried `retries` times at most with twice the window).
+    variable bench_defaults {
+        engine copies
+        cap_pins all
+        search ""
+        keep 1.0
+        batch 0
+        window 2.0
+        maxstep {arc 3p cap 20p}
+        solver ""
+        coupling_floor 0
+        merge_caps 0
+        energy_points all
+        settle_band 0.02
+        settle_ua 0.1
+        retries 2
+    }
 }
