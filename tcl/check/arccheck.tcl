@@ -16,7 +16,10 @@
 #   - rise_power, fall_power at the first point within 5 % of the supply energy the
 #     bench's edge draws (bench/check/arcs.tcl);
 #   - capacitance, rise_capacitance, fall_capacitance of every input within 5 %;
-#   - leakage_power of the bench's state within 5 %.
+#   - leakage_power of each of the bench's states within 5 %.
+# A cell of many arcs and side states (the Manchester section: 9 inputs, 4 outputs, 24
+# arcs, 466 states) is read the same way: every arc the bench ran, each output's tables on
+# their own load axes (index_2 of the table or its template).
 # Exit: 0 all within, 1 a value out of tolerance or a wrong sense/arc, 2 set-up error.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] arcref.tcl]
@@ -64,11 +67,11 @@ proc check_group {res arc tg side} {
             set ref [zck::arc_ref $res $arc $t $pi max $side]
             report [format "%s %s @%g ns %g pF (%s)" $t $tag $slew $load [zck::arc_ref_state $res $arc $t $pi max $side]] \
                 $got $ref $zck::tol_rel $zck::tol_abs_ns ns "$cell $ain->$aout"
-            if {$pi == 0 && $t in {cell_rise cell_fall} && $side eq ""} {
-                set lo [zck::arc_ref $res $arc $t 0 min]
+            if {$pi == [zck::full_point $res] && $t in {cell_rise cell_fall} && $side eq ""} {
+                set lo [zck::arc_ref $res $arc $t $pi min]
                 set lim [zck::delay_limit $ref]
                 puts [format "      worst state %.5f ns, best state %.5f ns (%s): spread %.1fx the limit" \
-                    $ref $lo [zck::arc_ref_state $res $arc $t 0 min] [expr {($ref - $lo) / $lim}]]
+                    $ref $lo [zck::arc_ref_state $res $arc $t $pi min] [expr {($ref - $lo) / $lim}]]
             }
         }
         lassign [zck::edge_spread $res $arc $pi $side] d lim
@@ -144,13 +147,14 @@ foreach rf [lrange $argv 1 end] {
             report "$k $p" $got [zck::cap_ref $res $p $k] $zck::tol_rel 0 pF
         }
     }
-    set lk [dict get $res leakage]
-    set found ""
-    foreach g [liberty::groups $cnode leakage_power] {
-        if {[zck::when_state [liberty::attr $g when ""]] eq [dict get $lk state] ||
-            [lsort -stride 2 [zck::when_state [liberty::attr $g when ""]]] eq [lsort -stride 2 [dict get $lk state]]} { set found $g }
-    }
-    if {$found eq ""} { zck::fault "$cell: no leakage_power for state [dict get $lk state]" } else {
+    # every leakage state of the bench: a leakage_power group with that state as its when
+    set lgroups [liberty::groups $cnode leakage_power]
+    foreach lk [zck::leakages $res] {
+        set found ""
+        foreach g $lgroups {
+            if {[zck::same_state [zck::when_state [liberty::attr $g when ""]] [dict get $lk state]]} { set found $g }
+        }
+        if {$found eq ""} { zck::fault "$cell: no leakage_power for state [when_of [dict get $lk state]]"; continue }
         report "leakage_power [liberty::attr $found when]" [liberty::attr $found value] [dict get $lk power] $zck::tol_rel 0 nW
     }
 }

@@ -14,6 +14,10 @@
 #   zck::edge_spread RES ARC POINT           {|cell_rise - cell_fall| limit}: the bench's
 #       worst-state rise and fall delays of ARC differ by that much; limit is the larger
 #       of the two values' tolerances
+#   zck::full_point RES                      the point at which every sensitising state ran
+#       (min, the best state, is only the best there; elsewhere the bench ran the states it
+#       found near the worst: arcsim.tcl `search`)
+#   zck::leakages RES                        the leakage states, each a dict {state power}
 #   zck::cap_ref RES PIN KIND                rise_capacitance|fall_capacitance|capacitance:
 #       the largest charge over the side states (capacitance = mean of rise and fall)
 # Needs common.tcl; the tolerances come from the bench set-up.
@@ -40,11 +44,22 @@ proc zck::arc_runs {res arc point {side ""}} {
 proc zck::same_state {a b} {
     expr {[lsort -stride 2 -index 0 $a] eq [lsort -stride 2 -index 0 $b]}
 }
-# the side states that sensitise ARC, each {state sense}
+# the side states that sensitise ARC, each {state sense}: those of the point at which the
+# bench ran every state (its search point, bench/check/arcs.tcl; without one, every point)
 proc zck::arc_states {res arc} {
     set out {}
-    foreach a [zck::arc_runs $res $arc 0] { lappend out [list [dict get $a side] [dict get $a sense]] }
+    foreach a [zck::arc_runs $res $arc [zck::full_point $res]] { lappend out [list [dict get $a side] [dict get $a sense]] }
     return $out
+}
+# the index of a point at which the bench simulated every sensitising state of every arc
+proc zck::full_point {res} {
+    set s [expr {[dict exists $res settings search] ? [dict get $res settings search] : ""}]
+    expr {$s eq "" ? 0 : $s}
+}
+# the leakage states of the results, each {state power}
+proc zck::leakages {res} {
+    if {[dict exists $res leakages]} { return [dict get $res leakages] }
+    list [dict get $res leakage]
 }
 
 proc zck::arc_sense {res arc {side ""}} {
@@ -66,6 +81,8 @@ proc zck::arc_pick {res arc table point which {side ""}} {
         }
         default { zck::die "unknown table $table" }
     }
+    set runs [lmap a $runs { if {![dict exists $a $by]} continue; set a }]
+    if {![llength $runs]} { zck::die "no $table of arc $arc at point $point in the bench (it simulates energy at [dict get $res settings energy_points] only)" }
     set order [lsort -real -index 0 [lmap a $runs { list [dict get $a $by] $a }]]
     return [lindex [expr {$which eq "max" ? [lindex $order end] : [lindex $order 0]}] 1]
 }

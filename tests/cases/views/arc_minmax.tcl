@@ -1,8 +1,10 @@
 # min for max: around the first bench point, the table of the bench's minmax arc (an
 # unconditional arc over two or more side states, bench/check/arcs.tcl) holds the value
 # of the BEST side-input state (the bench's fastest) instead of the worst one (exit 2
-# unless the two are more than 3x the bench limit apart)
+# unless the two are more than 3x the bench limit apart, or unless the bench ran every
+# state there: its search point)
 set res [zck::arcsim_load $results]
+if {[zck::full_point $res] != 0} { zck::die "the bench ran every state at point [zck::full_point $res], not at the first point" }
 lassign [dict get $res minmax] related pin table
 set arc [list $related $pin]
 lassign [lindex [dict get $res points] 0] slew load
