@@ -9,12 +9,16 @@ CK_VIEWS   := $(B)/views
 CK_LIBS    := $(foreach k,$(CK_CORNERS),zocarry__$(k).lib)
 CK_SIM     := $(foreach c,$(LAYOUTS),$(CK_OUT)/sim/$(c).pass)
 CK_ARCSIM  := $(foreach c,$(CELLS),$(foreach k,$(CK_CORNERS),$(CK_OUT)/arcsim/$(c).$(k).tcl))
+# the bench of every cell with a layout, those whose views are not built yet too (the
+# section's results wait for its Liberty; `make test` reads the library's cells only)
+CK_ARCSIM_ALL := $(foreach c,$(LAYOUTS),$(foreach k,$(CK_CORNERS),$(CK_OUT)/arcsim/$(c).$(k).tcl))
 CK_GDS     := $(foreach c,$(CELLS),$(B)/cells/$(c).gds)
 
-.PHONY: simcheck viewcheck arcsim
+.PHONY: simcheck viewcheck arcsim arcsim-all
 
 simcheck: $(CK_SIM) ## gate 3: ngspice on the R+C netlists (tt, ss) against the Verilog models run in Icarus
-arcsim: $(CK_ARCSIM) ## gate 4 bench: independent re-simulation of one arc, pin caps, leakage per cell and corner
+arcsim: $(CK_ARCSIM) ## gate 4 bench: independent re-simulation of the chosen arcs, pin caps, leakage per cell and corner
+arcsim-all: $(CK_ARCSIM_ALL) ## the gate 4 bench of every cell with a layout (zc::drawn too)
 viewcheck: $(CK_OUT)/views.pass ## gate 4: LEF/Liberty/specify equal the regenerated views, Liberty vs own bench, OpenSTA
 
 # every test run reads the bench results: make them first
@@ -34,7 +38,7 @@ $(CK_OUT)/arcsim/$(1).$(2).tcl: $(B)/ext/$(1)/$(1).rc.spice cells/$(1)/model.v c
 	ZC_RUN= tclsh $(CK_DIR)/arcsim.tcl $(1) $(2) $$@.tmp
 	mv $$@.tmp $$@
 endef
-$(foreach c,$(CELLS),$(foreach k,$(CK_CORNERS),$(eval $(call ck_arcsim_rule,$(c),$(k)))))
+$(foreach c,$(LAYOUTS),$(foreach k,$(CK_CORNERS),$(eval $(call ck_arcsim_rule,$(c),$(k)))))
 
 # gate 4: committed lib/ against the regenerated build/views/, then against the bench
 $(CK_OUT)/views.pass: $(CK_VIEWS)/zocarry.lef lib/zocarry.lef $(CK_GDS) \

@@ -15,8 +15,23 @@ outputs {
 undefined {(P0&G0) | (P1&G1) | (P2&G2) | (P3&G3)}
 footprint zocarry__mcc4
 bench {
-    arcs {{CI_N CO} {P0 C3_N}}
+    arcs all
     minmax {CI_N C1_N cell_fall}
     points {{0.080 0.0042} {0.012 0.0007}}
-    leakage {CI_N 1 P0 1 P1 1 P2 1 P3 1 G0 0 G1 0 G2 0 G3 0}
+    leakage {
+        {CI_N 1 P0 1 P1 1 P2 1 P3 1 G0 0 G1 0 G2 0 G3 0}
+        {CI_N 0 P0 1 P1 1 P2 1 P3 1 G0 0 G1 0 G2 0 G3 0}
+        {CI_N 1 P0 0 P1 0 P2 0 P3 0 G0 0 G1 0 G2 0 G3 0}
+        {CI_N 1 P0 0 P1 0 P2 0 P3 0 G0 1 G1 1 G2 1 G3 1}
+    }
+    engine runs
+    search 0
+    keep 1.0
+    batch 60
+    merge_caps 1
+    energy_points {0}
+    solver klu
+    coupling_floor 0.001
+    maxstep {arc {10p 5p} energy 100p cap 100p}
+    window {arc {tt_025C_1v80 1.2 ss_100C_1v60 2.0} energy {tt_025C_1v80 3.0 ss_100C_1v60 4.0} cap {tt_025C_1v80 4.0 ss_100C_1v60 6.0}}
 }
