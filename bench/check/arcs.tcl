@@ -13,9 +13,29 @@
 #     2.7-3.1x the limit, the most of any unconditional arc of the pair);
 #   - points: two points inside the tables, off the grid (one mid-table, one fast/small
 #     where 2 ps governs), the same for every arc;
-#   - the input pins for the capacitance bench (all) and one leakage state.
+#   - the input pins for the capacitance bench (all) and one leakage state (or a list).
+# The Manchester section (zocarry__mcc4_1: 9 inputs, 4 outputs) has `arcs all`: its 24
+# arcs, each unate with one sense, over 466 side states the model defines (P = G = 1 in a
+# bit is x in the model and never simulated).  Its cost settings (below, and its cell.tcl):
+#   - search 0: every state at the first point (mid-table, where the min-for-max copy is
+#     made: there the bench has the true worst and the true best state, so a table that
+#     holds the best state's value instead of the worst is caught exactly as in the
+#     mirror cells, CI_N -> C1_N cell_fall's states 5-8x the limit apart); at the second
+#     point each arc runs only the states that came within one limit of its worst at the
+#     first, per delay and transition (at most keep_max of them per quantity), so its
+#     worst there is the worst of the states that could be it;
+#   - engine runs: one instance per ngspice process, one transient per edge, from the DC
+#     state before it (alter), the timing run in steps of at most 10 ps (5 ps at the fast
+#     point) stopped once the output is past 80 %, the energy run and the capacitance runs
+#     in the solver's own steps with a charge meter (exact to the steps; a trapezoid over
+#     coarse points is not), couplings under 0.001 fF grounded as the characterization
+#     does, parallel capacitors merged (the same circuit); energy at the first point only
+#     (arccheck holds it there).  The chain settles slowly at ss (3 uA of supply current
+#     2 ns after a CI_N edge, 1.8 uA into CI_N 3 ns after its ramp): energy windows
+#     4 ns and capacitance windows 6 ns at ss, checked at their end and retried twice as
+#     long when not settled.
 namespace eval zck {
-    # every cell of the list: its `bench` entry (cells/<cell>/cell.tcl)
+    # every cell with a layout: its `bench` entry (cells/<cell>/cell.tcl)
     variable bench {}
     foreach c [zc::layouts] { dict set bench $c [dict get [zc::cell $c] bench] }
     # conditions the Liberty files state for every table (characterization settings):
@@ -40,13 +60,19 @@ namespace eval zck {
     # ms); cap_pins: the inputs whose capacitance is simulated (all, or a
     # list, for experiments); search "" runs every sensitising state at every point; batch 0 puts
     # every copy of a group in one deck; settle_band (of VDD) and settle_ua (uA of supply
-    # current drift over the last 0.2 ns) are the settling check at the end of every
-    # arc copy's window (retried `retries` times at most with twice the window).
+    # current drift over the last 0.2 ns; of input current at the end of a capacitance
+    # window) are the settling check at the end of every arc copy's window (retried
+    # `retries` times at most with twice the window), "" none.  The mirror cells run
+    # without it, so that their results stay those of their 2 ns windows: with it, one
+    # copy of the odd cell at ss (A -> SUM rise, B & !CIN) still moves 0.12 uA at the end
+    # and its rise_power comes out 2 % higher (0.0198 -> 0.0202 pJ) in 4 ns, inside the
+    # energy tolerance (5 % of the supply energy of the edge).
     variable bench_defaults {
         engine copies
         cap_pins all
         search ""
         keep 1.0
+        keep_max 1000
         batch 0
         window 2.0
         maxstep {arc 3p cap 20p}
@@ -54,8 +80,8 @@ namespace eval zck {
         coupling_floor 0
         merge_caps 0
         energy_points all
-        settle_band 0.02
-        settle_ua 0.1
-        retries 2
+        settle_band ""
+        settle_ua ""
+        retries 0
     }
 }

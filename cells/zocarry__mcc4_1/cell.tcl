@@ -27,9 +27,13 @@ bench {
     engine runs
     search 0
     keep 1.0
+    keep_max 4
     batch 60
     merge_caps 1
     energy_points {0}
+    settle_band 0.02
+    settle_ua 0.1
+    retries 2
     solver klu
     coupling_floor 0.001
     maxstep {arc {10p 5p} energy 100p cap 100p}

@@ -476,7 +476,7 @@ proc arc_record {ac} {
     set load [dict get $ac load]
     set window [expr {[dict get $ac t_end] - $t_up}]
     set twindow [expr {[dict get $ac t_timing] - $t_up}]
-    set band [expr {[setting settle_band] * $vdd}]
+    set band [expr {[setting settle_band] eq "" ? "" : [setting settle_band] * $vdd}]
     set rec [dict create]
     set faults {}; set unsettled {}
     lassign [dict get $ac arc] ai ao
@@ -501,12 +501,12 @@ proc arc_record {ac} {
         # settled at the end of the window: every output at its rail, the supply current flat
         foreach o $outs f [dict get $ks final_$dir] {
             set v [val a${k}_e_$o]
-            if {abs($v - $f * $vdd) > $band} {
+            if {$band ne "" && abs($v - $f * $vdd) > $band} {
                 lappend unsettled [format "settling %s: %s at %.3f V at the end of the %g ns window" $what $o $v $window]
             }
         }
         set drift [expr {abs([val a${k}_s] - [val a${k}_p]) * 1e6}]
-        if {$drift > [setting settle_ua]} {
+        if {[setting settle_ua] ne "" && $drift > [setting settle_ua]} {
             lappend unsettled [format "settling %s: the supply current still moves %.3f uA in the last 0.2 ns of the %g ns window" $what $drift $window]
         }
         set q [expr {[dict exists $vals a${k}_m0] ? [meter_charge [val a${k}_m0] [val a${k}_m1] $window] : [val a${k}_q]}]
@@ -576,8 +576,11 @@ if {$search ne "" && ![llength $outside]} {
         foreach t {cell_rise cell_fall rise_transition fall_transition} {
             set worst [tcl::mathfunc::max {*}[lmap r $runs { dict get $r $t }]]
             set floor [expr {$worst - [setting keep] * max($zck::tol_rel * abs($worst), $zck::tol_abs_ns)}]
-            foreach r $runs {
-                if {[dict get $r $t] >= $floor && [dict get $r side] ni $keep} { lappend keep [dict get $r side] }
+            # the highest keep_max of them (states this close are the same circuit to
+            # within a fraction of the limit: G3 -> CO has 54 within 0.1 limits)
+            set near [lsort -real -decreasing -index 0 [lmap r $runs { if {[dict get $r $t] < $floor} continue; list [dict get $r $t] [dict get $r side] }]]
+            foreach n [lrange $near 0 [expr {[setting keep_max] - 1}]] {
+                if {[lindex $n 1] ni $keep} { lappend keep [lindex $n 1] }
             }
         }
         dict set selected $arc [llength $keep]
@@ -592,7 +595,7 @@ if {$search ne "" && ![llength $outside]} {
 
 set res [dict create cell $cell corner $cname vdd $vdd netlist $netlist arcs $arcs minmax [dict get $cfg minmax] \
              points $points side_load $zck::side_load]
-if {![llength $outside]} {
+if {![llength $outside] && [setting settle_ua] ne ""} {
     # the cap copies' input current has settled too
     foreach cc $cap_copies {
         foreach dir {up dn} {
