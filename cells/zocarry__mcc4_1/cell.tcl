@@ -37,5 +37,5 @@ bench {
     solver klu
     coupling_floor 0.001
     maxstep {arc {10p 5p} energy 100p cap 100p}
-    window {arc {tt_025C_1v80 1.2 ss_100C_1v60 2.0} energy {tt_025C_1v80 3.0 ss_100C_1v60 4.0} cap {tt_025C_1v80 4.0 ss_100C_1v60 6.0}}
+    window {arc {tt_025C_1v80 1.2 ss_100C_1v60 2.0} energy {tt_025C_1v80 3.0 ss_100C_1v60 4.0} cap {tt_025C_1v80 3.0 ss_100C_1v60 3.0}}
 }

@@ -1,6 +1,7 @@
 # tcl/check/arcsim.tcl -- gate 4.4/4.5 bench: simulates the listed arcs, the input pin
 # capacitances and the leakage state(s) of a cell, independently of the characterization.
-#   tclsh tcl/check/arcsim.tcl ?-netlist FILE? ?-model FILE? ?-full 1? ?-jobs N? CELL CORNER OUT
+#   tclsh tcl/check/arcsim.tcl ?-netlist FILE? ?-model FILE? ?-full 1? ?-jobs N? ?-set {KEY VALUE ...}? CELL CORNER OUT
+# (-set: bench settings over the cell's, for experiments)
 # Each transient holds many copies of the cell side by side, each with its own supply
 # source and its own stimulus (no alter loops), and each with ONE input edge, so that
 # every edge starts from the DC operating point of the state before it:
@@ -42,7 +43,7 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join $zc::root bench check arcs.tcl]
 
 lassign [zck::options $argv {netlist "" model "" full 0 jobs 1 set ""}] opt rest
-if {[llength $rest] != 3} { zck::die "usage: arcsim.tcl ?-netlist FILE? ?-model FILE? ?-full 1? ?-jobs N? CELL CORNER OUT" }
+if {[llength $rest] != 3} { zck::die "usage: arcsim.tcl ?-netlist FILE? ?-model FILE? ?-full 1? ?-jobs N? ?-set {KEY VALUE ...}? CELL CORNER OUT" }
 lassign $rest cell cname out
 zc::require_kit
 set netlist [dict get $opt netlist]
@@ -59,8 +60,9 @@ proc setting {key {group ""}} {
     set group [regsub {\.r[0-9]+$} $group ""]
     if {$group eq "arc2"} { set group arc }
     set v [dict get $cfg $key]
-    if {$group ne "" && [llength $v] > 1 && [dict exists $v $group]} { set v [dict get $v $group] }
-    if {[llength $v] > 1 && [dict exists $v $cname]} { set v [dict get $v $cname] }
+    # (a list that is no dict, such as three point indices, is the value itself)
+    if {$group ne "" && [llength $v] > 1 && ![catch {dict exists $v $group} e] && $e} { set v [dict get $v $group] }
+    if {[llength $v] > 1 && ![catch {dict exists $v $cname} e] && $e} { set v [dict get $v $cname] }
     return $v
 }
 
@@ -305,6 +307,31 @@ foreach arc $arcs {
     }
 }
 
+# the capacitance pair of input P in side state SIDE, in deck GROUP (cap, or cap.rN: a
+# retry whose window is 2^N times as long)
+proc add_cap_copy {p side group} {
+    global ins outs k vdd t_up slow_ramp cap_copies
+    set te [t_end $group]
+    incr k
+    set loads [dict create]
+    foreach o $outs { dict set loads $o ${zck::side_load}p }
+    set ck {}
+    foreach dir {up dn} {
+        if {$dir eq "dn"} { incr k }
+        set inputs [dict create]
+        foreach q $ins { dict set inputs $q [expr {$q eq $p ? [ramp $slow_ramp $vdd $dir] : [level [dict get $side $q]]}] }
+        add_copy $group $k $inputs $loads [list i(Vi_${k}_$p)] $te
+        if {[setting engine] eq "runs"} {
+            set q [meter Vi_$p]
+            add_run $k $te [setting maxstep cap] \
+                "meas tran c${k}_m0 find v($q) at=[expr {$t_up - 0.05}]n\nmeas tran c${k}_m1 find v($q) at=[expr {$te - 0.05}]n\nmeas tran c${k}_s find i(Vi_$p) at=[expr {$te - 0.06}]n\n"
+        }
+        add_meas $k ".meas tran c${k}_q integ i(Vi_${k}_$p) from=[expr {$t_up - 0.05}]n to=[expr {$te - 0.05}]n"
+        add_meas $k ".meas tran c${k}_s find i(Vi_${k}_$p) at=[expr {$te - 0.06}]n"
+        dict set ck $dir $k
+    }
+    return [dict create ks $ck pin $p side $side t_end $te group $group]
+}
 set cap_copies {}
 set cap_pins [expr {[dict get $cfg cap_pins] eq "all" ? $ins : [dict get $cfg cap_pins]}]
 foreach p $cap_pins {
@@ -313,25 +340,7 @@ foreach p $cap_pins {
         set side [dict create]
         foreach q $others_in b $sv { dict set side $q $b }
         if {![defined [dict merge $side [list $p 0]]] || ![defined [dict merge $side [list $p 1]]]} continue
-        incr k
-        set loads [dict create]
-        foreach o $outs { dict set loads $o ${zck::side_load}p }
-        set ck {}
-        foreach dir {up dn} {
-            if {$dir eq "dn"} { incr k }
-            set inputs [dict create]
-            foreach q $ins { dict set inputs $q [expr {$q eq $p ? [ramp $slow_ramp $vdd $dir] : [level [dict get $side $q]]}] }
-            add_copy cap $k $inputs $loads [list i(Vi_${k}_$p)] [t_end cap]
-            if {[setting engine] eq "runs"} {
-                set q [meter Vi_$p]
-                add_run $k [t_end cap] [setting maxstep cap] \
-                    "meas tran c${k}_m0 find v($q) at=[expr {$t_up - 0.05}]n\nmeas tran c${k}_m1 find v($q) at=[expr {[t_end cap] - 0.05}]n\nmeas tran c${k}_s find i(Vi_$p) at=[expr {[t_end cap] - 0.06}]n\n"
-            }
-            add_meas $k ".meas tran c${k}_q integ i(Vi_${k}_$p) from=[expr {$t_up - 0.05}]n to=[expr {[t_end cap] - 0.05}]n"
-            add_meas $k ".meas tran c${k}_s find i(Vi_${k}_$p) at=[expr {[t_end cap] - 0.06}]n"
-            dict set ck $dir $k
-        }
-        lappend cap_copies [dict create ks $ck pin $p side $side]
+        lappend cap_copies [add_cap_copy $p $side cap]
     }
 }
 
@@ -468,6 +477,35 @@ proc group_ks {group} {
 }
 run_decks [concat [decks arc [group_ks arc]] [decks cap [group_ks cap]]]
 
+# a capacitance pair whose input current has not settled at the end of its window (more
+# than settle_ua) runs again with the window twice as long, `retries` times at most
+proc cap_unsettled {cc} {
+    global vals
+    set bad {}
+    foreach dir {up dn} {
+        set kk [dict get $cc ks $dir]
+        set i [expr {[val c${kk}_s] * 1e6}]
+        if {abs($i) > [setting settle_ua]} {
+            lappend bad [format "settling: capacitance of %s (%s) %s: input current %.3f uA at the end of the %g ns window" \
+                [dict get $cc pin] [join [lmap {p v} [dict get $cc side] {expr {$v ? $p : "!$p"}}] &] $dir $i [expr {[dict get $cc t_end] - $::t_up}]]
+        }
+    }
+    return $bad
+}
+set cap_retried 0
+if {[setting settle_ua] ne ""} {
+    for {set round 1} {$round <= [setting retries]} {incr round} {
+        set again 0
+        set cap_copies [lmap cc $cap_copies {
+            if {[llength [cap_unsettled $cc]]} { incr again; set cc [add_cap_copy [dict get $cc pin] [dict get $cc side] cap.r$round] }
+            set cc
+        }]
+        if {!$again} break
+        incr cap_retried $again
+        run_decks [decks cap.r$round [group_ks cap.r$round]]
+    }
+}
+
 # one arc copy pair's record from the measured values: {record faults unsettled}, the
 # faults of a delay outside its window and those of an edge not settled at its end
 proc arc_record {ac} {
@@ -596,16 +634,8 @@ if {$search ne "" && ![llength $outside]} {
 set res [dict create cell $cell corner $cname vdd $vdd netlist $netlist arcs $arcs minmax [dict get $cfg minmax] \
              points $points side_load $zck::side_load]
 if {![llength $outside] && [setting settle_ua] ne ""} {
-    # the cap copies' input current has settled too
-    foreach cc $cap_copies {
-        foreach dir {up dn} {
-            set kk [dict get $cc ks $dir]
-            if {abs([val c${kk}_s]) * 1e6 > [setting settle_ua]} {
-                lappend outside [format "settling: capacitance of %s (%s) %s: input current %.3f uA at the end of the window" \
-                    [dict get $cc pin] [join [lmap {p v} [dict get $cc side] {expr {$v ? $p : "!$p"}}] &] $dir [expr {[val c${kk}_s] * 1e6}]]
-            }
-        }
-    }
+    # the cap copies' input current has settled too (after their retries)
+    foreach cc $cap_copies { lappend outside {*}[cap_unsettled $cc] }
 }
 foreach r $recs {
     foreach t {rise_transition fall_transition} {
@@ -624,8 +654,9 @@ foreach cc $cap_copies {
     set q [dict create]
     foreach dir {up dn} {
         set kk [dict get $ks $dir]
-        dict set q $dir [expr {[dict exists $vals c${kk}_m0] ? [meter_charge [val c${kk}_m0] [val c${kk}_m1] [expr {[t_end cap] - $t_up}]] : [val c${kk}_q]}]
+        dict set q $dir [expr {[dict exists $vals c${kk}_m0] ? [meter_charge [val c${kk}_m0] [val c${kk}_m1] [expr {[dict get $cc t_end] - $t_up}]] : [val c${kk}_q]}]
     }
+    set cc [dict remove $cc t_end group]
     lappend caps [dict merge $cc [dict create rise_capacitance [expr {abs([dict get $q up]) * 1e12 / $vdd}] \
         fall_capacitance [expr {abs([dict get $q dn]) * 1e12 / $vdd}]]]
 }
@@ -634,7 +665,7 @@ dict set res caps $caps
 set lks [lmap l $lk_copies { lassign $l k st; dict create state $st power [expr {-[val l${k}_i] * $vdd * 1e9}] }]
 dict set res leakage [lindex $lks 0]
 dict set res leakages $lks
-dict set res settings [dict merge [dict remove $cfg arcs points leakage minmax] [dict create search $search selected $selected retried $retried]]
+dict set res settings [dict merge [dict remove $cfg arcs points leakage minmax] [dict create search $search selected $selected retried $retried cap_retried $cap_retried]]
 dict set res cost $cost
 dict set res seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
 zck::write_file $out "$res\n"
