@@ -219,7 +219,15 @@ report.
   slew gives C1_N..C3_N transitions over the 1.5 ns limit at any load; an input buffer
   on CI_N (or a max_transition on the pin) decides whether the cell has an ss Liberty.
   The independent bench's capacitance deck must be split for a 9-input cell (its one deck
-  of 1026 copies of the cell grew to 23 GB).
+  of 1026 copies of the cell grew to 23 GB). The bench now covers the section (`make
+  arcsim-all`; `bench` in its cell.tcl, why in `bench/check/arcs.tcl`): all 24 arcs at
+  both points (every one of the 466 states at the first, the near-worst ones at the
+  second), all nine input capacitances (513 side-state pairs) and four leakage states,
+  at both corners, one instance per ngspice process (45 MB and 0.25 s of set-up per copy
+  made many-copy decks the cost), 75 MB per process. Measured with one job each beside
+  two other agents' runs (load 6 on 8 cores): 7.9 min at tt and 8.4 min at ss (about
+  16 core-minutes; the target was 12), of which the first point's 932 edges take 58 %,
+  the capacitances 30 %.
 
 ### How the figures are defined (issue 5)
 
