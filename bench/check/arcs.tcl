@@ -23,17 +23,24 @@
 #     mirror cells, CI_N -> C1_N cell_fall's states 5-8x the limit apart); at the second
 #     point each arc runs only the states that came within one limit of its worst at the
 #     first, per delay and transition (at most keep_max of them per quantity), so its
-#     worst there is the worst of the states that could be it;
-#   - engine runs: one instance per ngspice process, one transient per edge, from the DC
-#     state before it (alter), the timing run in steps of at most 10 ps (5 ps at the fast
-#     point) stopped once the output is past 80 %, the energy run and the capacitance runs
+#     worst there is the worst of the states that could be it (107 of 466 states; with
+#     every state at both points, -full, the selected states' worst at the second point
+#     was within 0.001 limits of the true worst at tt and at ss, and the one worst state
+#     per quantity alone within 0.03 limits);
+#   - engine runs (10 ps steps: delays within 0.4 ps and transitions 0.9 ps of 3 ps
+#     steps; 5 ps at the fast point: within 0.7 ps of 2 ps steps; the meter's charge at
+#     the solver's steps within 0.2 % of 3 ps steps): one instance per ngspice process,
+#     one transient per edge, from the DC state before it (alter), the timing run stopped
+#     once the output is past 80 % (the same values as to the end), the energy run and
+#     the capacitance runs
 #     in the solver's own steps with a charge meter (exact to the steps; a trapezoid over
 #     coarse points is not), couplings under 0.001 fF grounded as the characterization
 #     does, parallel capacitors merged (the same circuit); energy at the first point only
 #     (arccheck holds it there).  The chain settles slowly at ss (3 uA of supply current
 #     2 ns after a CI_N edge, 1.8 uA into CI_N 3 ns after its ramp): energy windows
-#     4 ns and capacitance windows 6 ns at ss, checked at their end and retried twice as
-#     long when not settled.
+#     3 ns at tt and 4 ns at ss, capacitance windows 3 ns, checked at their end and run
+#     again twice as long when not settled (12 edge pairs and 3-9 capacitance pairs).
+#   A wrong model (CO inverted) is refused: every G3 -> CO delay outside its window.
 namespace eval zck {
     # every cell with a layout: its `bench` entry (cells/<cell>/cell.tcl)
     variable bench {}
