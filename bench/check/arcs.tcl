@@ -13,11 +13,38 @@
 #     2.7-3.1x the limit, the most of any unconditional arc of the pair);
 #   - points: two points inside the tables, off the grid (one mid-table, one fast/small
 #     where 2 ps governs), the same for every arc;
-#   - the input pins for the capacitance bench (all) and one leakage state.
+#   - the input pins for the capacitance bench (all) and one leakage state (or a list).
+# The Manchester section (zocarry__mcc4_1: 9 inputs, 4 outputs) has `arcs all`: its 24
+# arcs, each unate with one sense, over 466 side states the model defines (P = G = 1 in a
+# bit is x in the model and never simulated).  Its cost settings (below, and its cell.tcl):
+#   - search 0: every state at the first point (mid-table, where the min-for-max copy is
+#     made: there the bench has the true worst and the true best state, so a table that
+#     holds the best state's value instead of the worst is caught exactly as in the
+#     mirror cells, CI_N -> C1_N cell_fall's states 5-8x the limit apart); at the second
+#     point each arc runs only the states that came within one limit of its worst at the
+#     first, per delay and transition (at most keep_max of them per quantity), so its
+#     worst there is the worst of the states that could be it (107 of 466 states; with
+#     every state at both points, -full, the selected states' worst at the second point
+#     was within 0.001 limits of the true worst at tt and at ss, and the one worst state
+#     per quantity alone within 0.03 limits);
+#   - engine runs (10 ps steps: delays within 0.4 ps and transitions 0.9 ps of 3 ps
+#     steps; 5 ps at the fast point: within 0.7 ps of 2 ps steps; the meter's charge at
+#     the solver's steps within 0.2 % of 3 ps steps): one instance per ngspice process,
+#     one transient per edge, from the DC state before it (alter), the timing run stopped
+#     once the output is past 80 % (the same values as to the end), the energy run and
+#     the capacitance runs
+#     in the solver's own steps with a charge meter (exact to the steps; a trapezoid over
+#     coarse points is not), couplings under 0.001 fF grounded as the characterization
+#     does, parallel capacitors merged (the same circuit); energy at the first point only
+#     (arccheck holds it there).  The chain settles slowly at ss (3 uA of supply current
+#     2 ns after a CI_N edge, 1.8 uA into CI_N 3 ns after its ramp): energy windows
+#     3 ns at tt and 4 ns at ss, capacitance windows 3 ns, checked at their end and run
+#     again twice as long when not settled (12 edge pairs and 3-9 capacitance pairs).
+#   A wrong model (CO inverted) is refused: every G3 -> CO delay outside its window.
 namespace eval zck {
-    # every cell of the list: its `bench` entry (cells/<cell>/cell.tcl)
+    # every cell with a layout: its `bench` entry (cells/<cell>/cell.tcl)
     variable bench {}
-    foreach c $zc::cells { dict set bench $c [dict get [zc::cell $c] bench] }
+    foreach c [zc::layouts] { dict set bench $c [dict get [zc::cell $c] bench] }
     # conditions the Liberty files state for every table (characterization settings):
     # the output not being measured carries 3.4 fF
     variable side_load 0.0034
@@ -28,4 +55,40 @@ namespace eval zck {
     # to 5 % of the supply energy the edge draws, the quantity both benches measure.
     variable tol_rel 0.05
     variable tol_abs_ns 0.002
+    # how the bench runs (tcl/check/arcsim.tcl); a cell's `bench` entry overrides any of
+    # them.  window (ns from the input edge to the end of a copy's transient), maxstep,
+    # solver and coupling_floor (fF: couplings below it between signal nets simulated as
+    # capacitance to ground at both ends, 0 none) may be given per deck group (arc, cap)
+    # and per corner; engine copies puts every copy of a deck side by side in one
+    # transient, engine runs simulates one instance per deck, copy after copy (alter),
+    # each from its own DC state (the same stimulus and measurements, no per-copy set-up:
+    # a 66-transistor R+C netlist costs about 0.25 s and 45 MB per copy to set up, and a
+    # time step of one instance alone about 1.5 ms, of an instance among 20 about 3.9
+    # ms); cap_pins: the inputs whose capacitance is simulated (all, or a
+    # list, for experiments); search "" runs every sensitising state at every point; batch 0 puts
+    # every copy of a group in one deck; settle_band (of VDD) and settle_ua (uA of supply
+    # current drift over the last 0.2 ns; of input current at the end of a capacitance
+    # window) are the settling check at the end of every arc copy's window (retried
+    # `retries` times at most with twice the window), "" none.  The mirror cells run
+    # without it, so that their results stay those of their 2 ns windows: with it, one
+    # copy of the odd cell at ss (A -> SUM rise, B & !CIN) still moves 0.12 uA at the end
+    # and its rise_power comes out 2 % higher (0.0198 -> 0.0202 pJ) in 4 ns, inside the
+    # energy tolerance (5 % of the supply energy of the edge).
+    variable bench_defaults {
+        engine copies
+        cap_pins all
+        search ""
+        keep 1.0
+        keep_max 1000
+        batch 0
+        window 2.0
+        maxstep {arc 3p cap 20p}
+        solver ""
+        coupling_floor 0
+        merge_caps 0
+        energy_points all
+        settle_band ""
+        settle_ua ""
+        retries 0
+    }
 }
