@@ -443,6 +443,28 @@ proc zc::char::run_points {cell corner netlist points tms vdd dir extra} {
     return [list $vals $retried]
 }
 
+# The run folder DIR of NETLIST is removed before a run; a batched cell's (batch_points)
+# is kept when it holds the same simulated netlist (prepare_netlist, byte for byte): then
+# a batch whose deck is the one a finished ngspice run in its folder already simulated
+# (deck.sp and .spiceinit byte for byte, exit 0) is not simulated again (run_decks), its
+# output is read as it is.  ngspice runs with one thread are deterministic, so the results
+# are those of a fresh run; an interrupted run continues where it stopped.
+proc zc::char::clear_run_dir {netlist dir} {
+    if {[setting_or batch_points 0] <= 0} { file delete -force $dir; return }
+    set tmp $dir.check
+    file delete -force $tmp
+    set new [lindex [prepare_netlist $netlist $tmp] 0]
+    set old [file join [file normalize $dir] [file tail $netlist]]
+    set same 0
+    if {[file exists $old]} {
+        set f [open $new]; set a [read $f]; close $f
+        set f [open $old]; set b [read $f]; close $f
+        set same [expr {$a eq $b}]
+    }
+    file delete -force $tmp
+    if {!$same} { file delete -force $dir }
+}
+
 # Worker processes: how many ngspice runs of a batched cell go at once (option -workers N
 # or ZC_CHAR_WORKERS, default 1); each has its own run folder and one thread.
 proc zc::char::workers {} {
@@ -459,20 +481,31 @@ proc zc::char::workers {} {
 # the order of DECKS.
 proc zc::char::run_decks {decks} {
     set n [workers]
-    set queue {}
+    set queue {}; set todo {}
+    variable cached_runs
+    if {![info exists cached_runs]} { set cached_runs 0 }
+    set init "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
     foreach d $decks {
         lassign $d dir deck
-        file mkdir $dir
-        set f [open [file join $dir .spiceinit] w]
-        puts $f "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-        close $f
-        set f [open [file join $dir deck.sp] w]; puts -nonewline $f $deck; close $f
-        file delete -force [file join $dir rc]
         lappend queue $dir
+        # the same deck already simulated in this folder (clear_run_dir kept it)
+        if {[catch {
+            set f [open [file join $dir deck.sp]]; set olddeck [read $f]; close $f
+            set f [open [file join $dir .spiceinit]]; set oldinit [read $f]; close $f
+            set f [open [file join $dir rc]]; set oldrc [string trim [read $f]]; close $f
+        }] == 0 && $olddeck eq $deck && $oldinit eq $init && $oldrc eq "0" && [file exists [file join $dir ngspice.out]]} {
+            incr cached_runs
+            continue
+        }
+        file delete -force $dir
+        file mkdir $dir
+        set f [open [file join $dir .spiceinit] w]; puts -nonewline $f $init; close $f
+        set f [open [file join $dir deck.sp] w]; puts -nonewline $f $deck; close $f
+        lappend todo $dir
     }
     set ::env(OMP_NUM_THREADS) 1
     set running {}
-    set todo $queue
+    set fresh $todo
     while {[llength $todo] || [llength $running]} {
         while {[llength $todo] && [llength $running] < $n} {
             set todo [lassign $todo dir]
@@ -492,9 +525,11 @@ proc zc::char::run_decks {decks} {
     if {![info exists cpu_seconds]} { set cpu_seconds 0.0 }
     foreach dir $queue {
         set f [open [file join $dir rc]]; set rc [string trim [read $f]]; close $f
-        set f [open [file join $dir cpu]]; set t [split [string trim [read $f]] \n]; close $f
-        foreach x [lindex $t end] {
-            if {[regexp {^(\d+)m([\d.]+)s$} $x -> m sec]} { set cpu_seconds [expr {$cpu_seconds + 60 * $m + $sec}] }
+        if {$dir in $fresh} {
+            set f [open [file join $dir cpu]]; set t [split [string trim [read $f]] \n]; close $f
+            foreach x [lindex $t end] {
+                if {[regexp {^(\d+)m([\d.]+)s$} $x -> m sec]} { set cpu_seconds [expr {$cpu_seconds + 60 * $m + $sec}] }
+            }
         }
         set f [open [file join $dir ngspice.out]]; set out [read $f]; close $f
         if {$rc ne "0"} {
@@ -581,7 +616,7 @@ proc zc::char::maxcap_main {argv} {
     check_ports $cell $netlist
     set start [clock milliseconds]
     set dir [file join [file dirname $out] $cell.run]
-    file delete -force $dir
+    clear_run_dir $netlist $dir
     lassign [prepare_netlist $netlist $dir] simnet nfloor cfloor
     set mc [max_capacitance $cell $simnet $dir]
     dict set mc coupling_floor [list count $nfloor total_fF $cfloor]
@@ -602,7 +637,7 @@ proc zc::char::maxcap_main {argv} {
     puts "$cell: max_capacitance [dict get $mc max_capacitance] pF at [setting maxcap_corner],\
           [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s -> $out"
     variable cpu_seconds
-    if {[info exists cpu_seconds]} { puts "$cell maxcap: [workers] workers, ngspice CPU [format %.1f $cpu_seconds] s" }
+    if {[info exists cpu_seconds]} { puts "$cell maxcap: [workers] workers, ngspice CPU [format %.1f $cpu_seconds] s ($zc::char::cached_runs batches read from an earlier run of the same deck)" }
 }
 
 # One case's record at one point: delays and transitions (ns), internal energy (pJ: the
@@ -769,7 +804,7 @@ proc zc::char::main {argv} {
     set vdd [dict get $c vdd]
     check_ports $cell $netlist
     set dir [file join [file dirname $resfile] $cell.run]
-    file delete -force $dir
+    clear_run_dir $netlist $dir
     file mkdir $dir
     lassign [prepare_netlist $netlist $dir] simnet nfloor cfloor
 
@@ -844,7 +879,9 @@ proc zc::char::main {argv} {
     lassign [run_points $cell $corner $simnet $points $tms $vdd [file join $dir table] $body] vals retried
 
     # per case and point: delays, transitions (ns), internal energy (pJ), input charge
-    set recs {}; set arcs {}; set caps {}; set faults {}
+    # (with the pre-selection the input capacitances came from its own runs)
+    set recs {}; set arcs {}; set faults {}
+    if {!$presel} { set caps {} }
     foreach t $tags {
         lassign $t tag cs i j
         set in [dict get $cs in]; set o [dict get $cs out]
@@ -1043,7 +1080,7 @@ proc zc::char::main {argv} {
     puts "$cell $corner: [llength $tags] transients, [format %.1f $secs] s -> $final"
     variable cpu_seconds
     if {[info exists cpu_seconds]} {
-        puts "$cell $corner: [expr {$presel ? "[dict get $res tran_count] transient runs, " : ""}][workers] workers, ngspice CPU [format %.1f $cpu_seconds] s (batched runs)"
+        puts "$cell $corner: [expr {$presel ? "[dict get $res tran_count] transient runs, " : ""}][workers] workers, ngspice CPU [format %.1f $cpu_seconds] s (batched runs; $zc::char::cached_runs batches read from an earlier run of the same deck)"
     }
     if {[llength $faults]} {
         foreach f $faults { puts "FAULT: $f" }

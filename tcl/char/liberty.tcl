@@ -85,6 +85,8 @@ proc zc::lib::cell_lines {res area} {
         lappend L "            direction : \"output\";"
         lappend L "            function : \"[zc::char::function $cell $out]\";"
         foreach in [zc::char::inputs $cell] {
+            # an input with no path to this output (no case sensitises it) has no arc
+            if {![dict exists $res arcs "$in $out"]} continue
             set arc [dict get $res arcs "$in $out"]
             lappend L "            internal_power () \{" "                related_pin : \"$in\";"
             foreach t {fall_power rise_power} {
@@ -97,6 +99,7 @@ proc zc::lib::cell_lines {res area} {
         lappend L "            power_down_function : \"(!VPWR + VGND)\";"
         lappend L {*}[lrange [split $related \n] 1 end]
         foreach in [zc::char::inputs $cell] {
+            if {![dict exists $res arcs "$in $out"]} continue
             # one timing group per arc: a unate arc, or one per side state where the
             # sense depends on the side inputs (with its when and sdf_cond)
             foreach tg [dict get $res arcs "$in $out" timing] {
