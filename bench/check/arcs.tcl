@@ -21,12 +21,12 @@
 #     made: there the bench has the true worst and the true best state, so a table that
 #     holds the best state's value instead of the worst is caught exactly as in the
 #     mirror cells, CI_N -> C1_N cell_fall's states 5-8x the limit apart); at the second
-#     point each arc runs only the states that came within one limit of its worst at the
-#     first, per delay and transition (at most keep_max of them per quantity), so its
-#     worst there is the worst of the states that could be it (107 of 466 states; with
-#     every state at both points, -full, the selected states' worst at the second point
-#     was within 0.001 limits of the true worst at tt and at ss, and the one worst state
-#     per quantity alone within 0.03 limits);
+#     point each arc runs only the states that came within half a limit of its worst at
+#     the first, per delay and transition (at most keep_max, 2, of them per quantity), so
+#     its worst there is the worst of the states that could be it (72 of 466 states; with
+#     every state at both points, -full, their worst at the second point was within 0.015
+#     limits of the true worst at tt and 0.027 at ss; within 1 limit and 4 per quantity,
+#     107 states, within 0.001);
 #   - engine runs (10 ps steps: delays within 0.4 ps and transitions 0.9 ps of 3 ps
 #     steps; 5 ps at the fast point: within 0.7 ps of 2 ps steps; the meter's charge at
 #     the solver's steps within 0.2 % of 3 ps steps): one instance per ngspice process,
@@ -36,10 +36,17 @@
 #     in the solver's own steps with a charge meter (exact to the steps; a trapezoid over
 #     coarse points is not), couplings under 0.001 fF grounded as the characterization
 #     does, parallel capacitors merged (the same circuit); energy at the first point only
-#     (arccheck holds it there).  The chain settles slowly at ss (3 uA of supply current
-#     2 ns after a CI_N edge, 1.8 uA into CI_N 3 ns after its ramp): energy windows
-#     3 ns at tt and 4 ns at ss, capacitance windows 3 ns, checked at their end and run
-#     again twice as long when not settled (12 edge pairs and 3-9 capacitance pairs).
+#     (arccheck holds it there), the window's supply charge less the DC leakage of the
+#     state after the edge (an op after each energy run; the mirror cells' copies take
+#     the current at the end of the window as leakage, which is the edge's own tail where
+#     it has not settled).  The chain settles slowly at ss (3 uA of supply current 2 ns
+#     after a CI_N edge, 1.8 uA into CI_N 3 ns after its ramp): energy windows 2 ns at tt
+#     and 2.5 ns at ss, capacitance windows 2 ns, and every pair whose supply current is
+#     more than 0.05 uA off that leakage at the end (input current, for a capacitance)
+#     runs again twice as long, twice at most (about 400 edge pairs and 30-50
+#     capacitance pairs).  Floating stack nodes drift for nanoseconds at ss: against
+#     8 ns windows the energies moved by at most 0.39 of the arccheck limit (G1 -> C2_N
+#     fall, 11 fJ drawn), against the end-current estimate in 4 ns windows by 0.60.
 #   A wrong model (CO inverted) is refused: every G3 -> CO delay outside its window.
 namespace eval zck {
     # every cell with a layout: its `bench` entry (cells/<cell>/cell.tcl)

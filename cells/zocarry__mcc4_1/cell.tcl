@@ -26,16 +26,16 @@ bench {
     }
     engine runs
     search 0
-    keep 1.0
-    keep_max 4
+    keep 0.5
+    keep_max 2
     batch 60
     merge_caps 1
     energy_points {0}
     settle_band 0.02
-    settle_ua 0.1
+    settle_ua 0.05
     retries 2
     solver klu
     coupling_floor 0.001
     maxstep {arc {10p 5p} energy 100p cap 100p}
-    window {arc {tt_025C_1v80 1.2 ss_100C_1v60 2.0} energy {tt_025C_1v80 3.0 ss_100C_1v60 4.0} cap {tt_025C_1v80 3.0 ss_100C_1v60 3.0}}
+    window {arc {tt_025C_1v80 1.2 ss_100C_1v60 2.0} energy {tt_025C_1v80 2.0 ss_100C_1v60 2.5} cap {tt_025C_1v80 2.0 ss_100C_1v60 2.0}}
 }

@@ -270,6 +270,10 @@ proc add_arc_copy {arc side pi group {scale 1} {timed ""}} {
             set m "meas tran a${k}_m0 find v($q) at=[expr {$t_up - 0.05}]n\nmeas tran a${k}_m1 find v($q) at=[expr {$te - 0.05}]n\n"
             append m "meas tran a${k}_s find i(Vdd) at=[expr {$te - 0.06}]n\nmeas tran a${k}_p find i(Vdd) at=[expr {$te - 0.26}]n\n"
             foreach o $outs { append m "meas tran a${k}_e_$o find v(o_$o) at=[expr {$te - 0.01}]n\n" }
+            # the leakage current of the state after the edge (its DC operating point):
+            # what the supply current settles to, taken out of the window's charge
+            set lv [expr {$dir eq "up" ? $vdd : 0}]
+            append m "destroy all\nalter @vi_[string tolower $arc_in]\[pwl\] = \[ 0 $lv 1 $lv \]\nop\nlet a${k}_l = vdd#branch\nprint a${k}_l\n"
             # energy at the points `energy_points` only (arccheck holds it at the first)
             set ep [setting energy_points]
             if {$ep eq "all" || $pi in $ep} { add_run $k $te [setting maxstep energy] $m }
@@ -543,12 +547,24 @@ proc arc_record {ac} {
                 lappend unsettled [format "settling %s: %s at %.3f V at the end of the %g ns window" $what $o $v $window]
             }
         }
-        set drift [expr {abs([val a${k}_s] - [val a${k}_p]) * 1e6}]
-        if {[setting settle_ua] ne "" && $drift > [setting settle_ua]} {
-            lappend unsettled [format "settling %s: the supply current still moves %.3f uA in the last 0.2 ns of the %g ns window" $what $drift $window]
+        if {[dict exists $vals a${k}_l]} {
+            # engine runs: the final state's leakage (DC) is what the current settles to;
+            # the charge still to come after the window is about (i_end - leakage) x the
+            # tail's time constant (0.5 ns at ss), held below settle_ua
+            set leak [val a${k}_l]
+            set tail [expr {abs([val a${k}_s] - $leak) * 1e6}]
+            if {[setting settle_ua] ne "" && $tail > [setting settle_ua]} {
+                lappend unsettled [format "settling %s: the supply current is %.3f uA off its final leakage at the end of the %g ns window" $what $tail $window]
+            }
+        } else {
+            set leak [val a${k}_s]
+            set drift [expr {abs([val a${k}_s] - [val a${k}_p]) * 1e6}]
+            if {[setting settle_ua] ne "" && $drift > [setting settle_ua]} {
+                lappend unsettled [format "settling %s: the supply current still moves %.3f uA in the last 0.2 ns of the %g ns window" $what $drift $window]
+            }
         }
         set q [expr {[dict exists $vals a${k}_m0] ? [meter_charge [val a${k}_m0] [val a${k}_m1] $window] : [val a${k}_q]}]
-        dict set rec ${oe}_supply [expr {-($q - [val a${k}_s] * $window * 1e-9) * $vdd * 1e12}]
+        dict set rec ${oe}_supply [expr {-($q - $leak * $window * 1e-9) * $vdd * 1e12}]
     }
     if {[dict exists $rec noenergy]} {
         dict unset rec noenergy

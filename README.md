@@ -225,9 +225,10 @@ report.
   second), all nine input capacitances (513 side-state pairs) and four leakage states,
   at both corners, one instance per ngspice process (45 MB and 0.25 s of set-up per copy
   made many-copy decks the cost), 75 MB per process. Measured with one job each beside
-  two other agents' runs (load 6 on 8 cores): 7.9 min at tt and 8.4 min at ss (about
-  16 core-minutes; the target was 12), of which the first point's 932 edges take 58 %,
-  the capacitances 30 %.
+  two other agents' runs (load 7-8 on 8 cores): 5.9 min at tt and 6.0 min at ss of one
+  core (11.9 core-minutes), of which the first point's 932 edges and their retries
+  take 73 %, the capacitances 21 %; the same mirror-cell deck took 109 s and 196 s of
+  one core at two different loads of this machine.
 
 ### How the figures are defined (issue 5)
 
