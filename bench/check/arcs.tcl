@@ -45,8 +45,9 @@
 #     more than 0.05 uA off that leakage at the end (input current, for a capacitance)
 #     runs again twice as long, twice at most (about 400 edge pairs and 30-50
 #     capacitance pairs).  Floating stack nodes drift for nanoseconds at ss: against
-#     8 ns windows the energies moved by at most 0.39 of the arccheck limit (G1 -> C2_N
-#     fall, 11 fJ drawn), against the end-current estimate in 4 ns windows by 0.60.
+#     8 ns windows the energies moved by at most 0.37 (tt) and 0.39 (ss) of the
+#     arccheck limit (kill/generate falls of 11-12 fJ drawn), the end-current estimate in
+#     3-4 ns windows by 0.60: the Liberty's own window rule decides that part.
 #   A wrong model (CO inverted) is refused: every G3 -> CO delay outside its window.
 namespace eval zck {
     # every cell with a layout: its `bench` entry (cells/<cell>/cell.tcl)

@@ -227,7 +227,7 @@ report.
   made many-copy decks the cost), 75 MB per process. Measured with one job each beside
   two other agents' runs (load 7-8 on 8 cores): 5.9 min at tt and 6.0 min at ss of one
   core (11.9 core-minutes), of which the first point's 932 edges and their retries
-  take 73 %, the capacitances 21 %; the same mirror-cell deck took 109 s and 196 s of
+  take 71-73 %, the capacitances 21 %; the same mirror-cell deck took 109 s and 196 s of
   one core at two different loads of this machine.
 
 ### How the figures are defined (issue 5)
