@@ -226,7 +226,8 @@ report.
   at both corners, one instance per ngspice process (45 MB and 0.25 s of set-up per copy
   made many-copy decks the cost), 75 MB per process. Measured with one job each beside
   two other agents' runs (load 7-8 on 8 cores): 5.9 min at tt and 6.0 min at ss of one
-  core (11.9 core-minutes), of which the first point's 932 edges and their retries
+  core (11.9 core-minutes; a second run with the same results, 7.2 and 7.5 min: 14.7),
+  of which the first point's 932 edges and their retries
   take 71-73 %, the capacitances 21 %; the same mirror-cell deck took 109 s and 196 s of
   one core at two different loads of this machine.
 
