@@ -77,3 +77,67 @@ module zocarry__mfa_odd_1 (
     endspecify
 endmodule
 `endcelldefine
+
+// zocarry__mcc4_1 -- functional model: static 4-bit Manchester carry section with its buffer
+// Carries in true polarity c0 .. c4, c0 = !CI_N: c(i+1) = P(i) ? c(i) : G(i), with
+// P = A ^ B and G = A & B of a half adder.  The chain holds the inverted carries
+// (C1_N .. C3_N, the taps for the sum XNORs); the buffer gives the block carry-out CO.
+// P = G = 1 in a bit is no half adder's output: the carries from that bit on are x.
+`timescale 1ns / 1ps
+`celldefine
+module zocarry__mcc4_1 (
+    output C1_N,
+    output C2_N,
+    output C3_N,
+    output CO,
+    input  CI_N,
+    input  P0,
+    input  P1,
+    input  P2,
+    input  P3,
+    input  G0,
+    input  G1,
+    input  G2,
+    input  G3
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    wire c0 = ~CI_N;
+    wire c1 = (P0 & G0) ? 1'bx : (P0 ? c0 : G0);
+    wire c2 = (P1 & G1) ? 1'bx : (P1 ? c1 : G1);
+    wire c3 = (P2 & G2) ? 1'bx : (P2 ? c2 : G2);
+    wire c4 = (P3 & G3) ? 1'bx : (P3 ? c3 : G3);
+    assign C1_N = ~c1;
+    assign C2_N = ~c2;
+    assign C3_N = ~c3;
+    assign CO   = c4;
+    // specify delays: zocarry__tt_025C_1v80, slew 0.0531 ns, load 0.0034 pF
+    specify
+        (CI_N +=> C1_N) = (0.069, 0.080);
+        (P0 -=> C1_N) = (0.174, 0.114);
+        (G0 -=> C1_N) = (0.203, 0.054);
+        (CI_N +=> C2_N) = (0.201, 0.227);
+        (P0 -=> C2_N) = (0.343, 0.265);
+        (P1 -=> C2_N) = (0.163, 0.195);
+        (G0 -=> C2_N) = (0.372, 0.164);
+        (G1 -=> C2_N) = (0.191, 0.054);
+        (CI_N +=> C3_N) = (0.341, 0.367);
+        (P0 -=> C3_N) = (0.500, 0.405);
+        (P1 -=> C3_N) = (0.291, 0.339);
+        (P2 -=> C3_N) = (0.138, 0.199);
+        (G0 -=> C3_N) = (0.529, 0.290);
+        (G1 -=> C3_N) = (0.320, 0.139);
+        (G2 -=> C3_N) = (0.167, 0.053);
+        (CI_N -=> CO) = (0.614, 0.450);
+        (P0 +=> CO) = (0.653, 0.607);
+        (P1 +=> CO) = (0.585, 0.413);
+        (P2 +=> CO) = (0.443, 0.257);
+        (P3 +=> CO) = (0.219, 0.130);
+        (G0 +=> CO) = (0.512, 0.638);
+        (G1 +=> CO) = (0.311, 0.443);
+        (G2 +=> CO) = (0.170, 0.288);
+        (G3 +=> CO) = (0.089, 0.159);
+    endspecify
+endmodule
+`endcelldefine

@@ -1,5 +1,5 @@
 # mk/views.mk -- characterization and the library views (LEF, Liberty, Verilog).
-#   make char    ngspice tables of every cell at every corner: build/char/<corner>/<cell>.tcl
+#   make char    every cell's tables at every corner: build/char/<corner>/<cell>.tcl
 #   make views   build/views/{zocarry.lef, zocarry__<corner>.lib, zocarry.v, zocarry__timing.v}
 #   make lib     copy build/views/* to lib/ (the committed copies)
 #   make char-refresh CELL=<cell>   characterize a cell whose cell.tcl says char {... reuse 1}
@@ -31,7 +31,7 @@ VIEWS_ALL    := $(VIEWS_DIR)/zocarry.lef $(VIEWS_LIBS) $(VIEWS_DIR)/zocarry.v $(
 
 .PHONY: char views lib char-refresh
 
-char: $(CHAR_RESULTS) ## characterize every cell at every corner (ngspice, one thread per run; use -j 2)
+char: $(CHAR_RESULTS) ## every cell's characterization results at every corner in build/char/ (the committed ones while current; make char-refresh regenerates)
 views: $(VIEWS_ALL) ## LEF, Liberty (tt, ss), Verilog models and timing view into build/views/
 lib: $(VIEWS_ALL) ## copy build/views/* to lib/ (the committed views)
 	@test -z "$(CHAR_SUFFIX)" || { echo "make lib: views from the schematics are never committed"; exit 1; }

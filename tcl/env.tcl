@@ -10,11 +10,11 @@ namespace eval zc {
     variable known_kits {sky130A}
     # the one cell list: every target, view, bench and suite reads it (a cell is its
     # folder cells/<cell>/: layout.tcl, schematic.spice, model.v, cell.tcl)
-    variable cells {zocarry__mfa_even_1 zocarry__mfa_odd_1}
+    variable cells {zocarry__mfa_even_1 zocarry__mfa_odd_1 zocarry__mcc4_1}
     # cells drawn and signed off (DRC, extraction, LVS, extracted simulation, XOR) whose
     # views and figures are not built yet: they are not part of the library (no LEF,
     # Liberty or report) until they move to zc::cells with their characterization
-    variable drawn {zocarry__mcc4_1}
+    variable drawn {}
     # exit codes shared by every check: 0 pass, 1 the check found a fault,
     # 2 the tool or set-up failed, 3 no usable kit
     variable EXIT_FAULT 2

@@ -9,6 +9,10 @@ outputs {
     SUM    {(A&!B&!CI) | (!A&B&!CI) | (!A&!B&CI) | (A&B&CI)}
 }
 footprint zocarry__mfa_even
+# char: reuse 1: the results are committed (cells/<cell>/<cell>__{maxcap,<corner>}.char.tcl)
+# and copied while their sources hash is current, so that CI's 45 minutes on two cores
+# hold the library's benches (make char-refresh CELL=<cell> regenerates them; tcl/char/reuse.tcl)
+char {reuse 1}
 bench {
     arcs {{A SUM} {CI COUT_N}}
     minmax {CI COUT_N cell_fall}

@@ -8,6 +8,10 @@ outputs {
     SUM  {(!A&!B&!CIN) | (A&B&!CIN) | (A&!B&CIN) | (!A&B&CIN)}
 }
 footprint zocarry__mfa_odd
+# char: reuse 1: the results are committed (cells/<cell>/<cell>__{maxcap,<corner>}.char.tcl)
+# and copied while their sources hash is current, so that CI's 45 minutes on two cores
+# hold the library's benches (make char-refresh CELL=<cell> regenerates them; tcl/char/reuse.tcl)
+char {reuse 1}
 bench {
     arcs {{A SUM} {CIN COUT}}
     minmax {CIN COUT cell_fall}

@@ -335,15 +335,24 @@ proc zc::char::sources_files {cell} {
         tcl/signoff/extract.tcl tcl/signoff/common.tcl tcl/char/characterize.tcl \
         tcl/char/charlib.tcl spec/corners.tcl spec/liberty.tcl]
 }
-# sha1 over those files: the sha1 of `sha1sum FILES` (in the sorted order, paths
-# relative to the root), i.e. in a shell at the root:
-#   sha1sum cells/C/cell.tcl cells/C/layout.tcl spec/corners.tcl ... | sha1sum
+# sha1 over those files: the sha1 of the `sha1sum`-style list "SHA1  PATH" of each (sorted
+# paths relative to the root), where the cell's cell.tcl counts as its description
+# without comments and without its `bench` entry (the independent bench's settings, which
+# characterization never reads), i.e. what zc::cell gives less bench.
 proc zc::char::sources_hash {cell} {
     set here [pwd]
     cd $zc::root
     set rc [catch {
-        set list [exec sha1sum {*}[sources_files $cell]]
-        set h [lindex [exec sha1sum << "$list\n"] 0]
+        set list {}
+        foreach f [sources_files $cell] {
+            if {$f eq "cells/$cell/cell.tcl"} {
+                set h [lindex [exec sha1sum << [dict remove [zc::cell $cell] bench]] 0]
+            } else {
+                set h [lindex [exec sha1sum $f] 0]
+            }
+            lappend list "$h  $f"
+        }
+        set h [lindex [exec sha1sum << "[join $list \n]\n"] 0]
     } err]
     cd $here
     if {$rc} { error "sources_hash $cell: $err" }

@@ -48,7 +48,7 @@ and ends with `N passed, N failed`.
 
 | folder | holds |
 |---|---|
-| `cells/<cell>/` | `layout.tcl` (Magic Tcl that paints and labels the cell from scratch), `schematic.spice` (hand schematic, the LVS reference), `model.v` (functional Verilog), `cell.tcl` (its pins, Liberty functions, footprint and what the independent bench re-simulates) |
+| `cells/<cell>/` | `layout.tcl` (Magic Tcl that paints and labels the cell from scratch), `schematic.spice` (hand schematic, the LVS reference), `model.v` (functional Verilog), `cell.tcl` (its pins, Liberty functions, footprint, characterization settings and what the independent bench re-simulates), `<cell>__{maxcap,<corner>}.char.tcl` (its committed characterization results, see Characterization) |
 | `tcl/magic/stdcell.tcl` | shared layout procedures: frame, rails, hd implant bands, diffusion strips, contacts, wires, ports |
 | `tcl/signoff/` | extraction (lvs, c, rc), Magic and KLayout DRC on tap and abutment rows, netgen LVS, XOR against every kit cell |
 | `tcl/char/`, `tcl/liberty/` | characterization, Liberty/LEF/Verilog writers; a Liberty reader used by the checks |
@@ -60,14 +60,17 @@ and ends with `N passed, N failed`.
 | `tests/` | `run.tcl` (the runner), `registry.tcl` (every check, read by the runner and by `UNMET.md`), `suites/` (the checks in gate order), `cases/` (inputs the project writes), `fixtures/` (inputs taken from elsewhere) |
 | `mk/` | the Makefile's parts, one per stage |
 
-Nothing the build makes is committed except `lib/`, `reports/` and `UNMET.md`; GDS,
-extraction, DEF, SPEF, logs and waveforms stay in `build/`.
+Nothing the build makes is committed except `lib/`, `reports/`, `UNMET.md` and the
+characterization results (`cells/<cell>/*.char.tcl`); GDS, extraction, DEF, SPEF, logs
+and waveforms stay in `build/`.
 
 ## Adding a cell
 
 A cell is its folder `cells/<cell>/` (the four files above) and one word in the one cell
 list, `zc::cells` in `tcl/env.tcl`: the Makefile, the views, the benches and every gate
-that holds for all cells read that list. A cell whose layout is signed off before its
+that holds for all cells read that list. Its characterization runs once, by hand
+(`make char-refresh CELL=<cell> CHAR_WORKERS=N`), and its results are committed beside it
+(Characterization below). A cell whose layout is signed off before its
 views exist is a word of `zc::drawn` instead: the layout gates (DRC, extraction, LVS,
 extracted simulation, XOR) run on `zc::layouts`, both lists together. Damaged copies name the cell they damage; the
 brief (`spec/brief.tcl`) says which damage kinds each cell must be shown to catch, and
@@ -87,14 +90,17 @@ brief (`spec/brief.tcl`) says which damage kinds each cell must be shown to catc
    single-input transition, against the outputs of the Verilog model run in Icarus (input
    states the model leaves undefined, x, are never driven: the sequence runs through every
    transition between the states it defines).
-4. Views: the committed LEF equals the regenerated one; every Liberty figure within 1 %
-   or 0.5 ps of the regenerated one (timing groups matched by their conditions); the
-   Verilog specify delays, conditional paths included, equal the Liberty values they
-   name; two arcs per cell (A->SUM, each of its conditional groups in its own state, and
-   the carry arc) re-simulated by a separate bench, every edge from its DC state, within
-   5 % or 2 ps, pin capacitance and leakage within 5 %, internal energy within 5 % of the
-   supply energy the edge draws; OpenSTA reads both Liberty files without a warning and
-   no timing group is `non_unate`.
+4. Views: the committed characterization results are current (their sources hash, and
+   an edit of a file they depend on is refused); the committed LEF equals the regenerated
+   one and every signal pin's port has the li1 of its net; every Liberty figure within 1 %
+   or 0.5 ps of the one regenerated from the results (timing groups matched by their
+   conditions); the Verilog specify delays, conditional paths included, equal the Liberty
+   values they name; arcs re-simulated by a separate bench (the mirror cells: A->SUM,
+   each of its conditional groups in its own state, and the carry arc; the Manchester
+   section: all 24 arcs), every edge from its DC state, within 5 % or 2 ps, pin
+   capacitance and leakage within 5 %, internal energy within 5 % of the supply energy
+   the edge draws; OpenSTA reads both Liberty files without a warning and no timing group
+   is `non_unate`.
 5. No cell equals a kit cell (KLayout XOR of diff, poly, li1, met1 against all of hd).
 6. Block `rca4` routed by OpenROAD-flow-scripts (sky130hd, `OR_SEED` fixed): zero router
    DRC, setup and hold met at tt (RC nom) and ss (RC max); the merged GDS is clean in
@@ -131,16 +137,12 @@ the brief not built yet. In short (settled stages, tt): 280.8 ps per bit against
 - **Area (met).** The even cell is fa_1's width (16 sites), the odd cell 18 sites
   (1.12 x fa_1, inside the 1.25 x target).
 
-### The Manchester carry section (`zocarry__mcc4_1`, drawn and signed off; views next: issue 7)
+### The Manchester carry section (`zocarry__mcc4_1`, issue 7)
 
-`cells/zocarry__mcc4_1/` holds its layout script, hand schematic and model. It is a
-*drawn* cell (`zc::drawn` in `tcl/env.tcl`): every sign-off gate of a cell's layout runs on
-it (DRC in both engines between taps and in the abutment array, extraction, LVS, the
-exhaustive extracted simulation at tt and ss, the kit XOR, and damaged copies for each),
-but it has no characterization, LEF or Liberty yet, so it is not in the library's cell
-list and `UNMET.md` still lists it with the view gates it lacks. Its figures (a chain of
-sections, next to the kit's and the mirror pair's four bits, issue 7) are in the carry
-report.
+`cells/zocarry__mcc4_1/` holds its layout script, hand schematic, model, description and
+committed characterization results. It is in the library's cell list: every gate above
+runs on it, and its figures (a chain of sections, next to the kit's and the mirror pair's
+four bits) are in the carry report.
 
 | | |
 |---|---|
@@ -207,59 +209,59 @@ report.
   gates (62 fF at tt, taps included): in the 16-bit adder a bypass mux stands between
   sections. G0 to CO 589.7 / 719.8 ps at tt; 109.7 fJ per carry transition at tt (four
   mirror bits 109.2, four fa_1 bits 139.5); 68.8 um2, 66 transistors.
-- **Next (issue 7).** Characterization, the views and the independent bench for every arc,
-  the view damage kinds; then the section moves from `zc::drawn` to `zc::cells`. What a
-  first attempt measured (on a branch, not merged): 9 inputs, 24 unate arcs, 464
-  sensitising cases; even with a pre-selection of the worst states at the tables' two
-  corner points (81-117 cases kept) one corner costs about 4 hours of one core on the
-  extracted netlist (1.1-1.4 s per transient, 3.5x the schematic's), against minutes for
-  the mirror cells, so it needs results reused by content hash or a cheaper method, not
-  a bigger CI. The cell also has to change: CI_N drives the propagating chain itself (41 fF
-  of input capacitance) and passes its input ramp to the taps, so at ss a 1.5 ns input
-  slew gives C1_N..C3_N transitions over the 1.5 ns limit at any load; an input buffer
-  on CI_N (or a max_transition on the pin) decides whether the cell has an ss Liberty.
-  The independent bench's capacitance deck must be split for a 9-input cell (its one deck
-  of 1026 copies of the cell grew to 23 GB). The bench now covers the section (`make
-  arcsim-all`; `bench` in its cell.tcl, why in `bench/check/arcs.tcl`): all 24 arcs at
-  both points (every one of the 466 states at the first, the near-worst ones at the
-  second), all nine input capacitances (513 side-state pairs) and four leakage states,
-  at both corners, one instance per ngspice process (45 MB and 0.25 s of set-up per copy
-  made many-copy decks the cost), 75 MB per process. Measured with one job each beside
-  two other agents' runs (load 7-8 on 8 cores): 5.9 min at tt and 6.0 min at ss of one
-  core (11.9 core-minutes; a second run with the same results, 7.2 and 7.5 min: 14.7),
-  of which the first point's 932 edges and their retries
-  take 71-73 %, the capacitances 21 %; the same mirror-cell deck took 109 s and 196 s of
-  one core at two different loads of this machine.
+- **Liberty.** 24 unate arcs (CI_N, each P and each G to every carry output that depends
+  on it; no arc's sense depends on the other inputs, so none is split by condition), each
+  table the worst over the arc's side states (466 cases in all once the P = G = 1 states,
+  which no half adder gives, are left out: `undefined` in `cell.tcl`). CI_N carries its own
+  `max_transition` of 0.75 ns: it drives the propagating chain through the open
+  transmission gates and its ramp passes on to the taps, so at ss a 1.5 ns CI_N ramp gives
+  C3_N a 2.06 ns transition at 0.02 pF, while up to 0.75 ns it limits the taps no more than
+  the other inputs do at 1.5 ns (`cell.tcl` has the measurements). In the 16-bit adder CI_N
+  comes from the previous section's CO buffer or a bypass mux (0.17-0.47 ns at ss up to
+  0.05 pF). max_capacitance (ss, worst input at its largest slew): C1_N 0.0875, C2_N 0.0353,
+  C3_N 0.0197, CO 0.227 pF. Input capacitance at tt: CI_N 61.9 fF (the whole chain when
+  every P = 1), P 8.5 fF, G 7.4 fF.
 
-- **Characterization (issue 7, branch `char-mcc4`).** `tcl/char/characterize.tcl` takes the
-  section as it is (`zc::char::cell_info` accepts the cells of `zc::drawn`; the section
-  stays there until its views exist). What its `cell.tcl` adds: `undefined` (the P = G = 1
-  states: no case, leakage state or function check uses them; 466 cases of 24 unate arcs
-  remain), CI_N's own `max_transition` of 0.75 ns (its cases are probed at that slew in the
-  max_capacitance search, the ss fault check looks at table slews up to it, the Liberty pin
-  says it; `cell.tcl` gives the measurement behind the value), and `char {...}`: settings
-  merged over `zc::char::settings` for this cell only (recorded in the results):
-  `batch_points` (fixed batches of points, each one ngspice process in its own folder, run by
-  `-workers N` / `ZC_CHAR_WORKERS` at once; the batches do not depend on N, so neither do the
-  results), `preselect` (every case at the two extreme table points, A = the settle probe's
-  runs at the smallest slew and load, B = the largest slew and load; per arc and table the
-  states worst at A or B are kept and only those tabulated; the input capacitances come
-  from one run per input and side state at the capacitance point; the results record every
-  case's values at A and B and the kept ones), `settle_per_arc` (each arc's windows allow
-  the settling of its own cases), `compact_states` (the tables' states as indices into
-  the results' `states` list), `probe_settle_ns 6.0` (at ss the supply current of CI_N's
-  cases stays above 0.1 uA for up to 3.8 ns) and `reuse 1`. The step policy is the default:
-  relaxed steps missed the settings' own standard against four times the steps
-  (`cell.tcl` has the figures). The results are committed
-  (`cells/zocarry__mcc4_1/zocarry__mcc4_1__{maxcap,<corner>}.char.tcl`) with a `sources`
-  entry, `zc::char::sources_hash` (sha1 of `sha1sum` over the sorted files they depend on:
-  the cell's `layout.tcl` and `cell.tcl`, `tcl/magic/stdcell.tcl`, `tcl/signoff/extract.tcl`
-  and `common.tcl`, `tcl/char/characterize.tcl` and `charlib.tcl`, `spec/corners.tcl` and
-  `spec/liberty.tcl`; not the extracted netlist, whose order varies between fresh builds).
-  `mk/views.mk` copies them into `build/char/` while the hash is current
-  (`tcl/char/reuse.tcl`) and otherwise stops with one line naming
-  `make char-refresh CELL=zocarry__mcc4_1 CHAR_WORKERS=N`, which reruns the search and
-  both corners and rewrites the committed files.
+### Characterization (issue 7)
+
+`tcl/char/characterize.tcl` simulates every arc at every table point on the extracted R+C
+netlist. The Manchester section takes hours of one core per corner (13,422 transients at
+tt), so no cell is characterized by `make` or CI: each cell's results are committed
+(`cells/<cell>/<cell>__{maxcap,<corner>}.char.tcl`) with a `sources` entry, the sha1 of the
+files they depend on (`zc::char::sources_files`: the cell's `layout.tcl` and description,
+`tcl/magic/stdcell.tcl`, the extraction scripts, the characterizer, `spec/corners.tcl` and
+`spec/liberty.tcl`; the description without comments and without its `bench` entry, which
+only the independent bench reads; not the extracted netlist, whose order varies between
+fresh builds). `mk/views.mk` copies them into `build/char/` while the hash is current
+(`tcl/char/reuse.tcl`) and otherwise stops with one line naming `make char-refresh
+CELL=<cell> CHAR_WORKERS=N`, which reruns the max_capacitance search and both corners and
+rewrites the committed files. The tests `char.*` show that the committed files are
+current and that an edit of the layout or of the description is refused while an edit of
+the bench settings is not. What the views tell is checked in CI against the independent
+bench, which simulates anew every run.
+
+What a cell's `cell.tcl` may add: `undefined` (input states no case, leakage state or
+function check uses), an input's own `max_transition` (`pins`; its cases are probed at that
+slew in the max_capacitance search, the ss fault check looks at table slews up to it, the
+Liberty pin says it), and `char {...}`: settings over `zc::char::settings` for that cell
+only, recorded in its results, and `reuse 1`. The section's: `batch_points 25` (fixed
+batches of points, one ngspice process each in its own folder, `-workers N` of them at once;
+the batches do not depend on N, so neither do the results), `preselect 1` (every case at
+the table's two extreme points, smallest slew and load and largest slew and load; per arc
+and table the states worst at either are kept and only those tabulated: 108 of 466 cases
+at tt), `settle_per_arc 1` (each arc's windows allow the settling of its own cases),
+`compact_states 1` (the tables' states as indices into one list) and `probe_settle_ns 6.0`
+(at ss the supply current of CI_N's cases stays above 0.1 uA for up to 3.8 ns). The step
+policy is the default: relaxed steps missed the settings' own standard against four times
+the steps (`cell.tcl` has the figures).
+
+The section's independent bench (`bench` in its `cell.tcl`, why in `bench/check/arcs.tcl`)
+runs all 24 arcs at both points (every one of the 466 states at the first, the near-worst
+ones at the second: checked against every state at both points, within 0.027 of a
+tolerance of the true worst), all nine input capacitances (513 side-state pairs) and four
+leakage states, at both corners, one cell instance per ngspice process (a many-copy deck
+costs 45 MB and 0.25 s of set-up per copy). It costs 12-15 minutes of one core for both
+corners.
 
 ### How the figures are defined (issue 5)
 

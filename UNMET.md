@@ -6,7 +6,7 @@ spec/targets.tcl) and the brief (spec/brief.tcl): an item counts as built only w
 every gate that proves it exists and passes. Checked row by row by
 `tclsh tcl/report/check.tcl unmet` (CI: report.unmet_*).
 
-14 figure(s) and 13 brief item(s).
+14 figure(s) and 12 brief item(s).
 
 ### figures
 | figure | cell | corner | state | target | measured |
@@ -30,7 +30,6 @@ every gate that proves it exists and passes. Checked row by row by
 | kind | item | what | missing |
 |---|---|---|---|
 | view | li1_pins | every signal pin of every cell has a LEF port on li1 where a router lands an mcon clear of the cell's own met1 | views.lef.li1_ports |
-| cell | zocarry__mcc4_1 | static 4-bit Manchester carry section with its buffer | in zc::cells |
 | cell | zocarry__cbyp4_1 | 4-bit carry-bypass mux, select P0P1P2P3 | in zc::cells, extract.zocarry__cbyp4_1.rc, lvs.zocarry__cbyp4_1, sim.zocarry__cbyp4_1.exhaustive |
 | proof | cbyp4_exhaustive | exhaustive ngspice vectors on the bypass mux against its model | sim.zocarry__cbyp4_1.exhaustive |
 | proof | cbyp4_select_tied | a bypass-mux copy with its select tied to a data input must fail | sim.zocarry__cbyp4_1.select_tied |
