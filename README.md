@@ -249,7 +249,16 @@ report.
   `mk/views.mk` copies them into `build/char/` while the hash is current
   (`tcl/char/reuse.tcl`) and otherwise stops with one line naming
   `make char-refresh CELL=zocarry__mcc4_1 CHAR_WORKERS=N`, which reruns the search and
-  both corners and rewrites the committed files.
+  both corners and rewrites the committed files. A batched cell's run folder survives a
+  rerun on the same simulated netlist and a batch whose deck a finished run already
+  simulated is read rather than rerun, so an interrupted run resumes where it stopped.
+  Figures of the committed run (8 shared cores, other jobs beside it): the
+  max_capacitance search at ss took 1932 transients, 715 s with 3 workers (1923 s of
+  ngspice CPU): C1_N 0.0875, C2_N 0.0353, C3_N 0.0197, CO 0.227 pF, each set by P0 at
+  1.5 ns (CI_N at 0.75 ns limits none). tt_025C_1v80: the pre-selection kept 108 of
+  466 cases; 13422 transients, 4430 s with 5 workers (21117 s CPU, 1.6 s per transient).
+  ss_100C_1v60: 97 of 466 kept; 12294 transients, 3340 s with 5 workers (15699 s CPU);
+  no fault (every transition at max_capacitance within 1.5 ns, CI_N's up to 0.651 ns).
 
 ### How the figures are defined (issue 5)
 
