@@ -15,6 +15,11 @@ namespace eval zc {
     # views and figures are not built yet: they are not part of the library (no LEF,
     # Liberty or report) until they move to zc::cells with their characterization
     variable drawn {}
+    # entries of a cell's description (cell.tcl) that only the checks read: the
+    # independent bench's settings, what the extracted simulation must cover, which arcs
+    # the damaged views take (characterization never reads them, so its results do not
+    # depend on them)
+    variable check_entries {bench sim damage}
     # exit codes shared by every check: 0 pass, 1 the check found a fault,
     # 2 the tool or set-up failed, 3 no usable kit
     variable EXIT_FAULT 2

@@ -44,6 +44,21 @@ pins {CI_N {max_transition 0.75}}
 #   1.31 % / 4.15 %, all on G0->C1_N's fast falling tap (0.015 ns: 0.71 % / 1.51 % in
 #   that run, whose assumed slope of 20 ns/pF gave larger steps than the runs' own).
 char {preselect 1 batch_points 25 compact_states 1 settle_per_arc 1 probe_settle_ns 6.0 reuse 1}
+# sim: what the extracted simulation must cover (tests/suites/30_sim.tcl): every vector a
+# half adder gives (each bit kill, propagate or generate, CI_N 0 and 1) and every single-
+# input transition between them; cut_corner: the corner of the cut-node damage (its first
+# series node is the inner node of one of bit 0's three kill stacks: the other two still
+# hold every 1 at 1.726 V at tt, 1.768 V intact, while at ss a kill at bit 0 with bits 1-3
+# propagating leaves C3_N at 1.383 V, under the 1.44 V band)
+sim {
+    coverage {162 of 512 input states defined by the model, 1027 states in sequence, 1026 single-input transitions}
+    cut_corner ss_100C_1v60
+}
+# damage: the arcs of the damaged views (tests/suites/40_views.tcl): halved and
+# sense-flipped on the block carry arc; rise/fall swapped on G0 -> C1_N, whose fall (G0
+# rises: the generate nFETs) and rise (the kill stack of two hvt pFETs) differ most; min
+# for max on the bench's minmax arc, at the corner given
+damage {carry {CI_N CO} swap {G0 C1_N} minmax_corner tt_025C_1v80}
 bench {
     arcs all
     minmax {CI_N C1_N cell_fall}

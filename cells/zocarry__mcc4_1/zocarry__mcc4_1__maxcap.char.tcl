@@ -9,4 +9,4 @@ netlist zocarry__mcc4_1.rc.spice
 settings {cap_slew_index 2 cap_load_index 2 load_fixed {0.0005 0.0013 0.0034} load_points 7 maxcap_corner ss_100C_1v60 maxcap_probe {0.01 0.05} side_load 0.0034 settle_fixed_ns 0.1 settle_delay_factor 1.3 probe_settle_ns 6.0 settle_ns_per_pf 100.0 settle_tolerance 0.02 settle_current_ua 0.1 settle_drift_ns 0.2 drift_change 0.3 drift_current_ua 1.0 settle_factor 2.5 fast_fixed_ns 0.015 fast_divisor 3.0 steps_per_edge 7 maxcap_rounds 3 maxcap_margin 0.99 settle_retries 2 solver klu coupling_floor_fF 0.001 preselect 1 batch_points 25 compact_states 1 settle_per_arc 1}
 pin_max_transition {CI_N 0.75}
 tran_count 1932
-sources fc4740635bdda2321d3368a183519dbd515e868d
+sources 82b292540a6c9afea8e512b0754664746c3a72d4

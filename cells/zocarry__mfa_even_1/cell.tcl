@@ -13,6 +13,11 @@ footprint zocarry__mfa_even
 # and copied while their sources hash is current, so that CI's 45 minutes on two cores
 # hold the library's benches (make char-refresh CELL=<cell> regenerates them; tcl/char/reuse.tcl)
 char {reuse 1}
+# damage: the arcs of the damaged views (tests/suites/40_views.tcl): the carry arc, the
+# SUM arc's conditional group in sum_when (the carry switches too) and quiet_when (it
+# does not), min for max at the corner where the carry arc's states are over 3x the
+# bench limit apart
+damage {carry {CI COUT_N} sum_when B&!CI quiet_when !B&!CI minmax_corner tt_025C_1v80}
 bench {
     arcs {{A SUM} {CI COUT_N}}
     minmax {CI COUT_N cell_fall}

@@ -12,6 +12,8 @@ footprint zocarry__mfa_odd
 # and copied while their sources hash is current, so that CI's 45 minutes on two cores
 # hold the library's benches (make char-refresh CELL=<cell> regenerates them; tcl/char/reuse.tcl)
 char {reuse 1}
+# damage: as the even cell's (tests/suites/40_views.tcl)
+damage {carry {CIN COUT} sum_when B&CIN quiet_when !B&CIN minmax_corner ss_100C_1v60}
 bench {
     arcs {{A SUM} {CIN COUT}}
     minmax {CIN COUT cell_fall}

@@ -888,21 +888,7 @@ proc zc::char::main {argv} {
         set load [lindex [dict get $loads $o] $j]
         set what "[case_name $cs] at slew [lindex $slews $i] ns, load $load pF"
         check_settled $vals $tag $cs $vdd $what
-        set ns [expr {1e9}]
-        set rec [dict create \
-            cell_rise [expr {[delay_of $vals $tag r $what] * $ns}] \
-            cell_fall [expr {[delay_of $vals $tag f $what] * $ns}] \
-            rise_transition [expr {[value $vals ${tag}_tr $what] * $ns}] \
-            fall_transition [expr {[value $vals ${tag}_tf $what] * $ns}]]
-        # internal energy: supply energy of the edge minus 1/2 C V^2 of every load that
-        # switched (hd's split: the tool adds 1/2 C V^2 per output transition)
-        set eload [expr {0.5 * $load * $vdd * $vdd}]
-        foreach oo [dict get $cs others] { set eload [expr {$eload + 0.5 * [setting side_load] * $vdd * $vdd}] }
-        foreach edge {r f} name {rise_power fall_power} {
-            # charge from v_pwr is negative when the supply delivers it; pC * V = pJ
-            set e [expr {-[value $vals ${tag}_e$edge $what] * 1e12 * $vdd - $eload}]
-            dict set rec $name $e
-        }
+        set rec [record_of $vals $tag $cs $load $vdd $what]
         # timing tables: every state's own record, grouped into arcs below
         dict set recs "$in $o" [when [dict get $cs state]] $i $j $rec
         # internal energy per related pin (as hd: no conditions): the worst over the

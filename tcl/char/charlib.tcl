@@ -337,8 +337,9 @@ proc zc::char::sources_files {cell} {
 }
 # sha1 over those files: the sha1 of the `sha1sum`-style list "SHA1  PATH" of each (sorted
 # paths relative to the root), where the cell's cell.tcl counts as its description
-# without comments and without its `bench` entry (the independent bench's settings, which
-# characterization never reads), i.e. what zc::cell gives less bench.
+# without comments and without the entries only the checks read (check_entries: the
+# independent bench's settings, the extracted simulation's and the damaged copies'),
+# i.e. what zc::cell gives less those.
 proc zc::char::sources_hash {cell} {
     set here [pwd]
     cd $zc::root
@@ -346,7 +347,7 @@ proc zc::char::sources_hash {cell} {
         set list {}
         foreach f [sources_files $cell] {
             if {$f eq "cells/$cell/cell.tcl"} {
-                set h [lindex [exec sha1sum << [dict remove [zc::cell $cell] bench]] 0]
+                set h [lindex [exec sha1sum << [dict remove [zc::cell $cell] {*}$zc::check_entries]] 0]
             } else {
                 set h [lindex [exec sha1sum $f] 0]
             }

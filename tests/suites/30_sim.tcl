@@ -2,33 +2,28 @@
 # `make extract`) simulated at tt and ss computes what the Verilog model, run in Icarus,
 # says for every input vector the model defines and every single-input transition between
 # them (sim.<cell>.exhaustive, every cell with a layout); damaged copies fail (they run at
-# tt only: one corner is enough to show the fault).
-# The Manchester section (issue 7) must be driven through every vector a half adder can
-# give (each bit kill, propagate or generate, carry-in 0 and 1: 162 of 512; P = G = 1 is
-# left undefined by its model) and every single-input transition between them.
-set ::zt_sim_coverage {
-    zocarry__mcc4_1 {162 of 512 input states defined by the model, 1027 states in sequence, 1026 single-input transitions}
-}
+# tt only unless a cell says otherwise: one corner is enough to show the fault).
+# A cell may say what the run must report covering (cell.tcl `sim coverage`: the
+# Manchester section, every vector a half adder can give and every single-input
+# transition between them, 162 of 512: P = G = 1 is left undefined by its model).
 foreach cell [zc::layouts] {
-    if {![dict exists $::zt_sim_coverage $cell]} {
+    set sim [expr {[dict exists [zc::cell $cell] sim] ? [dict get [zc::cell $cell] sim] : {}}]
+    if {![dict exists $sim coverage]} {
         zt::check sim.$cell.exhaustive pass "tclsh tcl/check/simcheck.tcl $cell"
         continue
     }
-    set cover [dict get $::zt_sim_coverage $cell]
+    set cover [dict get $sim coverage]
     zt::check sim.$cell.exhaustive pass [format {
         tclsh tcl/check/simcheck.tcl %s > $ZC_RUN/out.log; rc=$?
         cat $ZC_RUN/out.log; [ $rc = 0 ] || exit $rc
         grep -q ': %s' $ZC_RUN/out.log || { echo "not every vector and transition: %s"; exit 2; }
     } $cell $cover $cover]
 }
-# an inner series node cut: one device terminal on a new floating node, at tt; the
-# Manchester section's first series node is the inner node of one of bit 0's three kill
-# stacks, whose loss leaves the function to the other two: at tt every 1 still reaches
-# 1.726 V (1.768 V intact), at ss a kill at bit 0 with bits 1-3 propagating leaves C3_N at
-# 1.383 V, under the 1.44 V band (the reason the cell has three stacks), so it runs at ss
-set ::zt_cut_corner {zocarry__mcc4_1 ss_100C_1v60}
+# an inner series node cut: one device terminal on a new floating node, at tt unless the
+# cell names another corner (cell.tcl `sim cut_corner`, with the reason)
 foreach cell $zc::cells {
-    set corner [expr {[dict exists $::zt_cut_corner $cell] ? [dict get $::zt_cut_corner $cell] : "tt_025C_1v80"}]
+    set sim [expr {[dict exists [zc::cell $cell] sim] ? [dict get [zc::cell $cell] sim] : {}}]
+    set corner [expr {[dict exists $sim cut_corner] ? [dict get $sim cut_corner] : "tt_025C_1v80"}]
     zt::check sim.$cell.cut_node fault [string map [list CELL $cell CORNER $corner] {
         tclsh tcl/check/damage.tcl tests/cases/sim/cut_series_node.tcl build/ext/CELL/CELL.rc.spice $ZC_RUN/cut.spice cell CELL || exit 2
         tclsh tcl/check/simcheck.tcl -corners CORNER -netlist $ZC_RUN/cut.spice CELL

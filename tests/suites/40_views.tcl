@@ -62,64 +62,50 @@ foreach {name expect kind amount} {
     zt::check views.lib.bound.$name $expect "[zt::v::dmg lib_bump $ttlib bumped.lib kind $kind amount $amount]
         tclsh tcl/check/libcompare.tcl $ttref \$ZC_RUN/bumped.lib"
 }
-# damaged copies of the arcs the bench checks, in every cell: the SUM arc (its sense
-# depends on the side inputs: one conditional group per state; CARRYSTATE is a state in
-# which the carry switches too, QUIETSTATE one in which it does not, so their tables
-# differ by far more than the limit) and the carry arc (negative_unate over two states,
-# the bench's minmax arc; its rise and fall differ by 40-60 %, so a swapped edge shows
-# there: the swap recipe exits 2 unless they differ by more than 3x the bench limit at
-# every point, in the bench and in the Liberty).  min_for_max runs at the corner where
-# the carry arc's two states are more than 3x the limit apart (its recipe exits 2
-# otherwise): tt for the even cell, ss for the odd one.  WHAT: the FAULT line the 4.4
-# check must print (the recipes' arguments are quoted for bash: & and ! are in the states).
-foreach {cell cin cout sumstate quietstate mmcorner} [list \
-    $zt::v::even CI COUT_N B&!CI !B&!CI $zt::v::tt \
-    $zt::v::odd CIN COUT B&CIN !B&CIN $zt::v::ss] {
-    set sum_arc "cell $cell pin SUM related A when '$sumstate'"
+# damaged copies of the arcs the bench checks, in every cell, on the arcs its cell.tcl
+# names (`damage`): the carry arc (halved; sense flipped; its rise and fall swapped unless
+# the cell names another arc, `swap`: the swap recipe exits 2 unless rise and fall differ
+# by more than 3x the bench limit at every point, in the bench and in the Liberty); min
+# for max on the bench's minmax arc at `minmax_corner` (its recipe exits 2 unless the
+# arc's states there are more than 3x the limit apart).  A cell with an arc whose sense
+# depends on the side inputs (the mirror cells' SUM, `sum_when` a state in which the
+# carry switches too, `quiet_when` one in which it does not, so that their tables differ
+# by far more than the limit) also takes damage on that conditional group: halved, sense
+# flipped, its condition dropped, its tables swapped with the other state's.  WHAT: the
+# FAULT line the 4.4 check must print (the recipes' arguments are quoted for bash: & and
+# ! are in the states).
+foreach cell $zc::cells {
+    set dm [dict get [zc::cell $cell] damage]
+    lassign [dict get $dm carry] cin cout
+    set mmcorner [dict get $dm minmax_corner]
+    lassign [lrange [dict get [dict get [zc::cell $cell] bench] minmax] 0 2] mm_in mm_out mm_table
+    lassign [expr {[dict exists $dm swap] ? [dict get $dm swap] : [list $cin $cout]}] sw_in sw_out
     set carry_arc "cell $cell pin $cout related $cin"
+    set swap_arc "cell $cell pin $sw_out related $sw_in"
     set res_tt "results [zt::v::one $cell $zt::v::tt]"
     set res_mm "results [zt::v::one $cell $mmcorner]"
-    set sumtag "A->SUM when $sumstate"
-    set qre [string map {! !?} $quietstate]
-    foreach {name recipe arc extra corner what} [list \
-        halved              lib_halve_delay    $sum_arc   ""      $zt::v::tt "cell_rise $sumtag " \
+    set cases [list \
         carry_halved        lib_halve_delay    $carry_arc ""      $zt::v::tt "cell_rise $cin->$cout " \
-        rise_fall_swapped   lib_swap_rise_fall $carry_arc $res_tt $zt::v::tt "cell_(rise|fall) $cin->$cout " \
-        sense_flipped       lib_flip_sense     $sum_arc   ""      $zt::v::tt "$cell $sumtag: timing_sense" \
+        rise_fall_swapped   lib_swap_rise_fall $swap_arc  $res_tt $zt::v::tt "cell_(rise|fall) $sw_in->$sw_out " \
         carry_sense_flipped lib_flip_sense     $carry_arc ""      $zt::v::tt "$cell $cin->$cout: timing_sense" \
-        min_for_max         arc_minmax         ""         $res_mm $mmcorner  "cell_fall $cin->$cout @0.08 " \
-        condition_dropped   lib_drop_condition $sum_arc   ""      $zt::v::tt "$cell: 4 timing groups A -> SUM, one of them without a condition" \
-        condition_tables_swapped lib_swap_condition_tables $sum_arc "other '$quietstate'" $zt::v::tt "cell_(rise|fall) A->SUM when ($sumstate|$qre) " \
-    ] {
+        min_for_max         arc_minmax         ""         $res_mm $mmcorner  "$mm_table $mm_in->$mm_out @0.08 " \
+    ]
+    if {[dict exists $dm sum_when]} {
+        set sumstate [dict get $dm sum_when]; set quietstate [dict get $dm quiet_when]
+        set sum_arc "cell $cell pin SUM related A when '$sumstate'"
+        set sumtag "A->SUM when $sumstate"
+        set qre [string map {! !?} $quietstate]
+        lappend cases \
+            halved                   lib_halve_delay           $sum_arc "" $zt::v::tt "cell_rise $sumtag " \
+            sense_flipped            lib_flip_sense            $sum_arc "" $zt::v::tt "$cell $sumtag: timing_sense" \
+            condition_dropped        lib_drop_condition        $sum_arc "" $zt::v::tt "$cell: 4 timing groups A -> SUM, one of them without a condition" \
+            condition_tables_swapped lib_swap_condition_tables $sum_arc "other '$quietstate'" $zt::v::tt "cell_(rise|fall) A->SUM when ($sumstate|$qre) "
+    }
+    foreach {name recipe arc extra corner what} $cases {
         set lib lib/zocarry__$corner.lib
         set d [zt::v::dmg $recipe $lib damaged.lib {*}$arc {*}$extra]
         zt::check views.lib.$cell.$name fault "$d    tclsh tcl/check/libcompare.tcl build/views/zocarry__$corner.lib \$ZC_RUN/damaged.lib"
         # 4.4: the independent bench catches the same damage without the regenerated file
-        zt::check views.arc.$cell.$name fault "$d    [zt::v::arcfault \$ZC_RUN/damaged.lib $corner $what]"
-    }
-}
-# The Manchester section: every arc is unate in one sense over all its side states (no
-# conditions).  halved and sense_flipped on the block carry arc CI_N -> CO; the swap on
-# G0 -> C1_N, whose fall (G0 rises: the generate nFETs) and rise (G0 falls: the kill
-# stack of two hvt pFETs) differ most (the recipe proves it at every point); min for
-# max on the bench's minmax arc CI_N -> C1_N, whose side states differ by what the
-# bits beyond it hang on C1_N (nothing when P1 = 0, the rest of the chain when all
-# propagate), at tt.
-foreach {cell carry_in carry_out swap_in swap_out mmcorner} [list \
-    zocarry__mcc4_1 CI_N CO G0 C1_N $zt::v::tt] {
-    if {$cell ni $zc::cells} continue
-    set carry_arc "cell $cell pin $carry_out related $carry_in"
-    set swap_arc "cell $cell pin $swap_out related $swap_in"
-    lassign [dict get [dict get [zc::cell $cell] bench] minmax] mm_in mm_out mm_table
-    foreach {name recipe arc extra corner what} [list \
-        halved            lib_halve_delay    $carry_arc ""  $zt::v::tt "cell_rise $carry_in->$carry_out " \
-        rise_fall_swapped lib_swap_rise_fall $swap_arc  "results [zt::v::one $cell $zt::v::tt]" $zt::v::tt "cell_(rise|fall) $swap_in->$swap_out " \
-        sense_flipped     lib_flip_sense     $carry_arc ""  $zt::v::tt "$cell $carry_in->$carry_out: timing_sense" \
-        min_for_max       arc_minmax         ""         "results [zt::v::one $cell $mmcorner]" $mmcorner "$mm_table $mm_in->$mm_out @0.08 " \
-    ] {
-        set lib lib/zocarry__$corner.lib
-        set d [zt::v::dmg $recipe $lib damaged.lib {*}$arc {*}$extra]
-        zt::check views.lib.$cell.$name fault "$d    tclsh tcl/check/libcompare.tcl build/views/zocarry__$corner.lib \$ZC_RUN/damaged.lib"
         zt::check views.arc.$cell.$name fault "$d    [zt::v::arcfault \$ZC_RUN/damaged.lib $corner $what]"
     }
 }

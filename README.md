@@ -48,7 +48,7 @@ and ends with `N passed, N failed`.
 
 | folder | holds |
 |---|---|
-| `cells/<cell>/` | `layout.tcl` (Magic Tcl that paints and labels the cell from scratch), `schematic.spice` (hand schematic, the LVS reference), `model.v` (functional Verilog), `cell.tcl` (its pins, Liberty functions, footprint, characterization settings and what the independent bench re-simulates), `<cell>__{maxcap,<corner>}.char.tcl` (its committed characterization results, see Characterization) |
+| `cells/<cell>/` | `layout.tcl` (Magic Tcl that paints and labels the cell from scratch), `schematic.spice` (hand schematic, the LVS reference), `model.v` (functional Verilog), `cell.tcl` (its pins, Liberty functions, footprint, characterization settings, and for the checks: what the independent bench re-simulates, what the extracted simulation covers, which arcs the damaged views take), `<cell>__{maxcap,<corner>}.char.tcl` (its committed characterization results, see Characterization) |
 | `tcl/magic/stdcell.tcl` | shared layout procedures: frame, rails, hd implant bands, diffusion strips, contacts, wires, ports |
 | `tcl/signoff/` | extraction (lvs, c, rc), Magic and KLayout DRC on tap and abutment rows, netgen LVS, XOR against every kit cell |
 | `tcl/char/`, `tcl/liberty/` | characterization, Liberty/LEF/Verilog writers; a Liberty reader used by the checks |
@@ -66,15 +66,17 @@ and waveforms stay in `build/`.
 
 ## Adding a cell
 
-A cell is its folder `cells/<cell>/` (the four files above) and one word in the one cell
-list, `zc::cells` in `tcl/env.tcl`: the Makefile, the views, the benches and every gate
-that holds for all cells read that list. Its characterization runs once, by hand
-(`make char-refresh CELL=<cell> CHAR_WORKERS=N`), and its results are committed beside it
-(Characterization below). A cell whose layout is signed off before its
-views exist is a word of `zc::drawn` instead: the layout gates (DRC, extraction, LVS,
-extracted simulation, XOR) run on `zc::layouts`, both lists together. Damaged copies name the cell they damage; the
-brief (`spec/brief.tcl`) says which damage kinds each cell must be shown to catch, and
-`UNMET.md` lists the ones it does not yet.
+A cell is its folder `cells/<cell>/` (the files above) and one word in the one cell list,
+`zc::cells` in `tcl/env.tcl`: the Makefile, the views, the benches and every gate that
+holds for all cells read that list, and what they need of the cell they read from its
+`cell.tcl` (the checks' entries `bench`, `sim` and `damage`, which the characterization's
+hash leaves out). Its characterization runs once, by hand (`make char-refresh CELL=<cell>
+CHAR_WORKERS=N`), and its results are committed beside it (Characterization below). A cell
+whose layout is signed off before its views exist is a word of `zc::drawn` instead: the
+layout gates (DRC, extraction, LVS, extracted simulation, XOR) run on `zc::layouts`, both
+lists together. Damaged copies made for one cell only (a pin swap that changes its
+function) name it; the brief (`spec/brief.tcl`) says which damage kinds each cell must be
+shown to catch, and `UNMET.md` lists the ones it does not yet.
 
 ## Sign-off gates (`make test`, in this order)
 
@@ -230,12 +232,15 @@ tt), so no cell is characterized by `make` or CI: each cell's results are commit
 (`cells/<cell>/<cell>__{maxcap,<corner>}.char.tcl`) with a `sources` entry, the sha1 of the
 files they depend on (`zc::char::sources_files`: the cell's `layout.tcl` and description,
 `tcl/magic/stdcell.tcl`, the extraction scripts, the characterizer, `spec/corners.tcl` and
-`spec/liberty.tcl`; the description without comments and without its `bench` entry, which
-only the independent bench reads; not the extracted netlist, whose order varies between
+`spec/liberty.tcl`; the description without comments and without the entries only the
+checks read, `bench`, `sim` and `damage`; not the extracted netlist, whose order varies between
 fresh builds). `mk/views.mk` copies them into `build/char/` while the hash is current
 (`tcl/char/reuse.tcl`) and otherwise stops with one line naming `make char-refresh
 CELL=<cell> CHAR_WORKERS=N`, which reruns the max_capacitance search and both corners and
-rewrites the committed files. The tests `char.*` show that the committed files are
+rewrites the committed files (a batched cell's run reads a batch whose deck an earlier run
+in the same folder already simulated instead of simulating it again: the section's results
+were reassembled that way, identical but for their hash, by the code as merged). The
+tests `char.*` show that the committed files are
 current and that an edit of the layout or of the description is refused while an edit of
 the bench settings is not. What the views tell is checked in CI against the independent
 bench, which simulates anew every run.
@@ -298,8 +303,10 @@ corners.
 ## Notes for users
 
 - Pins are not all on li1 yet (a row of UNMET.md): the even cell's A, B and CI and the odd
-  cell's CIN are met1 buses in the LEF, so the router meets the cells' own met1 there; the
-  odd cell's A and B and every output are li1. (hd's `fa_1` has its CIN on li1.)
+  cell's CIN run as met1 buses; their LEF ports hold their li1 too, but that li1 lies under
+  the cells' own met1, so a router landing an mcon there meets it; the odd cell's A and B
+  and every output are li1 only. (hd's `fa_1` has its CIN on li1.) Every pin of the
+  Manchester section has li1 clear for an mcon (`pins.*`).
 - The odd cell's SUM comes straight from the mirror sum stage (no inverter, by the
   inversion property): its `max_capacitance` is small; buffer a SUM that drives far.
 - Cell extraction with Magic has one set of parasitics (nominal); both Liberty corners and
