@@ -30,13 +30,14 @@ make          # draw the cells, extract, characterize, write lib/ and reports/ (
 make test     # rebuild everything in build/ and run every sign-off gate; ends "N passed, N failed"
 ```
 
-On two cores CI (`.ci/run`, which is `make test` stage by stage) took 31.5 minutes
-(`taskset -c 0,1`, a fresh clone, before the section's figures and the pin check):
-characterization 11, the independent bench 2.5, the carry report's bench 2 and its
-cross-check 4.5, the routed block 0.6, the checks 10. The section's figures add about
-2.5 minutes; the checks, which `make test` had run one at a time, now run on every core.
-The host's load moves these times by up to 1.6x (one characterization run took 5.5 to 8.7
-minutes on different runs). `make` takes about 10 minutes on six cores.
+On two cores CI (`.ci/run`, which is `make test` stage by stage) took 43.5 minutes
+(2608 s, `taskset -c 0,1`, a fresh clone with the Manchester section in the library, another
+run on the other cores for its first 24 minutes): views 2 s (the committed
+characterization results are copied, not simulated), the independent bench 14 (the
+section's every arc, 12-15 minutes of one core, and the mirror pair's), the carry report's
+bench 6.6 and its cross-check 11, the routed block 1, the checks 10.7. The host's load moves
+these times by up to 1.6x. Most of `make` is the same carry report bench and cross-check
+(about 18 minutes of the run above).
 `make help` lists every target. `PDK=... PDK_ROOT=...` choose the kit; a kit that
 is not known or not installed stops every target with a line `nokit: ...` (exit 3 from
 the Tcl drivers). CI runs `bash .ci/run`, which installs the system packages it uses, prints
